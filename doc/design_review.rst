@@ -1,0 +1,72 @@
+Design review
+=============
+
+The architecture was reviewed before design work began, by reviewers who saw only the specification and the plan. Each finding below is a concrete failing case, worked by hand from the PDK's model cards. The plan was then corrected, and every finding is held by a row of the signoff configuration (``signoff/channel.toml`` and its locked limits). A second reading of the corrected plan found five more cases (S1 to S5), entered the same way.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At the start of each edge the outer device of the switching side holds about 0.3 vhv plus its own Vgs at the edge current, 6 to 7.3 V at 12.6 V and 16 to 30 mA.
+     - high
+     - MN1 and MP1 are driven to a limited edge current of about 5 mA a side. The outer gate tap sits at about 0.74 and 0.26 vhv, and the edge state is budgeted at 4.7 V.
+     - rows ``stress`` and ``stress_mismatch`` (burst bench, largest value over every edge)
+   * - R2
+     - A one-clock dead time lets OUT float for 24 ns while the series branch carries 0.5 mA, so the amplitude drops to 86 to 88% of vhv.
+     - high
+     - The sequencer drives tx_high and tx_low for 8 clocks each with no dead clock. The interlock makes 1 to 5 ns of non-overlap at OUT.
+     - row ``amplitude``
+   * - R3
+     - With the non-overlap only in the sequencer, both tx inputs asserted or a reset in mid-pulse turn both stacks on, and MN3 holds about 6 V.
+     - high
+     - The interlock enables each side only after the other side's shifter output shows its off level, and blocks tx_high while rx is asserted.
+     - project rows ``conflict_stress`` (conflict bench)
+   * - R4
+     - With vhv present and VDD absent the high-voltage latches settle by mismatch, giving 8.2 V of Vgs on MP3 or 3.5 V at FOOT.
+     - high
+     - Each high-voltage latch rests in its safe state through weak always-on devices that the thin-oxide inputs overpower.
+     - project rows ``supply_stress``, ``supply_input_low`` and ``supply_input_high`` (supply bench, both orders)
+   * - R5
+     - Any tap of a ladder from OUT to VHALF sums to vhv over the two output states, the static budget left out the bleed Vgs of an off device, and the PMOS bleed reached OUT in receive (about 110 mV at VOUT).
+     - high
+     - Taps that sum to vhv, the bleed Vgs inside the 4.6 V static budget, outer gates held from VQ in receive, and the PMOS bleed returned to a rail tap.
+     - row ``stress`` at ss_cold, project row ``offset`` (receive DC offset at VOUT)
+   * - R6
+     - The res_xhigh_po temperature coefficient moves RF by -17% at 105 C and +18% at -40 C, and ngspice drops it, so the simulated transimpedance reads high at ss_hot.
+     - high
+     - RF is centred on its true value (about 120 kohm with 0.18 pF).
+     - rows ``transimpedance`` and ``echo``, project rows ``transimpedance_true`` and ``noise_true``
+   * - R7
+     - One feedback capacitor for both ranges leaves the low range at 44.7 degrees of phase margin at ss_hot.
+     - high
+     - The low range switches its own capacitor with its resistor.
+     - rows ``stability_low`` and ``bandwidth_low``
+   * - R8
+     - After the burst and a 4-clock guard the series branch still carries 0.5 mA, which pulls FOOT to about -0.6 V in reset.
+     - medium
+     - The guard after the burst is 16 clocks, and the input window runs through the first 500 ns of receive.
+     - rows ``input_low``, ``input_high`` and ``recovery``
+   * - R9
+     - With the current set by a PMOS source, the PMOS half of the inverter gives no gm at 2.6 MHz, and the noise margin falls to about 11%.
+     - medium
+     - gm is budgeted from the NMOS alone, with the source's noise as its own term, at about 350 uA.
+     - rows ``noise`` and ``power``
+   * - R10
+     - VOUT can swing only about 0.2 V below Vm at ss_hot, so an echo above about 3 uA compresses on the high range.
+     - medium
+     - The whole-channel echo is 1 uA peak on the high range.
+     - row ``echo``
+   * - R11
+     - H1's low level was given twice with different values.
+     - low
+     - H1's low level is set by the edge-limited output stage.
+     - rows ``rise`` and ``amplitude``

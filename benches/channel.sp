@@ -1,0 +1,65 @@
+channel bench: burst, receive and echo with the sequencer in d_cosim
+
+.include spice/channel.spice
+.include benches/parts.spice
+
+.param tclk={1 / 41.6meg}
+.param trst=2u tfire=2.5u
+.param fecho=2.6meg techo=8u echo_ramp=2 echo_cycles=12
+
+* supplies, VDD before VHV, with rst_n held low
+Vdd vdd 0 pwl(0 0 100n 0 300n {vdd})
+Vhv vhv 0 pwl(0 0 400n 0 1.4u {vhv})
+
+* bench logic sources, each through 100 ohm and a buffer
+Vclk clk_source 0 pulse(0 {vdd} 0 0.3n 0.3n {tclk / 2 - 0.3n} {tclk})
+Rclk clk_source clk_drive 100
+Xclk clk_drive clk vdd 0 logic_buffer
+Vrst rst_source 0 pwl(0 0 {trst} 0 {trst + 0.5n} {vdd})
+Rrst rst_source rst_drive 100
+Xrst rst_drive rst_n vdd 0 logic_buffer
+Vfire fire_source 0 pwl(0 0 {tfire} 0 {tfire + 0.5n} {vdd} {tfire + 200n} {vdd} {tfire + 200.5n} 0)
+Rfire fire_source fire_drive 100
+Xfire fire_drive fire vdd 0 logic_buffer
+
+* the threshold has no unknown band, which would give each clock edge twice
+.model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=200p t_fall=200p)
+.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"] delay=10p
+
+* sequencer
+Ainputs [clk rst_n fire] [clk_digital rst_n_digital fire_digital] logic_in
+Aseq [clk_digital rst_n_digital fire_digital]
++ [tx_high_digital tx_low_digital rx_digital rx_reset_digital] sequencer_cosim
+Aoutputs [tx_high_digital tx_low_digital rx_digital rx_reset_digital]
++ [tx_high_logic tx_low_logic rx_logic rx_reset_logic] logic_out
+
+* pin drivers
+Xtx_high tx_high_logic tx_high vdd 0 logic_buffer
+Xtx_low tx_low_logic tx_low vdd 0 logic_buffer
+Xrx rx_logic rx vdd 0 logic_buffer
+Xrx_reset rx_reset_logic rx_reset vdd 0 logic_buffer
+Xrange 0 range_low vdd 0 logic_buffer
+
+* channel and loads
+Xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
+Xtransducer out 0 transducer
+Cload vout 0 3p
+
+* echo of 1 uA peak per volt at echo, with raised-cosine ends
+Becho echo 0 V =
++ (time < techo) ? 0 :
++ (time < techo + echo_ramp / fecho) ? 0.5 * (1 - cos(pi * (time - techo) * fecho / echo_ramp)) * sin(2 * pi * fecho * (time - techo)) :
++ (time < techo + (echo_cycles - echo_ramp) / fecho) ? sin(2 * pi * fecho * (time - techo)) :
++ (time < techo + echo_cycles / fecho) ? 0.5 * (1 - cos(pi * (techo + echo_cycles / fecho - time) * fecho / echo_ramp)) * sin(2 * pi * fecho * (time - techo)) :
++ 0
+Gecho 0 out echo 0 1u
+
+.control
+set num_threads=1
+save v(out) v(vout) v(rx) v(vdd) v(vhv) v(echo)
+tran 0.5n 15u 0 1n
+write channel.raw
+.endc
+
+.end

@@ -1,0 +1,138 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc write_raw {path names rows} {
+    set channel [open $path wb]
+    puts $channel "Title: channel test"
+    puts $channel "Plotname: Transient Analysis"
+    puts $channel "Flags: real"
+    puts $channel "No. Variables: [llength $names]"
+    puts $channel "No. Points: [llength $rows]"
+    puts $channel "Variables:"
+    set k 0
+    foreach name $names {
+        puts $channel "\t$k\t$name\t[expr {$k == 0 ? "time" : "voltage"}]"
+        incr k
+    }
+    puts $channel "Binary:"
+    foreach row $rows {
+        puts -nonewline $channel [binary format q* $row]
+    }
+    close $channel
+}
+
+# runs the post on a folder, giving its status, figures and output
+proc run_post {folder} {
+    global root env
+    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches channel.tcl] 2>@1} output]
+    set env(SIGNOFF_DIR) $saved
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+proc figure_near {name result figure expected tolerance} {
+    lassign $result status figures output
+    if {$status || ![dict exists $figures $figure]} {
+        report $name 0 "post failed: $output"
+        return
+    }
+    set value [dict get $figures $figure]
+    report $name [expr {abs($value - $expected) <= $tolerance}] "$figure = $value, expected $expected +/- $tolerance"
+}
+
+proc post_fails {name result pattern} {
+    lassign $result status figures output
+    report $name [expr {$status && [string match $pattern $output]}] "status $status, output '$output'"
+}
+
+set pi [expr {acos(-1)}]
+set frequency 2.6e6
+set echo_start 8e-6
+set echo_cycles 12
+set echo_ramp 2
+
+proc envelope {t} {
+    global frequency echo_start echo_cycles echo_ramp pi
+    set x [expr {($t - $echo_start) * $frequency}]
+    if {$x < 0 || $x >= $echo_cycles} {
+        return 0.0
+    }
+    if {$x < $echo_ramp} {
+        return [expr {0.5 * (1 - cos($pi * $x / $echo_ramp))}]
+    }
+    if {$x > $echo_cycles - $echo_ramp} {
+        return [expr {0.5 * (1 - cos($pi * ($echo_cycles - $x) / $echo_ramp))}]
+    }
+    return 1.0
+}
+
+# burst of four pulses, receive from 4.6 us, echo of 0.1 V per uA (100 dBohm),
+# and an output that decays to 20 mV above its quiescent 0.5 V 2 us into receive
+proc make_run {folder heights {names {time v(out) v(vout) v(rx) v(vdd) v(vhv) v(echo)}}} {
+    global frequency echo_start pi
+    file mkdir $folder
+    set rows {}
+    for {set i 0} {$i <= 15000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set out 0.0
+        foreach start {2.7e-6 3.1e-6 3.5e-6 3.9e-6} height $heights {
+            if {$t >= $start && $t <= $start + 200e-9} {
+                set rise [expr {min(1.0, ($t - $start) / 20e-9, ($start + 200e-9 - $t) / 20e-9)}]
+                set out [expr {$height * $rise}]
+            }
+        }
+        set rx [expr {$t < 4.6e-6 ? 0.0 : 1.8}]
+        set wave [expr {[envelope $t] * sin(2 * $pi * $frequency * ($t - $echo_start))}]
+        set phase [expr {[envelope $t] * sin(2 * $pi * $frequency * ($t - $echo_start) - 0.6)}]
+        set vout 0.5
+        if {$t >= 4.6e-6} {
+            set vout [expr {0.5 + 0.2 * exp(-($t - 4.6e-6) / (2e-6 / log(10))) + 0.1 * $phase}]
+        }
+        lappend rows [list $t $out $vout $rx 1.8 12.0 $wave]
+    }
+    write_raw [file join $folder channel.raw] $names $rows
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] channel_test_[pid]]
+
+# known answers, with the low pulse second and then last
+make_run $scratch/good {12 11.5 11.3 12}
+set good [run_post $scratch/good]
+figure_near pulses_short_third $good pulses 3 0
+figure_near echo_known $good echo_dbohm 100.0 0.05
+figure_near recovery_known $good recovery_mv 20.0 0.2
+make_run $scratch/last {12 12 11.5 11.3}
+figure_near pulses_short_last [run_post $scratch/last] pulses 3 0
+make_run $scratch/full {12 11.45 12 12}
+figure_near pulses_full [run_post $scratch/full] pulses 4 0
+
+# missing and garbled runs
+file mkdir $scratch/empty
+post_fails raw_missing [run_post $scratch/empty] "*no raw file*"
+make_run $scratch/no_vout {12 12 12 12} {time v(out) v(vo) v(rx) v(vdd) v(vhv) v(echo)}
+post_fails node_absent [run_post $scratch/no_vout] "*vout*not in the raw file*"
+make_run $scratch/no_rx {12 12 12 12} {time v(out) v(vout) v(rxb) v(vdd) v(vhv) v(echo)}
+post_fails rx_absent [run_post $scratch/no_rx] "*rx*not in the raw file*"
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -86,7 +86,7 @@ proc stress::read_lines {path {depth 0}} {
 
 # words of a card, with parameters dropped
 proc stress::words {line} {
-    regsub -all {\{[^\}]*\}} $line {{}} line
+    regsub -all {\{[^\}]*\}|'[^']*'|"[^"]*"} $line {{}} line
     regsub -all {\s*=\s*} $line {=} line
     set words {}
     foreach word [regexp -all -inline {\S+} [string tolower $line]] {

@@ -3,7 +3,7 @@
 .subckt half OUT TOP GATE VSS
 XM1 TOP GATE mid VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10
 + ad=1 as=1 pd=1 ps=1
-XM2 mid vbias OUT VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={2 * 5} $ inline comment
+XM2 mid vbias OUT VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={2 * 5} ad='int((nf+1)/2) * W/nf * 0.29' $ inline comment
 XF1 OUT GATE 0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
 .ends half
 

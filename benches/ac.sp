@@ -1,0 +1,118 @@
+ac bench: transimpedance from the transducer node in receive mode
+
+.include spice/channel.spice
+.include benches/parts.spice
+
+* supplies from zero, then transmit idle, then receive with its reset pulse
+* the dc values hold the same receive state for the operating point
+Vdd vdd 0 dc {vdd} pwl(0 0 100n 0 300n {vdd})
+Vhv vhv 0 dc {vhv} pwl(0 0 400n 0 1.4u {vhv})
+
+* logic inputs, each through 100 ohm and a buffer
+Vtx_high tx_high_source 0 0
+Rtx_high tx_high_source tx_high_drive 100
+Xtx_high tx_high_drive tx_high vdd 0 logic_buffer
+Vtx_low tx_low_source 0 dc 0 pwl(0 0 300n 0 300.3n {vdd} 1.5u {vdd} 1.5003u 0)
+Rtx_low tx_low_source tx_low_drive 100
+Xtx_low tx_low_drive tx_low vdd 0 logic_buffer
+Vrx rx_source 0 dc {vdd} pwl(0 0 1.54u 0 1.5403u {vdd})
+Rrx rx_source rx_drive 100
+Xrx rx_drive rx vdd 0 logic_buffer
+Vrx_reset rx_reset_source 0 dc 0 pwl(0 0 1.54u 0 1.5403u {vdd} 1.732u {vdd} 1.7323u 0)
+Rrx_reset rx_reset_source rx_reset_drive 100
+Xrx_reset rx_reset_drive rx_reset vdd 0 logic_buffer
+Vrange range_source 0 0
+Rrange range_source range_drive 100
+Xrange range_drive range_low vdd 0 logic_buffer
+
+* channel, transducer, load and echo
+Xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
+Xtransducer out 0 transducer
+Cload vout 0 3p
+Iecho 0 out dc 0 ac 1
+
+* the kit's res_xhigh_po coefficient is lost in ngspice, so the bench reads the temperature
+Btemperature temperature 0 V = temper
+Rtemperature temperature 0 1k
+
+.csparam vdd_value = {vdd}
+
+.control
+set num_threads=1
+save v(vout) v(temperature)
+
+* operating point from a transient into receive
+* a plain operating point can land on a false state of res_xhigh_po and leaves the latches unresolved
+* the settled transient is written out as nodesets, and signoff runs this deck as run.sp
+tran 2n 8u 0 10n
+meas tran vout_settled find v(vout) at=8u
+set vout_settled_value = $&vout_settled
+wrnodev receive.ic
+shell sed -e s/^.ic/.nodeset/ receive.ic > receive_nodeset.spice
+shell sed -e /^.control/,/^.endc/d run.sp | grep -v -x -e .end > receive_op.sp
+shell cat receive_nodeset.spice >> receive_op.sp
+source receive_op.sp
+op
+let op_error_mv = 1e3 * abs(v(vout) - $vout_settled_value)
+print op_error_mv
+
+* high range
+let scale = 1 - 2.47e-3 * (v(temperature) - 25) + 2.7e-6 * (v(temperature) - 25)^2
+set scale_value = $&scale
+ac dec 40 100 200meg
+let zt = db(v(vout))
+meas ac zt_high_dbohm find zt at=2.6meg
+meas ac zt_flat find zt at=1k
+let zt_cut = zt_flat - 3
+meas ac bw_high when zt=zt_cut cross=last
+let bw_high_mhz = bw_high / 1e6
+let zt_ohm = mag(v(vout))
+meas ac rf_model find zt_ohm at=100
+set rf_model_value = $&rf_model
+print zt_high_dbohm bw_high_mhz
+
+* low range
+alter vrange dc = vdd_value
+op
+ac dec 40 100 200meg
+let zt = db(v(vout))
+meas ac zt_low_dbohm find zt at=2.6meg
+meas ac zt_flat find zt at=1k
+let zt_cut = zt_flat - 3
+meas ac bw_low when zt=zt_cut cross=last
+let bw_low_mhz = bw_low / 1e6
+print zt_low_dbohm bw_low_mhz
+
+* rf at its true value
+* two trial lengths give the resistance per micron, then rf is scaled by the kit's coefficient
+alterparam preamp rf_length = 10
+reset
+op
+ac lin 1 100 100
+let rf_short = mag(v(vout))
+set rf_short_value = $&rf_short
+alterparam preamp rf_length = 20
+reset
+op
+ac lin 1 100 100
+let per_micron = (mag(v(vout)) - $rf_short_value) / 10
+let length_true = 10 + ($scale_value * $rf_model_value - $rf_short_value) / per_micron
+set length_true_value = $&length_true
+alterparam preamp rf_length = $length_true_value
+reset
+op
+ac dec 40 100 200meg
+let zt = db(v(vout))
+meas ac zt_true_dbohm find zt at=2.6meg
+meas ac zt_flat find zt at=1k
+let zt_cut = zt_flat - 3
+meas ac bw_true when zt=zt_cut cross=last
+let bw_true_mhz = bw_true / 1e6
+let zt_ohm = mag(v(vout))
+meas ac rf_true find zt_ohm at=100
+let rf_true_kohm = rf_true / 1e3
+let rf_model_kohm = $rf_model_value / 1e3
+print zt_true_dbohm bw_true_mhz rf_model_kohm rf_true_kohm
+.endc
+
+.end

@@ -1,0 +1,126 @@
+noise bench: input-referred current noise at the transducer node in receive mode
+
+.include spice/channel.spice
+.include benches/parts.spice
+
+* supplies from zero, then transmit idle, then receive with its reset pulse
+* the dc values hold the same receive state for the operating point
+Vdd vdd 0 dc {vdd} pwl(0 0 100n 0 300n {vdd})
+Vhv vhv 0 dc {vhv} pwl(0 0 400n 0 1.4u {vhv})
+
+* logic inputs, each through 100 ohm and a buffer
+Vtx_high tx_high_source 0 0
+Rtx_high tx_high_source tx_high_drive 100
+Xtx_high tx_high_drive tx_high vdd 0 logic_buffer
+Vtx_low tx_low_source 0 dc 0 pwl(0 0 300n 0 300.3n {vdd} 1.5u {vdd} 1.5003u 0)
+Rtx_low tx_low_source tx_low_drive 100
+Xtx_low tx_low_drive tx_low vdd 0 logic_buffer
+Vrx rx_source 0 dc {vdd} pwl(0 0 1.54u 0 1.5403u {vdd})
+Rrx rx_source rx_drive 100
+Xrx rx_drive rx vdd 0 logic_buffer
+Vrx_reset rx_reset_source 0 dc 0 pwl(0 0 1.54u 0 1.5403u {vdd} 1.732u {vdd} 1.7323u 0)
+Rrx_reset rx_reset_source rx_reset_drive 100
+Xrx_reset rx_reset_drive rx_reset vdd 0 logic_buffer
+Vrange range_source 0 0
+Rrange range_source range_drive 100
+Xrange range_drive range_low vdd 0 logic_buffer
+
+* channel, transducer, load and echo
+Xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
+Xtransducer out 0 transducer_quiet
+Cload vout 0 3p
+Iecho 0 out dc 0 ac 1
+
+* noise of rf and of the receive switch channel, added from the operating point
+* the kit's res_xhigh_po body is a behavioural source with no noise, so only its heads show up as rf_kit_fa
+* a fully on nfet_g5v0d10v5 gives negative channel noise, which is taken out of the total
+* each source passes 1 mS times the open-circuit noise of its resistor, so a resistor of 1 / (1 uS * R) gives 4kT/R
+Rrf_noise rf_noise 0 1meg
+Grf_noise xdut.foot vout rf_noise 0 1m
+Rswitch_noise switch_noise 0 1meg
+Gswitch_noise out xdut.foot switch_noise 0 1m
+
+* temperature for the kit's resistor coefficient
+Btemperature temperature 0 V = temper
+Rtemperature temperature 0 1k
+
+.options sparse
+
+.control
+set num_threads=1
+set sqrnoise
+
+* operating point from a transient into receive
+* a plain operating point can land on a false state of res_xhigh_po and leaves the latches unresolved
+* the settled transient is written out as nodesets, and signoff runs this deck as run.sp
+tran 2n 8u 0 10n
+meas tran vout_settled find v(vout) at=8u
+set vout_settled_value = $&vout_settled
+wrnodev receive.ic
+shell sed -e s/^.ic/.nodeset/ receive.ic > receive_nodeset.spice
+shell sed -e /^.control/,/^.endc/d run.sp | grep -v -x -e .end > receive_op.sp
+shell cat receive_nodeset.spice >> receive_op.sp
+source receive_op.sp
+op
+let op_error_mv = 1e3 * abs(v(vout) - $vout_settled_value)
+print op_error_mv
+
+* values set by the operating point
+let scale = 1 - 2.47e-3 * (v(temperature) - 25) + 2.7e-6 * (v(temperature) - 25)^2
+set scale_value = $&scale
+let kelvin = v(temperature) + 273.15
+set kelvin_value = $&kelvin
+let channel_ohm = 1 / @m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5[gds] + 1 / @m.xdut.xdrv.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds] + 1 / (@m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xdrv.xmn4.msky130_fd_pr__nfet_g5v0d10v5[gds])
+set channel_value = $&channel_ohm
+ac lin 1 100 100
+let rf_model = mag(v(vout))
+set rf_model_value = $&rf_model
+
+* high range, rf as ngspice has it
+alter rrf_noise = 1e6 / $rf_model_value
+alter rswitch_noise = 1e6 / $channel_value
+noise v(vout) iecho lin 1 2.6meg 2.6meg 1
+let kit_switch = onoise.m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn2.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn4.msky130_fd_pr__nfet_g5v0d10v5.id
+let gain_squared = onoise_spectrum / inoise_spectrum
+let noise_fa = 1e15 * sqrt((onoise_spectrum - kit_switch) / gain_squared)
+let rf_fa = 1e15 * sqrt(onoise_rrf_noise / gain_squared)
+let rf_kit_fa = 1e15 * sqrt((onoise_r.xdut.xpre.xrf.x0.rend1 + onoise_r.xdut.xpre.xrf.x0.rend2) / gain_squared)
+let rf_expected_fa = 1e15 * sqrt(4 * 1.380649e-23 * $kelvin_value / $rf_model_value)
+let switch_fa = 1e15 * sqrt(onoise_rswitch_noise / gain_squared)
+let switch_kit_fa = 1e15 * kit_switch / abs(kit_switch) * sqrt(abs(kit_switch) / gain_squared)
+let amplifier_fa = 1e15 * sqrt((onoise.m.xdut.xpre.xmn.msky130_fd_pr__nfet_01v8_lvt + onoise.m.xdut.xpre.xmsource.msky130_fd_pr__pfet_01v8_lvt + onoise.m.xdut.xpre.xmp.msky130_fd_pr__pfet_01v8_lvt) / gain_squared)
+let switch_ohm = $channel_value
+let rf_kohm = $rf_model_value / 1e3
+print noise_fa rf_fa rf_expected_fa rf_kit_fa switch_fa switch_kit_fa switch_ohm amplifier_fa rf_kohm
+
+* rf at its true value, from two trial lengths as in the ac bench
+alterparam preamp rf_length = 10
+reset
+op
+ac lin 1 100 100
+let rf_short = mag(v(vout))
+set rf_short_value = $&rf_short
+alterparam preamp rf_length = 20
+reset
+op
+ac lin 1 100 100
+let per_micron = (mag(v(vout)) - $rf_short_value) / 10
+let length_true = 10 + ($scale_value * $rf_model_value - $rf_short_value) / per_micron
+set length_true_value = $&length_true
+alterparam preamp rf_length = $length_true_value
+reset
+op
+ac lin 1 100 100
+let rf_true = mag(v(vout))
+set rf_true_value = $&rf_true
+alter rrf_noise = 1e6 / $rf_true_value
+alter rswitch_noise = 1e6 / $channel_value
+noise v(vout) iecho lin 1 2.6meg 2.6meg 1
+let kit_switch = onoise.m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn2.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn4.msky130_fd_pr__nfet_g5v0d10v5.id
+let gain_squared = onoise_spectrum / inoise_spectrum
+let noise_true_fa = 1e15 * sqrt((onoise_spectrum - kit_switch) / gain_squared)
+let rf_true_kohm = $rf_true_value / 1e3
+print noise_true_fa rf_true_kohm
+.endc
+
+.end

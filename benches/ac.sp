@@ -42,15 +42,15 @@ set num_threads=1
 save v(vout) v(temperature)
 
 * operating point from a transient into receive
-* a plain operating point can land on a false state of res_xhigh_po and leaves the latches unresolved
-* the settled transient is written out as nodesets, and signoff runs this deck as run.sp
-tran 2n 8u 0 10n
+* the transient starts from zero (uic) because ngspice would start it from the dc values
+* a plain operating point can land on a false state of res_xhigh_po and leaves the latches unresolved,
+* so the settled transient is written out as nodesets (signoff runs this deck as run.sp)
+tran 2n 8u 0 10n uic
 meas tran vout_settled find v(vout) at=8u
 set vout_settled_value = $&vout_settled
 wrnodev receive.ic
-shell sed -e s/^.ic/.nodeset/ receive.ic > receive_nodeset.spice
-shell sed -e /^.control/,/^.endc/d run.sp | grep -v -x -e .end > receive_op.sp
-shell cat receive_nodeset.spice >> receive_op.sp
+shell sh -c "sed -e s/^.ic/.nodeset/ receive.ic > receive_nodeset.spice"
+shell sh -c "sed -e /^.control/,/^.endc/d run.sp | grep -v -x -e .end | cat - receive_nodeset.spice > receive_op.sp"
 source receive_op.sp
 op
 let op_error_mv = 1e3 * abs(v(vout) - $vout_settled_value)

@@ -5,7 +5,7 @@
 * pulser rails and drive
 xrails VHV VQ VMID VHALF VHVL VSS rails
 xilk tx_high tx_low rx G1 H1 ENH ENL RXL MFG IBH IBL VDD VHV VSS interlock
-xlsh ENH H1 H1B VHVL VDD VHV VSS level_shifter_high
+xlsh ENH H1 VHVL VDD VHV VSS level_shifter_high
 xlsg ENL G1 G1B VDD VMID VSS level_shifter_low
 xlsr RXL RXH RXHB VDD VMID VSS level_shifter_low
 xdrv OUT FOOT H1 G1 RXH MFG VQ VMID VHALF VHVL VHV VSS driver_switch

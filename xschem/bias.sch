@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 sig_type=std_logic lab=DEGEN}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {four times mn1} 1130 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 0 0 0 {name=RBIAS L=3.9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 -30 0 0 {name=l17 sig_type=std_logic lab=DEGEN}
-C {devices/lab_pin.sym} 1440 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 -30 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 30 0 0 {name=l18 sig_type=std_logic lab=DEGEN}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {about 29 kohm, the same material as rf} 1490 40 0 0 0.2 0.2 {}
+T {about 29 kohm of the same material as rf, second terminal on vss, which keeps ngspice out of a false state at hundreds of kV} 1490 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSTARTLOAD L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=VSS}

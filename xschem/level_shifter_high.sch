@@ -6,11 +6,10 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=H}
-C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=HB}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VCAS}
-C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VHV}
-C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VHVL}
+C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VHV}
+C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
@@ -21,67 +20,74 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MN1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=M1}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 0 0 0 {name=MN1 L=4 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=DOWN}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {thin-oxide input} 550 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=M2}
+T {long, about 25 uA a leg} 550 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 0 0 0 {name=MN2 L=4 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1040 0 0 0 {name=MN3 L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l19 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {keeps m1 under vdd} 1070 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1300 0 0 0 {name=MN4 L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d16v0.sym} 0 220 0 0 {name=MC1 L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l25 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=H}
-T {cascode stops h one vgs over vcas} 30 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNC1 model=model__parasitic__diode_ps2dn area=27.3 perim=21.8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 250 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 190 0 0 {name=l30 sig_type=std_logic lab=H}
-C {sky130_fd_pr/pfet_g5v0d16v0.sym} 520 220 0 0 {name=MC2 L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 540 250 0 0 {name=l31 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 500 220 0 0 {name=l32 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=HB}
-C {devices/lab_pin.sym} 540 220 0 0 {name=l34 sig_type=std_logic lab=HB}
-C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNC2 model=model__parasitic__diode_ps2dn area=27.3 perim=21.8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 250 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 190 0 0 {name=l36 sig_type=std_logic lab=HB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MP1 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 250 0 0 {name=l37 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 1020 220 0 0 {name=l38 sig_type=std_logic lab=HB}
-C {devices/lab_pin.sym} 1060 190 0 0 {name=l39 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 1060 220 0 0 {name=l40 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNP1 model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 250 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 190 0 0 {name=l42 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MP2 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 250 0 0 {name=l43 sig_type=std_logic lab=HB}
-C {devices/lab_pin.sym} 1540 220 0 0 {name=l44 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 1580 190 0 0 {name=l45 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNP2 model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 250 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 190 0 0 {name=l48 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 440 0 0 {name=MP3 L=8 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l49 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l50 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l51 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l52 sig_type=std_logic lab=VHV}
-T {weak keeper, h rests at vhv without vdd} 30 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 440 0 0 {name=DNP3 model=model__parasitic__diode_ps2dn area=27.1 perim=27.2 spiceprefix=X}
-C {devices/lab_pin.sym} 260 470 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 410 0 0 {name=l54 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MP1 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l19 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNP1 model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
+C {devices/lab_pin.sym} 260 250 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 190 0 0 {name=l22 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=MP2 L=0.5 W=8 nf=2 mult=1 ad=2.4 as=4.8 pd=9.2 ps=18.4 nrd=0.075 nrs=0.075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 540 250 0 0 {name=l23 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 500 220 0 0 {name=l24 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 540 190 0 0 {name=l25 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 540 220 0 0 {name=l26 sig_type=std_logic lab=VHV}
+T {times four for a fast h1 edge} 550 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNP2 model=model__parasitic__diode_ps2dn area=32.4 perim=22.8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 250 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 190 0 0 {name=l28 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MP3 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 250 0 0 {name=l29 sig_type=std_logic lab=DOWN}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l30 sig_type=std_logic lab=DOWN}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l31 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1060 220 0 0 {name=l32 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNP3 model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 250 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 190 0 0 {name=l34 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MP4 L=0.5 W=4 nf=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l35 sig_type=std_logic lab=SINK}
+C {devices/lab_pin.sym} 1540 220 0 0 {name=l36 sig_type=std_logic lab=DOWN}
+C {devices/lab_pin.sym} 1580 190 0 0 {name=l37 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1580 220 0 0 {name=l38 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNP4 model=model__parasitic__diode_ps2dn area=22.2 perim=19.4 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 190 0 0 {name=l40 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 440 0 0 {name=MN3 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 410 0 0 {name=l41 sig_type=std_logic lab=SINK}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l42 sig_type=std_logic lab=SINK}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l43 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 20 440 0 0 {name=l44 sig_type=std_logic lab=VHVL}
+T {isolated p-wells at vhvl} 30 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 260 440 0 0 {name=DNN3 model=model__parasitic__diode_ps2dn area=45.6 perim=31.4 spiceprefix=X}
+C {devices/lab_pin.sym} 260 470 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 410 0 0 {name=l46 sig_type=std_logic lab=SINK}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 440 0 0 {name=MN4 L=0.5 W=4 nf=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 540 410 0 0 {name=l47 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 500 440 0 0 {name=l48 sig_type=std_logic lab=SINK}
+C {devices/lab_pin.sym} 540 470 0 0 {name=l49 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 540 440 0 0 {name=l50 sig_type=std_logic lab=VHVL}
+T {h stops at vhvl} 550 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 780 440 0 0 {name=DNN4 model=model__parasitic__diode_ps2dn area=61 perim=35.4 spiceprefix=X}
+C {devices/lab_pin.sym} 780 470 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 410 0 0 {name=l52 sig_type=std_logic lab=H}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 440 0 0 {name=MP5 L=20 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 470 0 0 {name=l53 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 1020 440 0 0 {name=l54 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 1060 410 0 0 {name=l55 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1060 440 0 0 {name=l56 sig_type=std_logic lab=VHV}
+T {weak keeper, h rests at vhv without vdd} 1070 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1300 440 0 0 {name=DNP5 model=model__parasitic__diode_ps2dn area=56.1 perim=51.2 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 470 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 410 0 0 {name=l58 sig_type=std_logic lab=VHV}

@@ -12,41 +12,41 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=IBP}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=VSS}
 C {devices/code_shown.sym} -400 -420 0 0 {name=RF_LENGTH only_toplevel=false value=".param rf_length=16.1"}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {diode for the 10 uA from the bias cell} 50 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=RFILTER L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=RFILTER L=77 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l5 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l6 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {about 100 kohm, noisy in the model unlike xhigh_po} 410 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MGATECAP L=20 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {about 70 kohm, noisy in the model unlike xhigh_po} 410 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MGATECAP L=20 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
-T {about 20 pF, puts the mirror pole near 80 kHz} 770 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MSOURCE L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {about 20 pF, lvt so it stays inverted, mirror pole near 110 kHz} 770 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MSOURCE L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
-T {40 times md for 400 uA, long for a low noise gm} 1130 40 0 0 0.2 0.2 {}
+T {40 times md for 400 uA, stays saturated at ss_hot} 1130 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l16 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l18 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
 T {wide for a low source voltage at ss_cold} 1490 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MPC L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MPC L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l20 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l22 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {gate on vss holds its source about 0.2 V over vout} 50 260 0 0 0.2 0.2 {}
+T {narrow, so its gate on vss holds y about 0.25 V over vout} 50 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 220 0 0 {name=MNC L=0.25 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l24 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l25 sig_type=std_logic lab=VCN}
@@ -59,29 +59,29 @@ C {devices/lab_pin.sym} 700 220 0 0 {name=l29 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 220 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {near weak inversion for about 9 mS at 400 uA} 770 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=MCASCODE L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=MCASCODE L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l33 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1100 250 0 0 {name=l34 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1100 220 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {10 uA for the cascode gate} 1130 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 220 0 0 {name=MCASCODEDIODE L=0.25 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 220 0 0 {name=MCASCODEDIODE L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 190 0 0 {name=l36 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1420 220 0 0 {name=l37 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1460 250 0 0 {name=l38 sig_type=std_logic lab=CASCODE_SOURCE}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {mnc at 1/35 of its width, so the same current density} 1490 260 0 0 0.2 0.2 {}
+T {mnc at 1/40 of its width, so the same current density} 1490 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 440 0 0 {name=RCASCODE L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l40 sig_type=std_logic lab=CASCODE_SOURCE}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {about 25 kohm, holds x about 0.25 V over vss} 50 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=MCASCODECAP L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 440 0 0 {name=MCASCODECAP L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 410 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 440 0 0 {name=l44 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 380 470 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {about 10 pF, shorts the diode noise at 2.6 MHz} 410 480 0 0 0.2 0.2 {}
+T {about 10 pF, lvt so it stays inverted at ss_cold} 410 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 440 0 0 {name=RF L='rf_length' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 410 0 0 {name=l47 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l48 sig_type=std_logic lab=VOUT}

@@ -36,7 +36,7 @@ Cload vout 0 3p
 .control
 set num_threads=1
 save v(vout) v(xdut.foot) i(vdd)
-tran 2n 14u 0 10n
+tran 2n 14u 0 10n uic
 
 * supply power over the last 2 us, with the buffers idle
 meas tran vdd_current avg i(vdd) from=12u to=14u

@@ -3,9 +3,9 @@ startup bench: bias settling after the receiver supply ramp
 .include spice/channel.spice
 .include benches/parts.spice
 
-* vdd reaches its corner value at 1 us
+* both supplies reach their corner values at 1 us
 Vdd vdd 0 pwl(0 0 1u {vdd})
-Vhv vhv 0 {vhv}
+Vhv vhv 0 pwl(0 0 1u {vhv})
 
 * logic inputs in receive, each through 100 ohm and a buffer
 Vtx_high tx_high_source 0 0
@@ -31,7 +31,7 @@ Cload vout 0 3p
 .control
 set num_threads=1
 save i(vdd)
-tran 5n 30u 0 20n
+tran 5n 30u 0 20n uic
 
 * the whole supply current, so the preamplifier mirror filter counts as well
 meas tran final_current avg i(vdd) from=28u to=30u

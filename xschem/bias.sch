@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 1440 -30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l18 sig_type=std_logic lab=DEGEN}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {about 29 kohm of the same material as rf, second terminal on vss, which keeps ngspice out of a false state at hundreds of kV} 1490 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSTARTLOAD L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSTARTLOAD L=8 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l22 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {weak pull-up, about 1.4 uA} 50 260 0 0 0.2 0.2 {}
+T {weak pull-up, about 3 uA, a size whose model is valid at ss} 50 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=MSTARTSENSE L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l24 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l25 sig_type=std_logic lab=NGATE}

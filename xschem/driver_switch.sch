@@ -130,77 +130,85 @@ C {devices/lab_pin.sym} 800 880 0 0 {name=l76 sig_type=std_logic lab=W1}
 C {sky130_fd_pr/diode.sym} 1040 880 0 0 {name=DN1 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 910 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 850 0 0 {name=l78 sig_type=std_logic lab=W1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 880 0 0 {name=MA2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 910 0 0 {name=l79 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1280 880 0 0 {name=l80 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1320 850 0 0 {name=l81 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1320 880 0 0 {name=l82 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 880 0 0 {name=MB2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 910 0 0 {name=l83 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1540 880 0 0 {name=l84 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1580 850 0 0 {name=l85 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1580 880 0 0 {name=l86 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 880 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 910 0 0 {name=l87 sig_type=std_logic lab=W2}
-C {devices/lab_pin.sym} 1800 880 0 0 {name=l88 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1840 850 0 0 {name=l89 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1840 880 0 0 {name=l90 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l91 sig_type=std_logic lab=W2}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l92 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l93 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l94 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/diode.sym} 260 1100 0 0 {name=DN2 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1130 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 1070 0 0 {name=l96 sig_type=std_logic lab=W2}
+C {devices/capa.sym} 1300 880 0 0 {name=CWE1 value=5f m=1}
+C {devices/lab_pin.sym} 1300 850 0 0 {name=l79 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 1300 910 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1330 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 880 0 0 {name=MA2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 910 0 0 {name=l81 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 1540 880 0 0 {name=l82 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l83 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1580 880 0 0 {name=l84 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 880 0 0 {name=MB2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 910 0 0 {name=l85 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1800 880 0 0 {name=l86 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1840 850 0 0 {name=l87 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 1840 880 0 0 {name=l88 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l89 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l90 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l91 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l92 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1100 0 0 {name=MT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1130 0 0 {name=l93 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} 240 1100 0 0 {name=l94 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 280 1070 0 0 {name=l95 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l96 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/diode.sym} 520 1100 0 0 {name=DN2 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1130 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1070 0 0 {name=l98 sig_type=std_logic lab=W2}
+C {devices/capa.sym} 780 1100 0 0 {name=CWE2 value=5f m=1}
+C {devices/lab_pin.sym} 780 1070 0 0 {name=l99 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} 780 1130 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {estimated wire load} 810 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CTOP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1290 0 0 {name=l97 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 0 1350 0 0 {name=l98 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 0 1290 0 0 {name=l101 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 1350 0 0 {name=l102 sig_type=std_logic lab=G3}
 T {bridge, larger than cbot by the gate load of g3} 30 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1320 0 0 {name=CBOT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1290 0 0 {name=l99 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 260 1350 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=10 nf=1 mult=1 ad=6 as=6 pd=21.2 ps=21.2 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1290 0 0 {name=l101 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 500 1320 0 0 {name=l102 sig_type=std_logic lab=RXH}
-C {devices/lab_pin.sym} 540 1350 0 0 {name=l103 sig_type=std_logic lab=VQ}
-C {devices/lab_pin.sym} 540 1320 0 0 {name=l104 sig_type=std_logic lab=VQ}
-T {holds g3 at vq in receive, 16 V for the g3 swing} 550 1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 1290 0 0 {name=l103 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 260 1350 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1290 0 0 {name=l105 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 500 1320 0 0 {name=l106 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 540 1350 0 0 {name=l107 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 540 1320 0 0 {name=l108 sig_type=std_logic lab=VQ}
+T {holds g3 at vq whenever g1 is on, about 80 uA} 550 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1290 0 0 {name=l105 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 760 1320 0 0 {name=l106 sig_type=std_logic lab=RXH}
-C {devices/lab_pin.sym} 800 1350 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 800 1320 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 1290 0 0 {name=l109 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 760 1320 0 0 {name=l110 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 800 1350 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 1320 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {opens the cut in receive} 810 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1320 0 0 {name=MGE L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1350 0 0 {name=l109 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1020 1320 0 0 {name=l110 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1060 1290 0 0 {name=l111 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1060 1320 0 0 {name=l112 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1060 1350 0 0 {name=l113 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1020 1320 0 0 {name=l114 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1060 1290 0 0 {name=l115 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1060 1320 0 0 {name=l116 sig_type=std_logic lab=G3}
 T {gcn follows g3 in transmit} 1070 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1300 1320 0 0 {name=DNGE model=model__parasitic__diode_ps2dn area=58 perim=51.4 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1350 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 1290 0 0 {name=l114 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1300 1350 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1290 0 0 {name=l118 sig_type=std_logic lab=G3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1320 0 0 {name=CGC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1290 0 0 {name=l115 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1560 1350 0 0 {name=l116 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1560 1290 0 0 {name=l119 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1560 1350 0 0 {name=l120 sig_type=std_logic lab=GCN}
 C {devices/capa.sym} 0 1540 0 0 {name=CW1 value=200f m=1}
-C {devices/lab_pin.sym} 0 1510 0 0 {name=l117 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 1510 0 0 {name=l121 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {estimated wire load} 30 1580 0 0 0.2 0.2 {}
 C {devices/capa.sym} 260 1540 0 0 {name=CW2 value=50f m=1}
-C {devices/lab_pin.sym} 260 1510 0 0 {name=l119 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 260 1570 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 1510 0 0 {name=l123 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 260 1570 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {estimated wire load} 290 1580 0 0 0.2 0.2 {}
 C {devices/capa.sym} 520 1540 0 0 {name=CW3 value=20f m=1}
-C {devices/lab_pin.sym} 520 1510 0 0 {name=l121 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 520 1570 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1510 0 0 {name=l125 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 520 1570 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {estimated wire load} 550 1580 0 0 0.2 0.2 {}
 C {devices/capa.sym} 780 1540 0 0 {name=CW4 value=20f m=1}
-C {devices/lab_pin.sym} 780 1510 0 0 {name=l123 sig_type=std_logic lab=H1}
-C {devices/lab_pin.sym} 780 1570 0 0 {name=l124 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 780 1510 0 0 {name=l127 sig_type=std_logic lab=H1}
+C {devices/lab_pin.sym} 780 1570 0 0 {name=l128 sig_type=std_logic lab=VHV}
 T {estimated wire load} 810 1580 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 1540 0 0 {name=CW5 value=20f m=1}
-C {devices/lab_pin.sym} 1040 1510 0 0 {name=l125 sig_type=std_logic lab=RXH}
-C {devices/lab_pin.sym} 1040 1570 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1040 1510 0 0 {name=l129 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1040 1570 0 0 {name=l130 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1070 1580 0 0 0.2 0.2 {}

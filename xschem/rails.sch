@@ -10,109 +10,93 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VMID}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VHALF}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VHVL}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VHV}
-T {equal elements set the taps by count} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNR8 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+T {equal elements set the taps by count, about 150 uA so the loads barely move them} 30 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNR8 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l6 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l10 sig_type=std_logic lab=R7}
-C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DNR7 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DNR7 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=R7}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l13 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=R6}
-C {sky130_fd_pr/diode.sym} 1300 0 0 0 {name=DNR6 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1300 0 0 0 {name=DNR6 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l18 sig_type=std_logic lab=R6}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MR5 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MR5 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l19 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l20 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l21 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=VHVL}
-C {sky130_fd_pr/diode.sym} 1820 0 0 0 {name=DNR5 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1820 0 0 0 {name=DNR5 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l24 sig_type=std_logic lab=VHVL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MR4 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MR4 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l25 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNR4 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNR4 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l30 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l31 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l32 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l34 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNR3 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNR3 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 190 0 0 {name=l36 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MR2 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MR2 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 250 0 0 {name=l37 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l38 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l39 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l40 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNR2 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNR2 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l42 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MR1 L=1 W=1.5 nf=1 mult=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 nrd=0.4 nrs=0.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MR1 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 220 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 190 0 0 {name=l45 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 sig_type=std_logic lab=R1}
-C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNR1 model=model__parasitic__diode_ps2dn area=14.7 perim=15.4 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNR1 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l48 sig_type=std_logic lab=R1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 440 0 0 {name=MC8 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l49 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l50 sig_type=std_logic lab=R7}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l51 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l52 sig_type=std_logic lab=VHV}
-T {equal bridges, about 5 pF each} 30 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 440 0 0 {name=MC7 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 470 0 0 {name=l53 sig_type=std_logic lab=R7}
-C {devices/lab_pin.sym} 240 440 0 0 {name=l54 sig_type=std_logic lab=R6}
-C {devices/lab_pin.sym} 280 410 0 0 {name=l55 sig_type=std_logic lab=R7}
-C {devices/lab_pin.sym} 280 440 0 0 {name=l56 sig_type=std_logic lab=R7}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 440 0 0 {name=MC6 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 540 470 0 0 {name=l57 sig_type=std_logic lab=R6}
-C {devices/lab_pin.sym} 500 440 0 0 {name=l58 sig_type=std_logic lab=VHVL}
-C {devices/lab_pin.sym} 540 410 0 0 {name=l59 sig_type=std_logic lab=R6}
-C {devices/lab_pin.sym} 540 440 0 0 {name=l60 sig_type=std_logic lab=R6}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 440 0 0 {name=MC5 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l61 sig_type=std_logic lab=VHVL}
-C {devices/lab_pin.sym} 760 440 0 0 {name=l62 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 800 410 0 0 {name=l63 sig_type=std_logic lab=VHVL}
-C {devices/lab_pin.sym} 800 440 0 0 {name=l64 sig_type=std_logic lab=VHVL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 440 0 0 {name=MC4 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 470 0 0 {name=l65 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l66 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 1060 410 0 0 {name=l67 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1060 440 0 0 {name=l68 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 440 0 0 {name=MC3 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 470 0 0 {name=l69 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 1280 440 0 0 {name=l70 sig_type=std_logic lab=VQ}
-C {devices/lab_pin.sym} 1320 410 0 0 {name=l71 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 1320 440 0 0 {name=l72 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 440 0 0 {name=MC2 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 470 0 0 {name=l73 sig_type=std_logic lab=VQ}
-C {devices/lab_pin.sym} 1540 440 0 0 {name=l74 sig_type=std_logic lab=R1}
-C {devices/lab_pin.sym} 1580 410 0 0 {name=l75 sig_type=std_logic lab=VQ}
-C {devices/lab_pin.sym} 1580 440 0 0 {name=l76 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 440 0 0 {name=MC1 L=20 W=80 nf=4 mult=1 ad=24 as=36 pd=82.4 ps=123.6 nrd=0.0075 nrs=0.0075 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 470 0 0 {name=l77 sig_type=std_logic lab=R1}
-C {devices/lab_pin.sym} 1800 440 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1840 410 0 0 {name=l79 sig_type=std_logic lab=R1}
-C {devices/lab_pin.sym} 1840 440 0 0 {name=l80 sig_type=std_logic lab=R1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CB8 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l49 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l50 sig_type=std_logic lab=R7}
+T {equal bridges, about 10 pF each} 30 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=CB7 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 410 0 0 {name=l51 sig_type=std_logic lab=R7}
+C {devices/lab_pin.sym} 260 470 0 0 {name=l52 sig_type=std_logic lab=R6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=CB6 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 410 0 0 {name=l53 sig_type=std_logic lab=R6}
+C {devices/lab_pin.sym} 520 470 0 0 {name=l54 sig_type=std_logic lab=VHVL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=CB5 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 410 0 0 {name=l55 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 780 470 0 0 {name=l56 sig_type=std_logic lab=VHALF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CB4 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 410 0 0 {name=l57 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 1040 470 0 0 {name=l58 sig_type=std_logic lab=VMID}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=CB3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 410 0 0 {name=l59 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1300 470 0 0 {name=l60 sig_type=std_logic lab=VQ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 440 0 0 {name=CB2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 410 0 0 {name=l61 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 1560 470 0 0 {name=l62 sig_type=std_logic lab=R1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 440 0 0 {name=CB1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 410 0 0 {name=l63 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 1820 470 0 0 {name=l64 sig_type=std_logic lab=VSS}

@@ -1,14 +1,18 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := driver_switch rails interlock level_shifter_high level_shifter_low preamp bias
-SCHEMATICS := $(wildcard $(LEAVES:%=xschem/%.sch))
-NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist clean
+.PHONY: all netlist cosim channel test test-measure signoff clean
 
-all: netlist
+all: channel
 
 netlist: $(NETLISTS)
+
+cosim: build/cosim/sequencer.vvp
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -16,6 +20,28 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $<
 	@test -s $@
+
+build/cosim/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $<
+
+# whole channel at typical, with a plot of OUT and VOUT
+channel: netlist cosim
+	signoff sim signoff/channel.toml channel --corner tt
+	tclsh benches/plot_channel.tcl $(CHANNEL_RUN)/channel.raw build/channel.png
+
+signoff: netlist cosim
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test-measure:
+	tclsh tests/run.tcl
+
+test: signoff test-measure
 
 clean:
 	rm -rf build

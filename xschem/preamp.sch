@@ -18,23 +18,23 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {diode for the 10 uA from the bias cell} 50 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=RFILTER L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=RFILTER L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l5 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l6 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {about 100 kohm, noisy in the model unlike xhigh_po} 410 40 0 0 0.2 0.2 {}
+T {about 80 kohm, noisy in the model unlike xhigh_po} 410 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MGATECAP L=20 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
-T {about 20 pF, lvt so it stays inverted, mirror pole near 80 kHz} 770 40 0 0 0.2 0.2 {}
+T {about 20 pF, lvt so it stays inverted, mirror pole near 100 kHz} 770 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MSOURCE L=1 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
-T {45 times md for 450 uA, stays saturated at ss_hot} 1130 40 0 0 0.2 0.2 {}
+T {45 times md, about 420 uA, saturated at ss_hot} 1130 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l16 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l17 sig_type=std_logic lab=IN}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 740 190 0 0 {name=l28 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l29 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 220 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {weak inversion for about 10 mS at 450 uA} 770 260 0 0 0.2 0.2 {}
+T {near weak inversion, about 9 mS at tt} 770 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=MCASCODE L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l33 sig_type=std_logic lab=GP}

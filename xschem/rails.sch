@@ -100,3 +100,31 @@ C {devices/lab_pin.sym} 1560 470 0 0 {name=l62 sig_type=std_logic lab=R1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 440 0 0 {name=CB1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 410 0 0 {name=l63 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1820 470 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=MD1 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l66 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 20 690 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {vmid decoupling against the mn2 gate charge} 30 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 660 0 0 {name=MD2 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 630 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 660 0 0 {name=l70 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 280 690 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 660 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 660 0 0 {name=MD3 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 540 690 0 0 {name=l73 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 500 660 0 0 {name=l74 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l75 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 540 660 0 0 {name=l76 sig_type=std_logic lab=VHV}
+T {vhvl decoupling against the mp2 gate charge} 550 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 780 660 0 0 {name=DND3 model=model__parasitic__diode_ps2dn area=2343.6 perim=227.6 spiceprefix=X}
+C {devices/lab_pin.sym} 780 690 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 630 0 0 {name=l78 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 660 0 0 {name=MD4 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 690 0 0 {name=l79 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1020 660 0 0 {name=l80 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 1060 630 0 0 {name=l81 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1060 660 0 0 {name=l82 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/diode.sym} 1300 660 0 0 {name=DND4 model=model__parasitic__diode_ps2dn area=2343.6 perim=227.6 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 690 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l84 sig_type=std_logic lab=VHV}

@@ -1,0 +1,70 @@
+supply: both power-up orders, inputs at their reset levels
+
+.include spice/channel.spice
+.include benches/parts.spice
+
+* vhv first, vdd 1 us later
+VHVA vhva 0 pwl(0 0 200n {vhv})
+VDDA vdda 0 pwl(0 0 1000n 0 1200n {vdd})
+xa outa vouta tx_higha tx_lowa rxa rx_reseta range_lowa vdda vhva 0 channel
+xloada outa 0 transducer
+cloada vouta 0 3p
+
+* vdd first, vhv 1 us later
+VDDB vddb 0 pwl(0 0 200n {vdd})
+VHVB vhvb 0 pwl(0 0 1000n 0 1200n {vhv})
+xb outb voutb tx_highb tx_lowb rxb rx_resetb range_lowb vddb vhvb 0 channel
+xloadb outb 0 transducer
+cloadb voutb 0 3p
+
+* reset levels through a source resistance and a buffer on each side own supply
+Vtx_higha in_tx_higha 0 0
+Rs_tx_higha in_tx_higha drive_tx_higha 100
+xbuf_tx_higha drive_tx_higha tx_higha vdda 0 logic_buffer
+Vtx_lowa in_tx_lowa 0 {vdd}
+Rs_tx_lowa in_tx_lowa drive_tx_lowa 100
+xbuf_tx_lowa drive_tx_lowa tx_lowa vdda 0 logic_buffer
+Vrxa in_rxa 0 0
+Rs_rxa in_rxa drive_rxa 100
+xbuf_rxa drive_rxa rxa vdda 0 logic_buffer
+Vrx_reseta in_rx_reseta 0 0
+Rs_rx_reseta in_rx_reseta drive_rx_reseta 100
+xbuf_rx_reseta drive_rx_reseta rx_reseta vdda 0 logic_buffer
+Vrange_lowa in_range_lowa 0 0
+Rs_range_lowa in_range_lowa drive_range_lowa 100
+xbuf_range_lowa drive_range_lowa range_lowa vdda 0 logic_buffer
+Vtx_highb in_tx_highb 0 0
+Rs_tx_highb in_tx_highb drive_tx_highb 100
+xbuf_tx_highb drive_tx_highb tx_highb vddb 0 logic_buffer
+Vtx_lowb in_tx_lowb 0 {vdd}
+Rs_tx_lowb in_tx_lowb drive_tx_lowb 100
+xbuf_tx_lowb drive_tx_lowb tx_lowb vddb 0 logic_buffer
+Vrxb in_rxb 0 0
+Rs_rxb in_rxb drive_rxb 100
+xbuf_rxb drive_rxb rxb vddb 0 logic_buffer
+Vrx_resetb in_rx_resetb 0 0
+Rs_rx_resetb in_rx_resetb drive_rx_resetb 100
+xbuf_rx_resetb drive_rx_resetb rx_resetb vddb 0 logic_buffer
+Vrange_lowb in_range_lowb 0 0
+Rs_range_lowb in_range_lowb drive_range_lowb 100
+xbuf_range_lowb drive_range_lowb range_lowb vddb 0 logic_buffer
+
+.control
+set num_threads=1
+save v(outa) v(xa.foot) v(vdda) v(vhva) v(xa.enl) v(xa.g1)
+save v(xa.g1b) v(xa.h1) v(xa.rxh) v(xa.rxhb) v(xa.rxl) v(xa.vhalf)
+save v(xa.vhvl) v(xa.vmid) v(xa.vq) v(xa.xdrv.g3) v(xa.xdrv.gcn) v(xa.xdrv.lt)
+save v(xa.xdrv.w1) v(xa.xdrv.w2) v(xa.xdrv.w3) v(xa.xdrv.xn2) v(xa.xdrv.xn3) v(xa.xdrv.xp1)
+save v(xa.xdrv.xp2) v(xa.xilk.lowv) v(xa.xilk.sg) v(xa.xlsg.inb) v(xa.xlsh.down) v(xa.xlsh.sink)
+save v(xa.xlsh.up) v(xa.xlsr.inb) v(xa.xrails.r1) v(xa.xrails.r6) v(xa.xrails.r7) v(outb)
+save v(xb.foot) v(vddb) v(vhvb) v(xb.enl) v(xb.g1) v(xb.g1b)
+save v(xb.h1) v(xb.rxh) v(xb.rxhb) v(xb.rxl) v(xb.vhalf) v(xb.vhvl)
+save v(xb.vmid) v(xb.vq) v(xb.xdrv.g3) v(xb.xdrv.gcn) v(xb.xdrv.lt) v(xb.xdrv.w1)
+save v(xb.xdrv.w2) v(xb.xdrv.w3) v(xb.xdrv.xn2) v(xb.xdrv.xn3) v(xb.xdrv.xp1) v(xb.xdrv.xp2)
+save v(xb.xilk.lowv) v(xb.xilk.sg) v(xb.xlsg.inb) v(xb.xlsh.down) v(xb.xlsh.sink) v(xb.xlsh.up)
+save v(xb.xlsr.inb) v(xb.xrails.r1) v(xb.xrails.r6) v(xb.xrails.r7)
+tran 0.2n 2000n 0 2n
+write supply.raw
+.endc
+
+.end

@@ -10,7 +10,7 @@ set foot [measure::wave $waves xdut.foot]
 
 # sequencer timing of the deck
 set clock 24.04e-9
-set start 800e-9
+set start 1500e-9
 set bursts [list $start [expr {$start + 108 * $clock}]]
 
 # amplitude and edges, cycle by cycle

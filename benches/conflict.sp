@@ -12,11 +12,11 @@ xload out 0 transducer
 cload vout 0 3p
 
 * high, both, low, high cut by a reset after 4 clocks, then both from low
-Vtx_high in_tx_high 0 pwl(0n 0 800n 0 800.3n {vdd} 1184.64n {vdd} 1184.94n 0 1376.96n 0
-+ 1377.26n {vdd} 1473.12n {vdd} 1473.42n 0 1665.44n 0 1665.74n {vdd} 1857.76n {vdd}
-+ 1858.06n 0)
-Vtx_low in_tx_low 0 pwl(0n {vdd} 800n {vdd} 800.3n 0 992.32n 0 992.62n {vdd} 1376.96n {vdd}
-+ 1377.26n 0 1473.12n 0 1473.42n {vdd})
+Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1884.64n {vdd} 1884.94n 0 2076.96n 0
++ 2077.26n {vdd} 2173.12n {vdd} 2173.42n 0 2365.44n 0 2365.74n {vdd} 2557.76n {vdd}
++ 2558.06n 0)
+Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 2076.96n {vdd}
++ 2077.26n 0 2173.12n 0 2173.42n {vdd})
 Vrx in_rx 0 0
 Vrx_reset in_rx_reset 0 0
 Vrange_low in_range_low 0 0
@@ -35,59 +35,59 @@ xbuf_range_low drive_range_low range_low vdd 0 logic_buffer
 
 * breakpoints every 0.2 ns for 12 ns after each command
 Vpace pace 0 pwl(0 0
-+ 800n 0 800.2n 1 800.4n 0 800.6n 1 800.8n 0 801n 1 801.2n 0 801.4n 1
-+ 801.6n 0 801.8n 1 802n 0 802.2n 1 802.4n 0 802.6n 1 802.8n 0 803n 1
-+ 803.2n 0 803.4n 1 803.6n 0 803.8n 1 804n 0 804.2n 1 804.4n 0 804.6n 1
-+ 804.8n 0 805n 1 805.2n 0 805.4n 1 805.6n 0 805.8n 1 806n 0 806.2n 1
-+ 806.4n 0 806.6n 1 806.8n 0 807n 1 807.2n 0 807.4n 1 807.6n 0 807.8n 1
-+ 808n 0 808.2n 1 808.4n 0 808.6n 1 808.8n 0 809n 1 809.2n 0 809.4n 1
-+ 809.6n 0 809.8n 1 810n 0 810.2n 1 810.4n 0 810.6n 1 810.8n 0 811n 1
-+ 811.2n 0 811.4n 1 811.6n 0 811.8n 1 992.32n 0 992.52n 1 992.72n 0 992.92n 1
-+ 993.12n 0 993.32n 1 993.52n 0 993.72n 1 993.92n 0 994.12n 1 994.32n 0 994.52n 1
-+ 994.72n 0 994.92n 1 995.12n 0 995.32n 1 995.52n 0 995.72n 1 995.92n 0 996.12n 1
-+ 996.32n 0 996.52n 1 996.72n 0 996.92n 1 997.12n 0 997.32n 1 997.52n 0 997.72n 1
-+ 997.92n 0 998.12n 1 998.32n 0 998.52n 1 998.72n 0 998.92n 1 999.12n 0 999.32n 1
-+ 999.52n 0 999.72n 1 999.92n 0 1000.12n 1 1000.32n 0 1000.52n 1 1000.72n 0 1000.92n 1
-+ 1001.12n 0 1001.32n 1 1001.52n 0 1001.72n 1 1001.92n 0 1002.12n 1 1002.32n 0 1002.52n 1
-+ 1002.72n 0 1002.92n 1 1003.12n 0 1003.32n 1 1003.52n 0 1003.72n 1 1003.92n 0 1004.12n 1
-+ 1184.64n 0 1184.84n 1 1185.04n 0 1185.24n 1 1185.44n 0 1185.64n 1 1185.84n 0 1186.04n 1
-+ 1186.24n 0 1186.44n 1 1186.64n 0 1186.84n 1 1187.04n 0 1187.24n 1 1187.44n 0 1187.64n 1
-+ 1187.84n 0 1188.04n 1 1188.24n 0 1188.44n 1 1188.64n 0 1188.84n 1 1189.04n 0 1189.24n 1
-+ 1189.44n 0 1189.64n 1 1189.84n 0 1190.04n 1 1190.24n 0 1190.44n 1 1190.64n 0 1190.84n 1
-+ 1191.04n 0 1191.24n 1 1191.44n 0 1191.64n 1 1191.84n 0 1192.04n 1 1192.24n 0 1192.44n 1
-+ 1192.64n 0 1192.84n 1 1193.04n 0 1193.24n 1 1193.44n 0 1193.64n 1 1193.84n 0 1194.04n 1
-+ 1194.24n 0 1194.44n 1 1194.64n 0 1194.84n 1 1195.04n 0 1195.24n 1 1195.44n 0 1195.64n 1
-+ 1195.84n 0 1196.04n 1 1196.24n 0 1196.44n 1 1376.96n 0 1377.16n 1 1377.36n 0 1377.56n 1
-+ 1377.76n 0 1377.96n 1 1378.16n 0 1378.36n 1 1378.56n 0 1378.76n 1 1378.96n 0 1379.16n 1
-+ 1379.36n 0 1379.56n 1 1379.76n 0 1379.96n 1 1380.16n 0 1380.36n 1 1380.56n 0 1380.76n 1
-+ 1380.96n 0 1381.16n 1 1381.36n 0 1381.56n 1 1381.76n 0 1381.96n 1 1382.16n 0 1382.36n 1
-+ 1382.56n 0 1382.76n 1 1382.96n 0 1383.16n 1 1383.36n 0 1383.56n 1 1383.76n 0 1383.96n 1
-+ 1384.16n 0 1384.36n 1 1384.56n 0 1384.76n 1 1384.96n 0 1385.16n 1 1385.36n 0 1385.56n 1
-+ 1385.76n 0 1385.96n 1 1386.16n 0 1386.36n 1 1386.56n 0 1386.76n 1 1386.96n 0 1387.16n 1
-+ 1387.36n 0 1387.56n 1 1387.76n 0 1387.96n 1 1388.16n 0 1388.36n 1 1388.56n 0 1388.76n 1
-+ 1473.12n 0 1473.32n 1 1473.52n 0 1473.72n 1 1473.92n 0 1474.12n 1 1474.32n 0 1474.52n 1
-+ 1474.72n 0 1474.92n 1 1475.12n 0 1475.32n 1 1475.52n 0 1475.72n 1 1475.92n 0 1476.12n 1
-+ 1476.32n 0 1476.52n 1 1476.72n 0 1476.92n 1 1477.12n 0 1477.32n 1 1477.52n 0 1477.72n 1
-+ 1477.92n 0 1478.12n 1 1478.32n 0 1478.52n 1 1478.72n 0 1478.92n 1 1479.12n 0 1479.32n 1
-+ 1479.52n 0 1479.72n 1 1479.92n 0 1480.12n 1 1480.32n 0 1480.52n 1 1480.72n 0 1480.92n 1
-+ 1481.12n 0 1481.32n 1 1481.52n 0 1481.72n 1 1481.92n 0 1482.12n 1 1482.32n 0 1482.52n 1
-+ 1482.72n 0 1482.92n 1 1483.12n 0 1483.32n 1 1483.52n 0 1483.72n 1 1483.92n 0 1484.12n 1
-+ 1484.32n 0 1484.52n 1 1484.72n 0 1484.92n 1 1665.44n 0 1665.64n 1 1665.84n 0 1666.04n 1
-+ 1666.24n 0 1666.44n 1 1666.64n 0 1666.84n 1 1667.04n 0 1667.24n 1 1667.44n 0 1667.64n 1
-+ 1667.84n 0 1668.04n 1 1668.24n 0 1668.44n 1 1668.64n 0 1668.84n 1 1669.04n 0 1669.24n 1
-+ 1669.44n 0 1669.64n 1 1669.84n 0 1670.04n 1 1670.24n 0 1670.44n 1 1670.64n 0 1670.84n 1
-+ 1671.04n 0 1671.24n 1 1671.44n 0 1671.64n 1 1671.84n 0 1672.04n 1 1672.24n 0 1672.44n 1
-+ 1672.64n 0 1672.84n 1 1673.04n 0 1673.24n 1 1673.44n 0 1673.64n 1 1673.84n 0 1674.04n 1
-+ 1674.24n 0 1674.44n 1 1674.64n 0 1674.84n 1 1675.04n 0 1675.24n 1 1675.44n 0 1675.64n 1
-+ 1675.84n 0 1676.04n 1 1676.24n 0 1676.44n 1 1676.64n 0 1676.84n 1 1677.04n 0 1677.24n 1
-+ 1857.76n 0 1857.96n 1 1858.16n 0 1858.36n 1 1858.56n 0 1858.76n 1 1858.96n 0 1859.16n 1
-+ 1859.36n 0 1859.56n 1 1859.76n 0 1859.96n 1 1860.16n 0 1860.36n 1 1860.56n 0 1860.76n 1
-+ 1860.96n 0 1861.16n 1 1861.36n 0 1861.56n 1 1861.76n 0 1861.96n 1 1862.16n 0 1862.36n 1
-+ 1862.56n 0 1862.76n 1 1862.96n 0 1863.16n 1 1863.36n 0 1863.56n 1 1863.76n 0 1863.96n 1
-+ 1864.16n 0 1864.36n 1 1864.56n 0 1864.76n 1 1864.96n 0 1865.16n 1 1865.36n 0 1865.56n 1
-+ 1865.76n 0 1865.96n 1 1866.16n 0 1866.36n 1 1866.56n 0 1866.76n 1 1866.96n 0 1867.16n 1
-+ 1867.36n 0 1867.56n 1 1867.76n 0 1867.96n 1 1868.16n 0 1868.36n 1 1868.56n 0 1868.76n 1
-+ 1868.96n 0 1869.16n 1 1869.36n 0 1869.56n 1)
++ 1500n 0 1500.2n 1 1500.4n 0 1500.6n 1 1500.8n 0 1501n 1 1501.2n 0 1501.4n 1
++ 1501.6n 0 1501.8n 1 1502n 0 1502.2n 1 1502.4n 0 1502.6n 1 1502.8n 0 1503n 1
++ 1503.2n 0 1503.4n 1 1503.6n 0 1503.8n 1 1504n 0 1504.2n 1 1504.4n 0 1504.6n 1
++ 1504.8n 0 1505n 1 1505.2n 0 1505.4n 1 1505.6n 0 1505.8n 1 1506n 0 1506.2n 1
++ 1506.4n 0 1506.6n 1 1506.8n 0 1507n 1 1507.2n 0 1507.4n 1 1507.6n 0 1507.8n 1
++ 1508n 0 1508.2n 1 1508.4n 0 1508.6n 1 1508.8n 0 1509n 1 1509.2n 0 1509.4n 1
++ 1509.6n 0 1509.8n 1 1510n 0 1510.2n 1 1510.4n 0 1510.6n 1 1510.8n 0 1511n 1
++ 1511.2n 0 1511.4n 1 1511.6n 0 1511.8n 1 1692.32n 0 1692.52n 1 1692.72n 0 1692.92n 1
++ 1693.12n 0 1693.32n 1 1693.52n 0 1693.72n 1 1693.92n 0 1694.12n 1 1694.32n 0 1694.52n 1
++ 1694.72n 0 1694.92n 1 1695.12n 0 1695.32n 1 1695.52n 0 1695.72n 1 1695.92n 0 1696.12n 1
++ 1696.32n 0 1696.52n 1 1696.72n 0 1696.92n 1 1697.12n 0 1697.32n 1 1697.52n 0 1697.72n 1
++ 1697.92n 0 1698.12n 1 1698.32n 0 1698.52n 1 1698.72n 0 1698.92n 1 1699.12n 0 1699.32n 1
++ 1699.52n 0 1699.72n 1 1699.92n 0 1700.12n 1 1700.32n 0 1700.52n 1 1700.72n 0 1700.92n 1
++ 1701.12n 0 1701.32n 1 1701.52n 0 1701.72n 1 1701.92n 0 1702.12n 1 1702.32n 0 1702.52n 1
++ 1702.72n 0 1702.92n 1 1703.12n 0 1703.32n 1 1703.52n 0 1703.72n 1 1703.92n 0 1704.12n 1
++ 1884.64n 0 1884.84n 1 1885.04n 0 1885.24n 1 1885.44n 0 1885.64n 1 1885.84n 0 1886.04n 1
++ 1886.24n 0 1886.44n 1 1886.64n 0 1886.84n 1 1887.04n 0 1887.24n 1 1887.44n 0 1887.64n 1
++ 1887.84n 0 1888.04n 1 1888.24n 0 1888.44n 1 1888.64n 0 1888.84n 1 1889.04n 0 1889.24n 1
++ 1889.44n 0 1889.64n 1 1889.84n 0 1890.04n 1 1890.24n 0 1890.44n 1 1890.64n 0 1890.84n 1
++ 1891.04n 0 1891.24n 1 1891.44n 0 1891.64n 1 1891.84n 0 1892.04n 1 1892.24n 0 1892.44n 1
++ 1892.64n 0 1892.84n 1 1893.04n 0 1893.24n 1 1893.44n 0 1893.64n 1 1893.84n 0 1894.04n 1
++ 1894.24n 0 1894.44n 1 1894.64n 0 1894.84n 1 1895.04n 0 1895.24n 1 1895.44n 0 1895.64n 1
++ 1895.84n 0 1896.04n 1 1896.24n 0 1896.44n 1 2076.96n 0 2077.16n 1 2077.36n 0 2077.56n 1
++ 2077.76n 0 2077.96n 1 2078.16n 0 2078.36n 1 2078.56n 0 2078.76n 1 2078.96n 0 2079.16n 1
++ 2079.36n 0 2079.56n 1 2079.76n 0 2079.96n 1 2080.16n 0 2080.36n 1 2080.56n 0 2080.76n 1
++ 2080.96n 0 2081.16n 1 2081.36n 0 2081.56n 1 2081.76n 0 2081.96n 1 2082.16n 0 2082.36n 1
++ 2082.56n 0 2082.76n 1 2082.96n 0 2083.16n 1 2083.36n 0 2083.56n 1 2083.76n 0 2083.96n 1
++ 2084.16n 0 2084.36n 1 2084.56n 0 2084.76n 1 2084.96n 0 2085.16n 1 2085.36n 0 2085.56n 1
++ 2085.76n 0 2085.96n 1 2086.16n 0 2086.36n 1 2086.56n 0 2086.76n 1 2086.96n 0 2087.16n 1
++ 2087.36n 0 2087.56n 1 2087.76n 0 2087.96n 1 2088.16n 0 2088.36n 1 2088.56n 0 2088.76n 1
++ 2088.96n 0 2173.12n 1 2173.32n 0 2173.52n 1 2173.72n 0 2173.92n 1 2174.12n 0 2174.32n 1
++ 2174.52n 0 2174.72n 1 2174.92n 0 2175.12n 1 2175.32n 0 2175.52n 1 2175.72n 0 2175.92n 1
++ 2176.12n 0 2176.32n 1 2176.52n 0 2176.72n 1 2176.92n 0 2177.12n 1 2177.32n 0 2177.52n 1
++ 2177.72n 0 2177.92n 1 2178.12n 0 2178.32n 1 2178.52n 0 2178.72n 1 2178.92n 0 2179.12n 1
++ 2179.32n 0 2179.52n 1 2179.72n 0 2179.92n 1 2180.12n 0 2180.32n 1 2180.52n 0 2180.72n 1
++ 2180.92n 0 2181.12n 1 2181.32n 0 2181.52n 1 2181.72n 0 2181.92n 1 2182.12n 0 2182.32n 1
++ 2182.52n 0 2182.72n 1 2182.92n 0 2183.12n 1 2183.32n 0 2183.52n 1 2183.72n 0 2183.92n 1
++ 2184.12n 0 2184.32n 1 2184.52n 0 2184.72n 1 2184.92n 0 2185.12n 1 2365.44n 0 2365.64n 1
++ 2365.84n 0 2366.04n 1 2366.24n 0 2366.44n 1 2366.64n 0 2366.84n 1 2367.04n 0 2367.24n 1
++ 2367.44n 0 2367.64n 1 2367.84n 0 2368.04n 1 2368.24n 0 2368.44n 1 2368.64n 0 2368.84n 1
++ 2369.04n 0 2369.24n 1 2369.44n 0 2369.64n 1 2369.84n 0 2370.04n 1 2370.24n 0 2370.44n 1
++ 2370.64n 0 2370.84n 1 2371.04n 0 2371.24n 1 2371.44n 0 2371.64n 1 2371.84n 0 2372.04n 1
++ 2372.24n 0 2372.44n 1 2372.64n 0 2372.84n 1 2373.04n 0 2373.24n 1 2373.44n 0 2373.64n 1
++ 2373.84n 0 2374.04n 1 2374.24n 0 2374.44n 1 2374.64n 0 2374.84n 1 2375.04n 0 2375.24n 1
++ 2375.44n 0 2375.64n 1 2375.84n 0 2376.04n 1 2376.24n 0 2376.44n 1 2376.64n 0 2376.84n 1
++ 2377.04n 0 2377.24n 1 2377.44n 0 2557.76n 1 2557.96n 0 2558.16n 1 2558.36n 0 2558.56n 1
++ 2558.76n 0 2558.96n 1 2559.16n 0 2559.36n 1 2559.56n 0 2559.76n 1 2559.96n 0 2560.16n 1
++ 2560.36n 0 2560.56n 1 2560.76n 0 2560.96n 1 2561.16n 0 2561.36n 1 2561.56n 0 2561.76n 1
++ 2561.96n 0 2562.16n 1 2562.36n 0 2562.56n 1 2562.76n 0 2562.96n 1 2563.16n 0 2563.36n 1
++ 2563.56n 0 2563.76n 1 2563.96n 0 2564.16n 1 2564.36n 0 2564.56n 1 2564.76n 0 2564.96n 1
++ 2565.16n 0 2565.36n 1 2565.56n 0 2565.76n 1 2565.96n 0 2566.16n 1 2566.36n 0 2566.56n 1
++ 2566.76n 0 2566.96n 1 2567.16n 0 2567.36n 1 2567.56n 0 2567.76n 1 2567.96n 0 2568.16n 1
++ 2568.36n 0 2568.56n 1 2568.76n 0 2568.96n 1 2569.16n 0 2569.36n 1 2569.56n 0 2569.76n 1)
 Rpace pace 0 1meg
 
 .control
@@ -99,7 +99,7 @@ save v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.w3) v(xdut.xdrv
 save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xlsg.inb) v(xdut.xlsh.down)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
 save v(i(vhv))
-tran 0.1n 2060.08n 0 4n
+tran 0.1n 2760.08n 0 4n
 write conflict.raw
 .endc
 

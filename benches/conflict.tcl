@@ -9,7 +9,7 @@ set supply [measure::wave $waves vhv]
 set current [measure::wave $waves i(vhv)]
 
 set clock 24.04e-9
-set start 800e-9
+set start 1500e-9
 set both_from_high [expr {$start + 8 * $clock}]
 set reset [expr {$start + 28 * $clock}]
 set both_from_low [expr {$start + 36 * $clock}]
@@ -20,10 +20,10 @@ lassign [stress::worst $waves $devices [expr {$start - 100e-9}] [lindex $T end]]
 puts "worst: $device $quantity at [format %.1f [expr {$time * 1e9}]] ns"
 measure::figure conflict_stress_v $volts
 
-# both asserted means neither side drives, so out keeps its level
+# both asserted leaves the low side on, so out ends at vss either way
 set level [measure::at $T $supply $both_from_high]
-measure::figure conflict_hold_high_pct [expr {100.0 * [measure::at $T $out [expr {$both_from_high + 8 * $clock}]] / $level}]
-measure::figure conflict_hold_low_v [measure::at $T $out [expr {$both_from_low + 8 * $clock}]]
+measure::figure conflict_both_from_high_v [measure::at $T $out [expr {$both_from_high + 8 * $clock}]]
+measure::figure conflict_both_from_low_v [measure::at $T $out [expr {$both_from_low + 8 * $clock}]]
 
 # a reset in mid-pulse turns the pulse into a clean falling edge
 measure::figure conflict_reset_fall_ns [expr {1e9 * [measure::edge $T $out [expr {0.1 * $level}] [expr {0.9 * $level}] fall $reset]}]

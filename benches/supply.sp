@@ -3,16 +3,16 @@ supply: both power-up orders, inputs at their reset levels
 .include spice/channel.spice
 .include benches/parts.spice
 
-* vhv first, vdd 1 us later
-VHVA vhva 0 pwl(0 0 200n {vhv})
-VDDA vdda 0 pwl(0 0 1000n 0 1200n {vdd})
+* vhv first over 2 us, vdd 1 us later
+VHVA vhva 0 pwl(0 0 2u {vhv})
+VDDA vdda 0 pwl(0 0 3u 0 3.2u {vdd})
 xa outa vouta tx_higha tx_lowa rxa rx_reseta range_lowa vdda vhva 0 channel
 xloada outa 0 transducer
 cloada vouta 0 3p
 
-* vdd first, vhv 1 us later
+* vdd first, vhv from 1 us over 2 us
 VDDB vddb 0 pwl(0 0 200n {vdd})
-VHVB vhvb 0 pwl(0 0 1000n 0 1200n {vhv})
+VHVB vhvb 0 pwl(0 0 1u 0 3u {vhv})
 xb outb voutb tx_highb tx_lowb rxb rx_resetb range_lowb vddb vhvb 0 channel
 xloadb outb 0 transducer
 cloadb voutb 0 3p
@@ -63,7 +63,7 @@ save v(xb.vmid) v(xb.vq) v(xb.xdrv.g3) v(xb.xdrv.gcn) v(xb.xdrv.lt) v(xb.xdrv.w1
 save v(xb.xdrv.w2) v(xb.xdrv.w3) v(xb.xdrv.xn2) v(xb.xdrv.xn3) v(xb.xdrv.xp1) v(xb.xdrv.xp2)
 save v(xb.xilk.lowv) v(xb.xilk.sg) v(xb.xlsg.inb) v(xb.xlsh.down) v(xb.xlsh.sink) v(xb.xlsh.up)
 save v(xb.xlsr.inb) v(xb.xrails.r1) v(xb.xrails.r6) v(xb.xrails.r7)
-tran 0.2n 2000n 0 2n
+tran 0.2n 4000n 0 5n
 write supply.raw
 .endc
 

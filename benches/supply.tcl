@@ -25,4 +25,4 @@ measure::figure supply_in_max_v [tcl::mathfunc::max {*}$highest]
 measure::figure supply_in_min_v [tcl::mathfunc::min {*}$lowest]
 
 # out with vhv alone, just before vdd arrives
-measure::figure supply_out_float_v [measure::at $T [measure::wave $waves outa] 1000e-9]
+measure::figure supply_out_float_v [measure::at $T [measure::wave $waves outa] 3000e-9]

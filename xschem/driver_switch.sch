@@ -46,204 +46,197 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CXP model=cap_mim_m3_1 W=22 L
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l19 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l20 sig_type=std_logic lab=XP1}
 T {slows xp1 against xp2 at the edges, so mp1 and mp2 share the swing} 1590 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 0 0 0 {name=CXB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l21 sig_type=std_logic lab=XP1}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l22 sig_type=std_logic lab=XP2}
-T {bridges across each pmos, so the swing divides evenly at the edges} 1850 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CXO model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 190 0 0 {name=l23 sig_type=std_logic lab=XP2}
-C {devices/lab_pin.sym} 0 250 0 0 {name=l24 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 440 0 0 {name=MN3 L=0.5 W=200 nf=8 mult=1 ad=60 as=75 pd=204.8 ps=256 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l25 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l26 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l27 sig_type=std_logic lab=XN3}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l28 sig_type=std_logic lab=XN3}
-T {wide for a low vgs at the edge current} 30 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 440 0 0 {name=DNN3 model=model__parasitic__diode_ps2dn area=591.6 perim=101.2 spiceprefix=X}
-C {devices/lab_pin.sym} 260 470 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 410 0 0 {name=l30 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 440 0 0 {name=MN2 L=0.5 W=200 nf=8 mult=1 ad=60 as=75 pd=204.8 ps=256 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 540 410 0 0 {name=l31 sig_type=std_logic lab=XN3}
-C {devices/lab_pin.sym} 500 440 0 0 {name=l32 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 540 470 0 0 {name=l33 sig_type=std_logic lab=XN2}
-C {devices/lab_pin.sym} 540 440 0 0 {name=l34 sig_type=std_logic lab=XN2}
-C {sky130_fd_pr/diode.sym} 780 440 0 0 {name=DNN2 model=model__parasitic__diode_ps2dn area=591.6 perim=101.2 spiceprefix=X}
-C {devices/lab_pin.sym} 780 470 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 410 0 0 {name=l36 sig_type=std_logic lab=XN3}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 440 0 0 {name=MN1 L=0.5 W=10 nf=2 mult=1 ad=3 as=6 pd=11.2 ps=22.4 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 410 0 0 {name=l37 sig_type=std_logic lab=XN2}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l38 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 1060 470 0 0 {name=l39 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 1060 440 0 0 {name=l40 sig_type=std_logic lab=FOOT}
-T {narrow, so its drive sets the falling edge current} 1070 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1300 440 0 0 {name=DNN1 model=model__parasitic__diode_ps2dn area=87.4 perim=40.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 470 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 410 0 0 {name=l42 sig_type=std_logic lab=XN2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 440 0 0 {name=MN4 L=0.5 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 410 0 0 {name=l43 sig_type=std_logic lab=XN2}
-C {devices/lab_pin.sym} 1540 440 0 0 {name=l44 sig_type=std_logic lab=RXH}
-C {devices/lab_pin.sym} 1580 470 0 0 {name=l45 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 1580 440 0 0 {name=l46 sig_type=std_logic lab=FOOT}
-T {receive partner of mn1 for a low switch resistance} 1590 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1820 440 0 0 {name=DNN4 model=model__parasitic__diode_ps2dn area=380.8 perim=87.6 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 470 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 410 0 0 {name=l48 sig_type=std_logic lab=XN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CXN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l49 sig_type=std_logic lab=XN2}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {same for xn2} 30 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MF L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 630 0 0 {name=l51 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 240 660 0 0 {name=l52 sig_type=std_logic lab=MFG}
-C {devices/lab_pin.sym} 280 690 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 660 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {foot switch, under 10 ohm} 290 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 880 0 0 {name=MCN L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l55 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l56 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l57 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l58 sig_type=std_logic lab=OUT}
-T {ladder cut, p-well on the out side} 30 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 880 0 0 {name=DNCN model=model__parasitic__diode_ps2dn area=30 perim=20 spiceprefix=X}
-C {devices/lab_pin.sym} 260 910 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 850 0 0 {name=l60 sig_type=std_logic lab=LT}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 880 0 0 {name=MCP L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 540 910 0 0 {name=l61 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 500 880 0 0 {name=l62 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 540 850 0 0 {name=l63 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 540 880 0 0 {name=l64 sig_type=std_logic lab=LT}
-T {off in receive since g3 equals lt} 550 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 780 880 0 0 {name=DNCP model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
-C {devices/lab_pin.sym} 780 910 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 850 0 0 {name=l66 sig_type=std_logic lab=LT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 880 0 0 {name=CLT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 850 0 0 {name=l67 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1040 910 0 0 {name=l68 sig_type=std_logic lab=LT}
-T {keeps lt on out while the cut pair is off mid-edge} 1070 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MA1 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l69 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l70 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l71 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l72 sig_type=std_logic lab=W1}
-T {long, about 1 uA at 3 V} 30 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1100 0 0 {name=MB1 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1130 0 0 {name=l73 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 240 1100 0 0 {name=l74 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 280 1070 0 0 {name=l75 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 280 1100 0 0 {name=l76 sig_type=std_logic lab=W1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1100 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1130 0 0 {name=l77 sig_type=std_logic lab=W1}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l78 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 540 1070 0 0 {name=l79 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 540 1100 0 0 {name=l80 sig_type=std_logic lab=W1}
-T {well switch} 550 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1100 0 0 {name=MT1 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l81 sig_type=std_logic lab=W1}
-C {devices/lab_pin.sym} 760 1100 0 0 {name=l82 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l83 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 800 1100 0 0 {name=l84 sig_type=std_logic lab=W1}
-C {sky130_fd_pr/diode.sym} 1040 1100 0 0 {name=DN1 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1130 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1040 1070 0 0 {name=l86 sig_type=std_logic lab=W1}
-C {devices/capa.sym} 1300 1100 0 0 {name=CWE1 value=5f m=1}
-C {devices/lab_pin.sym} 1300 1070 0 0 {name=l87 sig_type=std_logic lab=W1}
-C {devices/lab_pin.sym} 1300 1130 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1330 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 1100 0 0 {name=MA2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1130 0 0 {name=l89 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1540 1100 0 0 {name=l90 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1580 1070 0 0 {name=l91 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1580 1100 0 0 {name=l92 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 1100 0 0 {name=MB2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1130 0 0 {name=l93 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1800 1100 0 0 {name=l94 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1840 1070 0 0 {name=l95 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 1840 1100 0 0 {name=l96 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1320 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l97 sig_type=std_logic lab=W2}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 20 1290 0 0 {name=l99 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1320 0 0 {name=MT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1350 0 0 {name=l101 sig_type=std_logic lab=W2}
-C {devices/lab_pin.sym} 240 1320 0 0 {name=l102 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 280 1290 0 0 {name=l103 sig_type=std_logic lab=VHALF}
-C {devices/lab_pin.sym} 280 1320 0 0 {name=l104 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/diode.sym} 520 1320 0 0 {name=DN2 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1350 0 0 {name=l105 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 1290 0 0 {name=l106 sig_type=std_logic lab=W2}
-C {devices/capa.sym} 780 1320 0 0 {name=CWE2 value=5f m=1}
-C {devices/lab_pin.sym} 780 1290 0 0 {name=l107 sig_type=std_logic lab=W2}
-C {devices/lab_pin.sym} 780 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {estimated wire load} 810 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1540 0 0 {name=CTOP model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1510 0 0 {name=l109 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l110 sig_type=std_logic lab=G3}
-T {bridge, larger than cbot by the gate load of g3} 30 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1540 0 0 {name=CBOT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1510 0 0 {name=l111 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 260 1570 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1540 0 0 {name=MHQ L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1510 0 0 {name=l113 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 500 1540 0 0 {name=l114 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 540 1570 0 0 {name=l115 sig_type=std_logic lab=VQ}
-C {devices/lab_pin.sym} 540 1540 0 0 {name=l116 sig_type=std_logic lab=VQ}
-T {holds g3 at vq whenever g1 is on, about 80 uA} 550 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1540 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1510 0 0 {name=l117 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 760 1540 0 0 {name=l118 sig_type=std_logic lab=RXH}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l119 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 800 1540 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {opens the cut in receive} 810 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1540 0 0 {name=MA3 L=4 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1570 0 0 {name=l121 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1020 1540 0 0 {name=l122 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1060 1510 0 0 {name=l123 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1060 1540 0 0 {name=l124 sig_type=std_logic lab=W3}
-T {shorter, gcn must settle within the guard after receive} 1070 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 1540 0 0 {name=MB3 L=4 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1570 0 0 {name=l125 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1280 1540 0 0 {name=l126 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1320 1510 0 0 {name=l127 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1320 1540 0 0 {name=l128 sig_type=std_logic lab=W3}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 1540 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1570 0 0 {name=l129 sig_type=std_logic lab=W3}
-C {devices/lab_pin.sym} 1540 1540 0 0 {name=l130 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1580 1510 0 0 {name=l131 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1580 1540 0 0 {name=l132 sig_type=std_logic lab=W3}
-T {well switch} 1590 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 1540 0 0 {name=MT3 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1570 0 0 {name=l133 sig_type=std_logic lab=W3}
-C {devices/lab_pin.sym} 1800 1540 0 0 {name=l134 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1840 1510 0 0 {name=l135 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1840 1540 0 0 {name=l136 sig_type=std_logic lab=W3}
-C {sky130_fd_pr/diode.sym} 0 1760 0 0 {name=DN3 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1790 0 0 {name=l137 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 0 1730 0 0 {name=l138 sig_type=std_logic lab=W3}
-C {devices/capa.sym} 260 1760 0 0 {name=CWE3 value=5f m=1}
-C {devices/lab_pin.sym} 260 1730 0 0 {name=l139 sig_type=std_logic lab=W3}
-C {devices/lab_pin.sym} 260 1790 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MN3 L=0.5 W=200 nf=8 mult=1 ad=60 as=75 pd=204.8 ps=256 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l21 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l22 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l23 sig_type=std_logic lab=XN3}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l24 sig_type=std_logic lab=XN3}
+T {wide for a low vgs at the edge current} 30 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNN3 model=model__parasitic__diode_ps2dn area=591.6 perim=101.2 spiceprefix=X}
+C {devices/lab_pin.sym} 260 250 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 190 0 0 {name=l26 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 220 0 0 {name=MN2 L=0.5 W=200 nf=8 mult=1 ad=60 as=75 pd=204.8 ps=256 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 540 190 0 0 {name=l27 sig_type=std_logic lab=XN3}
+C {devices/lab_pin.sym} 500 220 0 0 {name=l28 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 540 250 0 0 {name=l29 sig_type=std_logic lab=XN2}
+C {devices/lab_pin.sym} 540 220 0 0 {name=l30 sig_type=std_logic lab=XN2}
+C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNN2 model=model__parasitic__diode_ps2dn area=591.6 perim=101.2 spiceprefix=X}
+C {devices/lab_pin.sym} 780 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 190 0 0 {name=l32 sig_type=std_logic lab=XN3}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 220 0 0 {name=MN1 L=0.5 W=10 nf=2 mult=1 ad=3 as=6 pd=11.2 ps=22.4 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l33 sig_type=std_logic lab=XN2}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l34 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1060 250 0 0 {name=l35 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 1060 220 0 0 {name=l36 sig_type=std_logic lab=FOOT}
+T {narrow, so its drive sets the falling edge current} 1070 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNN1 model=model__parasitic__diode_ps2dn area=87.4 perim=40.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 250 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 190 0 0 {name=l38 sig_type=std_logic lab=XN2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 220 0 0 {name=MN4 L=0.5 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 190 0 0 {name=l39 sig_type=std_logic lab=XN2}
+C {devices/lab_pin.sym} 1540 220 0 0 {name=l40 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l41 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 1580 220 0 0 {name=l42 sig_type=std_logic lab=FOOT}
+T {receive partner of mn1 for a low switch resistance} 1590 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNN4 model=model__parasitic__diode_ps2dn area=380.8 perim=87.6 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 190 0 0 {name=l44 sig_type=std_logic lab=XN2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CXN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l45 sig_type=std_logic lab=XN2}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {same for xn2} 30 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=MF L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 410 0 0 {name=l47 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 240 440 0 0 {name=l48 sig_type=std_logic lab=MFG}
+C {devices/lab_pin.sym} 280 470 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 440 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {foot switch, under 10 ohm} 290 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=MCN L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l51 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l52 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 20 690 0 0 {name=l53 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l54 sig_type=std_logic lab=OUT}
+T {ladder cut, p-well on the out side} 30 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 260 660 0 0 {name=DNCN model=model__parasitic__diode_ps2dn area=30 perim=20 spiceprefix=X}
+C {devices/lab_pin.sym} 260 690 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 630 0 0 {name=l56 sig_type=std_logic lab=LT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 660 0 0 {name=MCP L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 540 690 0 0 {name=l57 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 500 660 0 0 {name=l58 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l59 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 540 660 0 0 {name=l60 sig_type=std_logic lab=LT}
+T {off in receive since g3 equals lt} 550 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 780 660 0 0 {name=DNCP model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
+C {devices/lab_pin.sym} 780 690 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 630 0 0 {name=l62 sig_type=std_logic lab=LT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 660 0 0 {name=CLT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 630 0 0 {name=l63 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1040 690 0 0 {name=l64 sig_type=std_logic lab=LT}
+T {keeps lt on out while the cut pair is off mid-edge} 1070 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MA1 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l65 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l67 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=W1}
+T {long, about 1 uA at 3 V} 30 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 880 0 0 {name=MB1 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 910 0 0 {name=l69 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 240 880 0 0 {name=l70 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 280 850 0 0 {name=l71 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 280 880 0 0 {name=l72 sig_type=std_logic lab=W1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 880 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 540 910 0 0 {name=l73 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l74 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 540 850 0 0 {name=l75 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 540 880 0 0 {name=l76 sig_type=std_logic lab=W1}
+T {well switch} 550 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 880 0 0 {name=MT1 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 800 910 0 0 {name=l77 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 760 880 0 0 {name=l78 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 800 850 0 0 {name=l79 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 800 880 0 0 {name=l80 sig_type=std_logic lab=W1}
+C {sky130_fd_pr/diode.sym} 1040 880 0 0 {name=DN1 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 910 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1040 850 0 0 {name=l82 sig_type=std_logic lab=W1}
+C {devices/capa.sym} 1300 880 0 0 {name=CWE1 value=5f m=1}
+C {devices/lab_pin.sym} 1300 850 0 0 {name=l83 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 1300 910 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1330 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 880 0 0 {name=MA2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 910 0 0 {name=l85 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 1540 880 0 0 {name=l86 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l87 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1580 880 0 0 {name=l88 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 880 0 0 {name=MB2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 910 0 0 {name=l89 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1800 880 0 0 {name=l90 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1840 850 0 0 {name=l91 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 1840 880 0 0 {name=l92 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l93 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l94 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l95 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l96 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1100 0 0 {name=MT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1130 0 0 {name=l97 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} 240 1100 0 0 {name=l98 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 280 1070 0 0 {name=l99 sig_type=std_logic lab=VHALF}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l100 sig_type=std_logic lab=W2}
+C {sky130_fd_pr/diode.sym} 520 1100 0 0 {name=DN2 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1130 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1070 0 0 {name=l102 sig_type=std_logic lab=W2}
+C {devices/capa.sym} 780 1100 0 0 {name=CWE2 value=5f m=1}
+C {devices/lab_pin.sym} 780 1070 0 0 {name=l103 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} 780 1130 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {estimated wire load} 810 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CTOP model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1290 0 0 {name=l105 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 1350 0 0 {name=l106 sig_type=std_logic lab=G3}
+T {bridge, larger than cbot by the gate load of g3} 30 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1320 0 0 {name=CBOT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1290 0 0 {name=l107 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 260 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1290 0 0 {name=l109 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 500 1320 0 0 {name=l110 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 540 1350 0 0 {name=l111 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 540 1320 0 0 {name=l112 sig_type=std_logic lab=VQ}
+T {holds g3 at vq whenever g1 is on, about 80 uA} 550 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1290 0 0 {name=l113 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 760 1320 0 0 {name=l114 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 800 1350 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 1320 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {opens the cut in receive} 810 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1320 0 0 {name=MA3 L=4 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1350 0 0 {name=l117 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1020 1320 0 0 {name=l118 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1060 1290 0 0 {name=l119 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1060 1320 0 0 {name=l120 sig_type=std_logic lab=W3}
+T {shorter, gcn must settle within the guard after receive} 1070 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 1320 0 0 {name=MB3 L=4 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1350 0 0 {name=l121 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1280 1320 0 0 {name=l122 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1320 1290 0 0 {name=l123 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1320 1320 0 0 {name=l124 sig_type=std_logic lab=W3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 1320 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1350 0 0 {name=l125 sig_type=std_logic lab=W3}
+C {devices/lab_pin.sym} 1540 1320 0 0 {name=l126 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1580 1290 0 0 {name=l127 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1580 1320 0 0 {name=l128 sig_type=std_logic lab=W3}
+T {well switch} 1590 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 1320 0 0 {name=MT3 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1350 0 0 {name=l129 sig_type=std_logic lab=W3}
+C {devices/lab_pin.sym} 1800 1320 0 0 {name=l130 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1840 1290 0 0 {name=l131 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1840 1320 0 0 {name=l132 sig_type=std_logic lab=W3}
+C {sky130_fd_pr/diode.sym} 0 1540 0 0 {name=DN3 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 1510 0 0 {name=l134 sig_type=std_logic lab=W3}
+C {devices/capa.sym} 260 1540 0 0 {name=CWE3 value=5f m=1}
+C {devices/lab_pin.sym} 260 1510 0 0 {name=l135 sig_type=std_logic lab=W3}
+C {devices/lab_pin.sym} 260 1570 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {estimated wire load} 290 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1510 0 0 {name=l137 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 520 1570 0 0 {name=l138 sig_type=std_logic lab=GCN}
+C {devices/capa.sym} 0 1760 0 0 {name=CW1 value=200f m=1}
+C {devices/lab_pin.sym} 0 1730 0 0 {name=l139 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {estimated wire load} 30 1800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 260 1760 0 0 {name=CW2 value=50f m=1}
+C {devices/lab_pin.sym} 260 1730 0 0 {name=l141 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 260 1790 0 0 {name=l142 sig_type=std_logic lab=VSS}
 T {estimated wire load} 290 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=CGC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1730 0 0 {name=l141 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 520 1790 0 0 {name=l142 sig_type=std_logic lab=GCN}
-C {devices/capa.sym} 0 1980 0 0 {name=CW1 value=200f m=1}
-C {devices/lab_pin.sym} 0 1950 0 0 {name=l143 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 0 2010 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {estimated wire load} 30 2020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 260 1980 0 0 {name=CW2 value=50f m=1}
-C {devices/lab_pin.sym} 260 1950 0 0 {name=l145 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 260 2010 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {estimated wire load} 290 2020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1980 0 0 {name=CW3 value=20f m=1}
-C {devices/lab_pin.sym} 520 1950 0 0 {name=l147 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 520 2010 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {estimated wire load} 550 2020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 780 1980 0 0 {name=CW4 value=20f m=1}
-C {devices/lab_pin.sym} 780 1950 0 0 {name=l149 sig_type=std_logic lab=H1}
-C {devices/lab_pin.sym} 780 2010 0 0 {name=l150 sig_type=std_logic lab=VHV}
-T {estimated wire load} 810 2020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1980 0 0 {name=CW5 value=20f m=1}
-C {devices/lab_pin.sym} 1040 1950 0 0 {name=l151 sig_type=std_logic lab=RXH}
-C {devices/lab_pin.sym} 1040 2010 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1070 2020 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 1760 0 0 {name=CW3 value=20f m=1}
+C {devices/lab_pin.sym} 520 1730 0 0 {name=l143 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 520 1790 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {estimated wire load} 550 1800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 780 1760 0 0 {name=CW4 value=20f m=1}
+C {devices/lab_pin.sym} 780 1730 0 0 {name=l145 sig_type=std_logic lab=H1}
+C {devices/lab_pin.sym} 780 1790 0 0 {name=l146 sig_type=std_logic lab=VHV}
+T {estimated wire load} 810 1800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 1760 0 0 {name=CW5 value=20f m=1}
+C {devices/lab_pin.sym} 1040 1730 0 0 {name=l147 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1040 1790 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1070 1800 0 0 0.2 0.2 {}

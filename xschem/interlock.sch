@@ -130,193 +130,173 @@ C {devices/lab_pin.sym} 760 660 0 0 {name=l86 sig_type=std_logic lab=LOWV}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 660 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNT1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l89 sig_type=std_logic lab=TXH_B}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l90 sig_type=std_logic lab=TXH}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l89 sig_type=std_logic lab=TXL_B}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l90 sig_type=std_logic lab=TXL}
 C {devices/lab_pin.sym} 20 910 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 260 880 0 0 {name=MPT1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 910 0 0 {name=l93 sig_type=std_logic lab=TXH_B}
-C {devices/lab_pin.sym} 240 880 0 0 {name=l94 sig_type=std_logic lab=TXH}
+C {devices/lab_pin.sym} 280 910 0 0 {name=l93 sig_type=std_logic lab=TXL_B}
+C {devices/lab_pin.sym} 240 880 0 0 {name=l94 sig_type=std_logic lab=TXL}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 880 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MNA0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 850 0 0 {name=l97 sig_type=std_logic lab=LOWONLY_B_0}
-C {devices/lab_pin.sym} 500 880 0 0 {name=l98 sig_type=std_logic lab=TXL}
+C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MNB0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 850 0 0 {name=l97 sig_type=std_logic lab=WANTL_0}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l98 sig_type=std_logic lab=TXL_B}
 C {devices/lab_pin.sym} 540 910 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 880 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 880 0 0 {name=MPA0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 910 0 0 {name=l101 sig_type=std_logic lab=LOWONLY_B}
-C {devices/lab_pin.sym} 760 880 0 0 {name=l102 sig_type=std_logic lab=TXL}
+C {sky130_fd_pr/pfet_01v8.sym} 780 880 0 0 {name=MPB0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 910 0 0 {name=l101 sig_type=std_logic lab=WANTL}
+C {devices/lab_pin.sym} 760 880 0 0 {name=l102 sig_type=std_logic lab=TXL_B}
 C {devices/lab_pin.sym} 800 850 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 880 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 880 0 0 {name=MNA1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 850 0 0 {name=l105 sig_type=std_logic lab=LOWONLY_B}
-C {devices/lab_pin.sym} 1020 880 0 0 {name=l106 sig_type=std_logic lab=TXH_B}
-C {devices/lab_pin.sym} 1060 910 0 0 {name=l107 sig_type=std_logic lab=LOWONLY_B_0}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 880 0 0 {name=MNB1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 850 0 0 {name=l105 sig_type=std_logic lab=WANTL}
+C {devices/lab_pin.sym} 1020 880 0 0 {name=l106 sig_type=std_logic lab=RX_B}
+C {devices/lab_pin.sym} 1060 910 0 0 {name=l107 sig_type=std_logic lab=WANTL_0}
 C {devices/lab_pin.sym} 1060 880 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 880 0 0 {name=MPA1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 910 0 0 {name=l109 sig_type=std_logic lab=LOWONLY_B}
-C {devices/lab_pin.sym} 1280 880 0 0 {name=l110 sig_type=std_logic lab=TXH_B}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 880 0 0 {name=MPB1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 910 0 0 {name=l109 sig_type=std_logic lab=WANTL}
+C {devices/lab_pin.sym} 1280 880 0 0 {name=l110 sig_type=std_logic lab=RX_B}
 C {devices/lab_pin.sym} 1320 850 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 880 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 880 0 0 {name=MNB0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 850 0 0 {name=l113 sig_type=std_logic lab=WANTL_0}
-C {devices/lab_pin.sym} 1540 880 0 0 {name=l114 sig_type=std_logic lab=LOWONLY_B}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 880 0 0 {name=MNT2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l113 sig_type=std_logic lab=RX_B}
+C {devices/lab_pin.sym} 1540 880 0 0 {name=l114 sig_type=std_logic lab=RX}
 C {devices/lab_pin.sym} 1580 910 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 880 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 880 0 0 {name=MPB0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 910 0 0 {name=l117 sig_type=std_logic lab=WANTL}
-C {devices/lab_pin.sym} 1800 880 0 0 {name=l118 sig_type=std_logic lab=LOWONLY_B}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 880 0 0 {name=MPT2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 910 0 0 {name=l117 sig_type=std_logic lab=RX_B}
+C {devices/lab_pin.sym} 1800 880 0 0 {name=l118 sig_type=std_logic lab=RX}
 C {devices/lab_pin.sym} 1840 850 0 0 {name=l119 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1840 880 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNB1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l121 sig_type=std_logic lab=WANTL}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l122 sig_type=std_logic lab=RX_B}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l123 sig_type=std_logic lab=WANTL_0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNC0 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l121 sig_type=std_logic lab=ENL_B_0}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l122 sig_type=std_logic lab=WANTL}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1100 0 0 {name=MPB1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1130 0 0 {name=l125 sig_type=std_logic lab=WANTL}
-C {devices/lab_pin.sym} 240 1100 0 0 {name=l126 sig_type=std_logic lab=RX_B}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1100 0 0 {name=MPC0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1130 0 0 {name=l125 sig_type=std_logic lab=ENL_B}
+C {devices/lab_pin.sym} 240 1100 0 0 {name=l126 sig_type=std_logic lab=WANTL}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l127 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MNT2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1070 0 0 {name=l129 sig_type=std_logic lab=RX_B}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l130 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 540 1130 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MNC1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1070 0 0 {name=l129 sig_type=std_logic lab=ENL_B_1}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l130 sig_type=std_logic lab=H1OFF}
+C {devices/lab_pin.sym} 540 1130 0 0 {name=l131 sig_type=std_logic lab=ENL_B_0}
 C {devices/lab_pin.sym} 540 1100 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1100 0 0 {name=MPT2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l133 sig_type=std_logic lab=RX_B}
-C {devices/lab_pin.sym} 760 1100 0 0 {name=l134 sig_type=std_logic lab=RX}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1100 0 0 {name=MPC1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1130 0 0 {name=l133 sig_type=std_logic lab=ENL_B}
+C {devices/lab_pin.sym} 760 1100 0 0 {name=l134 sig_type=std_logic lab=H1OFF}
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1100 0 0 {name=l136 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1100 0 0 {name=MNC0 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1070 0 0 {name=l137 sig_type=std_logic lab=ENL_B_0}
-C {devices/lab_pin.sym} 1020 1100 0 0 {name=l138 sig_type=std_logic lab=WANTL}
-C {devices/lab_pin.sym} 1060 1130 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1100 0 0 {name=MNC2 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1070 0 0 {name=l137 sig_type=std_logic lab=ENL_B}
+C {devices/lab_pin.sym} 1020 1100 0 0 {name=l138 sig_type=std_logic lab=VDDOK}
+C {devices/lab_pin.sym} 1060 1130 0 0 {name=l139 sig_type=std_logic lab=ENL_B_1}
 C {devices/lab_pin.sym} 1060 1100 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=MPC0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=MPC2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1130 0 0 {name=l141 sig_type=std_logic lab=ENL_B}
-C {devices/lab_pin.sym} 1280 1100 0 0 {name=l142 sig_type=std_logic lab=WANTL}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l142 sig_type=std_logic lab=VDDOK}
 C {devices/lab_pin.sym} 1320 1070 0 0 {name=l143 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 1100 0 0 {name=l144 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1100 0 0 {name=MNC1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1070 0 0 {name=l145 sig_type=std_logic lab=ENL_B_1}
-C {devices/lab_pin.sym} 1540 1100 0 0 {name=l146 sig_type=std_logic lab=H1OFF}
-C {devices/lab_pin.sym} 1580 1130 0 0 {name=l147 sig_type=std_logic lab=ENL_B_0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1100 0 0 {name=MNOL L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1070 0 0 {name=l145 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 1540 1100 0 0 {name=l146 sig_type=std_logic lab=ENL_B}
+C {devices/lab_pin.sym} 1580 1130 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 1100 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1100 0 0 {name=MPC1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1130 0 0 {name=l149 sig_type=std_logic lab=ENL_B}
-C {devices/lab_pin.sym} 1800 1100 0 0 {name=l150 sig_type=std_logic lab=H1OFF}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1100 0 0 {name=MPOL L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1130 0 0 {name=l149 sig_type=std_logic lab=ENL}
+C {devices/lab_pin.sym} 1800 1100 0 0 {name=l150 sig_type=std_logic lab=ENL_B}
 C {devices/lab_pin.sym} 1840 1070 0 0 {name=l151 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1840 1100 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNC2 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1290 0 0 {name=l153 sig_type=std_logic lab=ENL_B}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l154 sig_type=std_logic lab=VDDOK}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l155 sig_type=std_logic lab=ENL_B_1}
-C {devices/lab_pin.sym} 20 1320 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1320 0 0 {name=MPC2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1350 0 0 {name=l157 sig_type=std_logic lab=ENL_B}
-C {devices/lab_pin.sym} 240 1320 0 0 {name=l158 sig_type=std_logic lab=VDDOK}
-C {devices/lab_pin.sym} 280 1290 0 0 {name=l159 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 1320 0 0 {name=l160 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1320 0 0 {name=MNOL L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1290 0 0 {name=l161 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 500 1320 0 0 {name=l162 sig_type=std_logic lab=ENL_B}
-C {devices/lab_pin.sym} 540 1350 0 0 {name=l163 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 1320 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1320 0 0 {name=MPOL L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1350 0 0 {name=l165 sig_type=std_logic lab=ENL}
-C {devices/lab_pin.sym} 760 1320 0 0 {name=l166 sig_type=std_logic lab=ENL_B}
-C {devices/lab_pin.sym} 800 1290 0 0 {name=l167 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 1320 0 0 {name=l168 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1320 0 0 {name=MPD0 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1350 0 0 {name=l169 sig_type=std_logic lab=TXLRX_B_0}
-C {devices/lab_pin.sym} 1020 1320 0 0 {name=l170 sig_type=std_logic lab=TXL}
-C {devices/lab_pin.sym} 1060 1290 0 0 {name=l171 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 1320 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1320 0 0 {name=MND0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1290 0 0 {name=l173 sig_type=std_logic lab=TXLRX_B}
-C {devices/lab_pin.sym} 1280 1320 0 0 {name=l174 sig_type=std_logic lab=TXL}
-C {devices/lab_pin.sym} 1320 1350 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 1320 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1320 0 0 {name=MPD1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1350 0 0 {name=l177 sig_type=std_logic lab=TXLRX_B}
-C {devices/lab_pin.sym} 1540 1320 0 0 {name=l178 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 1580 1290 0 0 {name=l179 sig_type=std_logic lab=TXLRX_B_0}
-C {devices/lab_pin.sym} 1580 1320 0 0 {name=l180 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1320 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1290 0 0 {name=l181 sig_type=std_logic lab=TXLRX_B}
-C {devices/lab_pin.sym} 1800 1320 0 0 {name=l182 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 1840 1350 0 0 {name=l183 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1840 1320 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MNE0 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1510 0 0 {name=l185 sig_type=std_logic lab=ENH_B_0}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l186 sig_type=std_logic lab=TXH}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPD0 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l153 sig_type=std_logic lab=TXLRX_B_0}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l154 sig_type=std_logic lab=TXL}
+C {devices/lab_pin.sym} 20 1290 0 0 {name=l155 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1320 0 0 {name=l156 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1320 0 0 {name=MND0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1290 0 0 {name=l157 sig_type=std_logic lab=TXLRX_B}
+C {devices/lab_pin.sym} 240 1320 0 0 {name=l158 sig_type=std_logic lab=TXL}
+C {devices/lab_pin.sym} 280 1350 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 1320 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1320 0 0 {name=MPD1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1350 0 0 {name=l161 sig_type=std_logic lab=TXLRX_B}
+C {devices/lab_pin.sym} 500 1320 0 0 {name=l162 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 540 1290 0 0 {name=l163 sig_type=std_logic lab=TXLRX_B_0}
+C {devices/lab_pin.sym} 540 1320 0 0 {name=l164 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1320 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1290 0 0 {name=l165 sig_type=std_logic lab=TXLRX_B}
+C {devices/lab_pin.sym} 760 1320 0 0 {name=l166 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 800 1350 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 1320 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1320 0 0 {name=MNE0 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1290 0 0 {name=l169 sig_type=std_logic lab=ENH_B_0}
+C {devices/lab_pin.sym} 1020 1320 0 0 {name=l170 sig_type=std_logic lab=TXH}
+C {devices/lab_pin.sym} 1060 1350 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 1320 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1320 0 0 {name=MPE0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1350 0 0 {name=l173 sig_type=std_logic lab=ENH_B}
+C {devices/lab_pin.sym} 1280 1320 0 0 {name=l174 sig_type=std_logic lab=TXH}
+C {devices/lab_pin.sym} 1320 1290 0 0 {name=l175 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 1320 0 0 {name=l176 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1320 0 0 {name=MNE1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1290 0 0 {name=l177 sig_type=std_logic lab=ENH_B_1}
+C {devices/lab_pin.sym} 1540 1320 0 0 {name=l178 sig_type=std_logic lab=TXLRX_B}
+C {devices/lab_pin.sym} 1580 1350 0 0 {name=l179 sig_type=std_logic lab=ENH_B_0}
+C {devices/lab_pin.sym} 1580 1320 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1320 0 0 {name=MPE1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1350 0 0 {name=l181 sig_type=std_logic lab=ENH_B}
+C {devices/lab_pin.sym} 1800 1320 0 0 {name=l182 sig_type=std_logic lab=TXLRX_B}
+C {devices/lab_pin.sym} 1840 1290 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1840 1320 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MNE2 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1510 0 0 {name=l185 sig_type=std_logic lab=ENH_B}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l186 sig_type=std_logic lab=G1OFF}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l187 sig_type=std_logic lab=ENH_B_1}
 C {devices/lab_pin.sym} 20 1540 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1540 0 0 {name=MPE0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1540 0 0 {name=MPE2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1570 0 0 {name=l189 sig_type=std_logic lab=ENH_B}
-C {devices/lab_pin.sym} 240 1540 0 0 {name=l190 sig_type=std_logic lab=TXH}
+C {devices/lab_pin.sym} 240 1540 0 0 {name=l190 sig_type=std_logic lab=G1OFF}
 C {devices/lab_pin.sym} 280 1510 0 0 {name=l191 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 1540 0 0 {name=l192 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1540 0 0 {name=MNE1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1510 0 0 {name=l193 sig_type=std_logic lab=ENH_B_1}
-C {devices/lab_pin.sym} 500 1540 0 0 {name=l194 sig_type=std_logic lab=TXLRX_B}
-C {devices/lab_pin.sym} 540 1570 0 0 {name=l195 sig_type=std_logic lab=ENH_B_0}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1540 0 0 {name=MNOH L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1510 0 0 {name=l193 sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 500 1540 0 0 {name=l194 sig_type=std_logic lab=ENH_B}
+C {devices/lab_pin.sym} 540 1570 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 1540 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1540 0 0 {name=MPE1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l197 sig_type=std_logic lab=ENH_B}
-C {devices/lab_pin.sym} 760 1540 0 0 {name=l198 sig_type=std_logic lab=TXLRX_B}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1540 0 0 {name=MPOH L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l197 sig_type=std_logic lab=ENH}
+C {devices/lab_pin.sym} 760 1540 0 0 {name=l198 sig_type=std_logic lab=ENH_B}
 C {devices/lab_pin.sym} 800 1510 0 0 {name=l199 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1540 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=MNE2 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1510 0 0 {name=l201 sig_type=std_logic lab=ENH_B}
-C {devices/lab_pin.sym} 1020 1540 0 0 {name=l202 sig_type=std_logic lab=G1OFF}
-C {devices/lab_pin.sym} 1060 1570 0 0 {name=l203 sig_type=std_logic lab=ENH_B_1}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=MNR1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1510 0 0 {name=l201 sig_type=std_logic lab=RXL}
+C {devices/lab_pin.sym} 1020 1540 0 0 {name=l202 sig_type=std_logic lab=RX_B}
+C {devices/lab_pin.sym} 1060 1570 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 1540 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1540 0 0 {name=MPE2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1570 0 0 {name=l205 sig_type=std_logic lab=ENH_B}
-C {devices/lab_pin.sym} 1280 1540 0 0 {name=l206 sig_type=std_logic lab=G1OFF}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1540 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1570 0 0 {name=l205 sig_type=std_logic lab=RXL}
+C {devices/lab_pin.sym} 1280 1540 0 0 {name=l206 sig_type=std_logic lab=RX_B}
 C {devices/lab_pin.sym} 1320 1510 0 0 {name=l207 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 1540 0 0 {name=l208 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1540 0 0 {name=MNOH L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1510 0 0 {name=l209 sig_type=std_logic lab=ENH}
-C {devices/lab_pin.sym} 1540 1540 0 0 {name=l210 sig_type=std_logic lab=ENH_B}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1540 0 0 {name=MNF1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1510 0 0 {name=l209 sig_type=std_logic lab=MFG}
+C {devices/lab_pin.sym} 1540 1540 0 0 {name=l210 sig_type=std_logic lab=RX}
 C {devices/lab_pin.sym} 1580 1570 0 0 {name=l211 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 1540 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1540 0 0 {name=MPOH L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1570 0 0 {name=l213 sig_type=std_logic lab=ENH}
-C {devices/lab_pin.sym} 1800 1540 0 0 {name=l214 sig_type=std_logic lab=ENH_B}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1540 0 0 {name=MPF1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1570 0 0 {name=l213 sig_type=std_logic lab=MFG}
+C {devices/lab_pin.sym} 1800 1540 0 0 {name=l214 sig_type=std_logic lab=RX}
 C {devices/lab_pin.sym} 1840 1510 0 0 {name=l215 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1840 1540 0 0 {name=l216 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MNR1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1730 0 0 {name=l217 sig_type=std_logic lab=RXL}
-C {devices/lab_pin.sym} -20 1760 0 0 {name=l218 sig_type=std_logic lab=RX_B}
-C {devices/lab_pin.sym} 20 1790 0 0 {name=l219 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1760 0 0 {name=l220 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1790 0 0 {name=l221 sig_type=std_logic lab=RXL}
-C {devices/lab_pin.sym} 240 1760 0 0 {name=l222 sig_type=std_logic lab=RX_B}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MBH L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l217 sig_type=std_logic lab=IBH}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l218 sig_type=std_logic lab=IBH}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=l219 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1760 0 0 {name=l220 sig_type=std_logic lab=VDD}
+T {holds the unused ibh sink near 1 V} 30 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=MBL L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1790 0 0 {name=l221 sig_type=std_logic lab=IBL}
+C {devices/lab_pin.sym} 240 1760 0 0 {name=l222 sig_type=std_logic lab=IBL}
 C {devices/lab_pin.sym} 280 1730 0 0 {name=l223 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 1760 0 0 {name=l224 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1760 0 0 {name=MNF1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1730 0 0 {name=l225 sig_type=std_logic lab=MFG}
-C {devices/lab_pin.sym} 500 1760 0 0 {name=l226 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 540 1790 0 0 {name=l227 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 1760 0 0 {name=l228 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1760 0 0 {name=MPF1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1790 0 0 {name=l229 sig_type=std_logic lab=MFG}
-C {devices/lab_pin.sym} 760 1760 0 0 {name=l230 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 800 1730 0 0 {name=l231 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 1760 0 0 {name=l232 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MBH L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2010 0 0 {name=l233 sig_type=std_logic lab=IBH}
-C {devices/lab_pin.sym} -20 1980 0 0 {name=l234 sig_type=std_logic lab=IBH}
-C {devices/lab_pin.sym} 20 1950 0 0 {name=l235 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 1980 0 0 {name=l236 sig_type=std_logic lab=VDD}
-T {holds the unused ibh sink near 1 V} 30 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MBL L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2010 0 0 {name=l237 sig_type=std_logic lab=IBL}
-C {devices/lab_pin.sym} 240 1980 0 0 {name=l238 sig_type=std_logic lab=IBL}
-C {devices/lab_pin.sym} 280 1950 0 0 {name=l239 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 1980 0 0 {name=l240 sig_type=std_logic lab=VDD}

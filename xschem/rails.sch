@@ -10,69 +10,70 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VMID}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VHALF}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VHVL}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VHV}
-T {equal elements set the taps by count, about 150 uA so the loads barely move them} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNR8 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+T {equal elements set the taps by count, about 200 uA so the loads barely move them} 30 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNR8 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l6 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l10 sig_type=std_logic lab=R7}
-C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DNR7 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DNR7 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=R7}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l13 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=R6}
-C {sky130_fd_pr/diode.sym} 1300 0 0 0 {name=DNR6 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1300 0 0 0 {name=DNR6 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l18 sig_type=std_logic lab=R6}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MR5 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MR5 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l19 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l20 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l21 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=VHVL}
-C {sky130_fd_pr/diode.sym} 1820 0 0 0 {name=DNR5 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1820 0 0 0 {name=DNR5 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l24 sig_type=std_logic lab=VHVL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MR4 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MR4 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l25 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNR4 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNR4 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l30 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=1 W=12 nf=4 mult=1 ad=3.6 as=5.4 pd=14.4 ps=21.6 nrd=0.05 nrs=0.05 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l31 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l32 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l34 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNR3 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNR3 model=model__parasitic__diode_ps2dn area=54 perim=31.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 190 0 0 {name=l36 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MR2 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MR2 L=1 W=2.8 nf=4 mult=1 ad=0.84 as=1.26 pd=5.2 ps=7.8 nrd=0.2143 nrs=0.2143 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 250 0 0 {name=l37 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l38 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l39 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l40 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNR2 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+T {the lower two narrower and the third wider, so vq sits near 0.26 vhv} 1070 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNR2 model=model__parasitic__diode_ps2dn area=29.2 perim=27 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l42 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MR1 L=1 W=20 nf=4 mult=1 ad=6 as=9 pd=22.4 ps=33.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MR1 L=1 W=2.8 nf=4 mult=1 ad=0.84 as=1.26 pd=5.2 ps=7.8 nrd=0.2143 nrs=0.2143 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 220 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 190 0 0 {name=l45 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 sig_type=std_logic lab=R1}
-C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNR1 model=model__parasitic__diode_ps2dn area=75.6 perim=35.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNR1 model=model__parasitic__diode_ps2dn area=29.2 perim=27 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l48 sig_type=std_logic lab=R1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CB8 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}

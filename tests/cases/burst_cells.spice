@@ -1,0 +1,8 @@
+* driver stand-in: stack VHV, M2, M1, VSS with its gates, and a low-voltage device that is not counted
+.subckt driver_switch OUT FOOT VHV VSS
+XMP1 M2 PG VHV VHV sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=14 nf=2 mult=1 m=1
+XDNP1 VSS VHV sky130_fd_pr__model__parasitic__diode_ps2dn area=48.6 perim=28.8
+XMN2 M2 NG2 M1 VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=40 nf=4 mult=1 m=1
+XMN1 M1 NG1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=40 nf=4 mult=1 m=1
+XMF1 NG1 PG VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 mult=1 m=1
+.ends driver_switch

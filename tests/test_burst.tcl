@@ -1,0 +1,310 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+cd $root
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc write_raw {path names rows} {
+    set channel [open $path wb]
+    puts $channel "Title: burst test"
+    puts $channel "Date: none"
+    puts $channel "Plotname: Transient Analysis"
+    puts $channel "Flags: real"
+    puts $channel "No. Variables: [llength $names]"
+    puts $channel "No. Points: [llength $rows]"
+    puts $channel "Variables:"
+    set k 0
+    foreach name $names {
+        puts $channel "\t$k\t$name\t[expr {$k == 0 ? "time" : "voltage"}]"
+        incr k
+    }
+    puts $channel "Binary:"
+    foreach row $rows {
+        puts -nonewline $channel [binary format q* $row]
+    }
+    close $channel
+}
+
+# runs the post on a folder, giving its status, figures and output
+proc run_post {folder} {
+    global root env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches burst.tcl] 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+proc figure_near {name result figure expected tolerance} {
+    lassign $result status figures output
+    if {$status || ![dict exists $figures $figure]} {
+        report $name 0 "post failed: $output"
+        return
+    }
+    set value [dict get $figures $figure]
+    set ok [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
+    report $name $ok "$figure = $value, expected $expected +/- $tolerance"
+}
+
+proc output_has {name result pattern} {
+    lassign $result status figures output
+    report $name [expr {!$status && [string match $pattern $output]}] "status $status, output '$output'"
+}
+
+proc post_fails {name result pattern} {
+    lassign $result status figures output
+    report $name [expr {$status && [string match $pattern $output]}] "status $status, output '$output'"
+}
+
+# command times from the deck itself, so that the post and the deck must agree
+proc seconds {token} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp -nocase {^([-+0-9.e]+)([fpnum]?)$} $token -> number unit]} {
+        if {$unit eq ""} {
+            return [expr {double($number)}]
+        }
+        return [expr {$number * [dict get $scale [string tolower $unit]]}]
+    }
+    error "deck time '$token' is not a number"
+}
+
+proc deck_cards {path} {
+    set cards {}
+    foreach line [split [slurp $path] \n] {
+        if {[string index $line 0] eq "+"} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# times at which a pwl source starts to rise or to fall
+proc commands {cards source direction} {
+    foreach card $cards {
+        if {[regexp -nocase "^$source\\s.*pwl\\s*\\((\[^)\]*)\\)" $card -> points]} {
+            set times {}
+            set last_time ""
+            set last_high ""
+            foreach {time value} $points {
+                set high [expr {$value ne "0"}]
+                if {$last_high ne "" && $high != $last_high && $high == ($direction eq "rise")} {
+                    lappend times [seconds $last_time]
+                }
+                set last_time $time
+                set last_high $high
+            }
+            return $times
+        }
+    }
+    error "no pwl source $source in the deck"
+}
+
+set cards [deck_cards [file join $root benches burst.sp]]
+set ups [commands $cards Vtx_high rise]
+set downs [commands $cards Vtx_high fall]
+set receive [commands $cards Vrx rise]
+set leave [lindex [commands $cards Vrx fall] 0]
+foreach card $cards {
+    regexp -nocase {^\s*tran\s+\S+\s+(\S+)} $card -> stop
+}
+set stop [seconds $stop]
+set start [lindex $ups 0]
+set windows [list $start [expr {[lindex $receive 0] + 500e-9}] $leave [expr {[lindex $receive 1] + 500e-9}]]
+
+# corners of a piecewise linear wave, sampled on the union of all corners
+proc triangle {center width height {base 0.0}} {
+    return [list [expr {$center - $width}] $base $center $height [expr {$center + $width}] $base]
+}
+
+proc sample {wave time} {
+    set before_time 0.0
+    set before_value [lindex $wave 1]
+    foreach {t v} $wave {
+        if {$t >= $time} {
+            if {$t == $before_time} {
+                return $v
+            }
+            return [expr {$before_value + ($v - $before_value) * ($time - $before_time) / ($t - $before_time)}]
+        }
+        set before_time $t
+        set before_value $v
+    }
+    return $before_value
+}
+
+# The outputs rise 3 ns after each command. Ramps of 10 ns give 8 ns at 10-90% and ramps of 15 ns
+# give 12 ns, with one slow rise (20 ns ramp, 16 ns), one slow fall (25 ns ramp, 20 ns) and one
+# plateau at 11.4 V (95% of 12 V).
+proc make_run {folder order {names {}} {cells {}}} {
+    global cases ups downs start stop windows
+    file mkdir $folder
+    if {$order eq "forward"} {
+        set low_pulse 1
+        set slow_rise 7
+        set slow_fall 0
+    } else {
+        set low_pulse 7
+        set slow_rise 0
+        set slow_fall 6
+    }
+
+    set out {0 0}
+    set k 0
+    foreach up $ups down $downs {
+        if {$order eq "flat"} {
+            break
+        }
+        set height [expr {$k == $low_pulse ? 11.4 : 12.0}]
+        set rise [expr {$k == $slow_rise ? 20e-9 : 10e-9}]
+        set fall [expr {$k == $slow_fall ? 25e-9 : 15e-9}]
+        lappend out [expr {$up + 3e-9}] 0 [expr {$up + 3e-9 + $rise}] $height \
+            [expr {$down + 3e-9}] $height [expr {$down + 3e-9 + $fall}] 0
+        incr k
+    }
+    lappend out $stop 0
+    set vhv [list 0 0 200e-9 12 $stop 12]
+
+    # preamplifier input, with larger swings before, between and after the windows
+    lassign $windows first_from first_until second_from second_until
+    set inside [list [expr {$first_from + 300e-9}] [expr {$second_from + 300e-9}]]
+    if {$order ne "forward"} {
+        set inside [lreverse $inside]
+    }
+    set foot [list 0 0]
+    lappend foot {*}[triangle [expr {$first_from / 2}] 50e-9 -2.0]
+    lappend foot {*}[triangle [lindex $inside 0] 20e-9 -0.25]
+    lappend foot {*}[triangle [expr {$first_until - 200e-9}] 20e-9 1.2]
+    lappend foot {*}[triangle [expr {($first_until + $second_from) / 2}] \
+        [expr {($second_from - $first_until) / 4}] 5.0]
+    lappend foot {*}[triangle [lindex $inside 1] 20e-9 1.9]
+    lappend foot {*}[triangle [expr {$second_until - 200e-9}] 20e-9 -0.1]
+    lappend foot {*}[triangle [expr {($second_until + $stop) / 2}] \
+        [expr {($stop - $second_until) / 4}] -3.0]
+    lappend foot $stop 0
+    set foot [lsort -real -stride 2 -index 0 $foot]
+
+    # stack at 4 V a device, with 4.6 V of vds on MN1 and 4.7 V of vgs on MP1 inside the window,
+    # and 7 V of vds on MN1 before it
+    set m1 [list 0 0 200e-9 4.0]
+    lappend m1 {*}[triangle [expr {($start - 100e-9) * 0.6}] 50e-9 7.0 4.0]
+    lappend m1 {*}[triangle [expr {$start + 500e-9}] 20e-9 4.6 4.0]
+    lappend m1 $stop 4.0
+    set m2 [list 0 0 200e-9 8.0 $stop 8.0]
+    set ng1 [list 0 0 200e-9 1.8 $stop 1.8]
+    set ng2 [list 0 0 200e-9 5.8 $stop 5.8]
+    set pg [list 0 0 200e-9 10.2]
+    lappend pg {*}[triangle [expr {$second_from + 600e-9}] 20e-9 7.3 10.2]
+    lappend pg $stop 10.2
+
+    set waves [dict create v(out) $out v(vhv) $vhv v(xdut.foot) $foot v(xdut.xdrv.m1) $m1 \
+        v(xdut.xdrv.m2) $m2 v(xdut.xdrv.ng1) $ng1 v(xdut.xdrv.ng2) $ng2 v(xdut.xdrv.pg) $pg]
+    set times {}
+    dict for {name wave} $waves {
+        foreach {t v} $wave {
+            lappend times $t
+        }
+    }
+    set times [lsort -real -unique $times]
+    if {$names eq ""} {
+        set names [list time {*}[dict keys $waves]]
+    }
+    set rows {}
+    foreach t $times {
+        set row [list $t]
+        foreach name [dict keys $waves] {
+            lappend row [sample [dict get $waves $name] $t]
+        }
+        lappend rows $row
+    }
+    write_raw [file join $folder burst.raw] $names $rows
+
+    # netlist, with the device cards reversed for the second order
+    file copy -force [file join $cases burst_run.sp] [file join $folder run.sp]
+    if {$cells eq ""} {
+        set cells [slurp [file join $cases burst_cells.spice]]
+        if {$order ne "forward"} {
+            set lines [split [string trimright $cells] \n]
+            set cells [join [list {*}[lrange $lines 0 1] {*}[lreverse [lrange $lines 2 end-1]] [lindex $lines end]] \n]\n
+        }
+    }
+    spill [file join $folder cells.spice] $cells
+    return $folder
+}
+
+close [file tempfile scratch burst_test]
+file delete $scratch
+file mkdir $scratch
+
+# known answers, in both orders
+foreach order {forward reverse} {
+    set result [run_post [make_run $scratch/$order $order]]
+    figure_near amplitude_$order $result amplitude_pct 95.0 1e-6
+    figure_near rise_$order $result rise_ns 16.0 1e-3
+    figure_near fall_$order $result fall_ns 20.0 1e-3
+    figure_near stress_$order $result stress_v 4.7 1e-6
+    output_has worst_device_$order $result "*worst: xdut.xdrv.xmp1 vgs at*"
+    figure_near input_low_$order $result rx_in_min_v -0.25 1e-6
+    figure_near input_high_$order $result rx_in_max_v 1.9 1e-6
+}
+
+# missing and broken runs
+set text [slurp [file join $cases burst_cells.spice]]
+file mkdir $scratch/empty
+post_fails raw_missing [run_post $scratch/empty] "*no raw file*"
+make_run $scratch/cut forward
+set channel [open $scratch/cut/burst.raw rb]
+set binary [read $channel]
+close $channel
+set channel [open $scratch/cut/burst.raw wb]
+puts -nonewline $channel [string range $binary 0 end-100]
+close $channel
+post_fails raw_truncated [run_post $scratch/cut] "*truncated*"
+make_run $scratch/no_foot forward \
+    {time v(out) v(vhv) v(foot) v(xdut.xdrv.m1) v(xdut.xdrv.m2) v(xdut.xdrv.ng1) v(xdut.xdrv.ng2) v(xdut.xdrv.pg)}
+post_fails foot_absent [run_post $scratch/no_foot] "*xdut.foot*not in the raw file*"
+make_run $scratch/no_m2 forward \
+    {time v(out) v(vhv) v(xdut.foot) v(xdut.xdrv.m1) v(xdut.xdrv.mid) v(xdut.xdrv.ng1) v(xdut.xdrv.ng2) v(xdut.xdrv.pg)}
+post_fails device_node_absent [run_post $scratch/no_m2] "*xdut.xdrv.m2*not in the raw file*"
+make_run $scratch/no_cells forward
+file delete $scratch/no_cells/cells.spice
+post_fails cells_missing [run_post $scratch/no_cells] "*no netlist*"
+make_run $scratch/no_devices forward {} [string map {g5v0d10v5 g5v0d16v0} $text]
+post_fails devices_none [run_post $scratch/no_devices] "*no device*"
+make_run $scratch/flat flat
+post_fails pulses_missing [run_post $scratch/flat] "*no full rise*"
+post_fails folder_unset [list [catch {exec tclsh [file join $root benches burst.tcl] 2>@1} output] {} $output] "*SIGNOFF_DIR*"
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -135,8 +135,12 @@ set ups [commands $cards Vtx_high rise]
 set downs [commands $cards Vtx_high fall]
 set receive [commands $cards Vrx rise]
 set leave [lindex [commands $cards Vrx fall] 0]
+set stop ""
 foreach card $cards {
     regexp -nocase {^\s*tran\s+\S+\s+(\S+)} $card -> stop
+}
+if {[llength $ups] != 8 || [llength $downs] != 8 || [llength $receive] != 2 || $stop eq ""} {
+    error "burst.sp no longer has two bursts of four pulses, two receives and a tran"
 }
 set stop [seconds $stop]
 set start [lindex $ups 0]
@@ -163,20 +167,22 @@ proc sample {wave time} {
     return $before_value
 }
 
-# The outputs rise 3 ns after each command. Ramps of 10 ns give 8 ns at 10-90% and ramps of 15 ns
-# give 12 ns, with one slow rise (20 ns ramp, 16 ns), one slow fall (25 ns ramp, 20 ns) and one
-# plateau at 11.4 V (95% of 12 V).
+# The output moves 3 ns after each command. Ramps of 10 ns give 8 ns at 10-90% and ramps of 15 ns
+# give 12 ns, with one slow pulse (20 ns rise for 16 ns, 25 ns fall for 20 ns) and one pulse from
+# 0.6 V to 11.94 V (90% of 12.6 V).
 proc make_run {folder order {names {}} {cells {}}} {
     global cases ups downs start stop windows
     file mkdir $folder
     if {$order eq "forward"} {
-        set low_pulse 1
-        set slow_rise 7
-        set slow_fall 0
-    } else {
         set low_pulse 7
-        set slow_rise 0
-        set slow_fall 6
+        set slow_edge 0
+        set worst_gate 4.7
+        set worst_drain 4.6
+    } else {
+        set low_pulse 0
+        set slow_edge 7
+        set worst_gate 4.4
+        set worst_drain 4.7
     }
 
     set out {0 0}
@@ -185,47 +191,51 @@ proc make_run {folder order {names {}} {cells {}}} {
         if {$order eq "flat"} {
             break
         }
-        set height [expr {$k == $low_pulse ? 11.4 : 12.0}]
-        set rise [expr {$k == $slow_rise ? 20e-9 : 10e-9}]
-        set fall [expr {$k == $slow_fall ? 25e-9 : 15e-9}]
-        lappend out [expr {$up + 3e-9}] 0 [expr {$up + 3e-9 + $rise}] $height \
+        set floor 0.0
+        set height 12.6
+        if {$k == $low_pulse} {
+            set floor 0.6
+            set height 11.94
+            lappend out [expr {$up - 150e-9}] 0 [expr {$up - 20e-9}] $floor
+        }
+        set rise [expr {$k == $slow_edge ? 20e-9 : 10e-9}]
+        set fall [expr {$k == $slow_edge ? 25e-9 : 15e-9}]
+        lappend out [expr {$up + 3e-9}] $floor [expr {$up + 3e-9 + $rise}] $height \
             [expr {$down + 3e-9}] $height [expr {$down + 3e-9 + $fall}] 0
         incr k
     }
     lappend out $stop 0
-    set vhv [list 0 0 200e-9 12 $stop 12]
+    set vhv [list 0 0 200e-9 12.6 $stop 12.6]
 
-    # preamplifier input, with larger swings before, between and after the windows
+    # preamplifier input, with its extremes 1 ns inside the windows and larger swings 0.5 ns outside
     lassign $windows first_from first_until second_from second_until
-    set inside [list [expr {$first_from + 300e-9}] [expr {$second_from + 300e-9}]]
+    set extremes {-0.25 1.9}
     if {$order ne "forward"} {
-        set inside [lreverse $inside]
+        set extremes [lreverse $extremes]
     }
-    set foot [list 0 0]
-    lappend foot {*}[triangle [expr {$first_from / 2}] 50e-9 -2.0]
-    lappend foot {*}[triangle [lindex $inside 0] 20e-9 -0.25]
-    lappend foot {*}[triangle [expr {$first_until - 200e-9}] 20e-9 1.2]
-    lappend foot {*}[triangle [expr {($first_until + $second_from) / 2}] \
-        [expr {($second_from - $first_until) / 4}] 5.0]
-    lappend foot {*}[triangle [lindex $inside 1] 20e-9 1.9]
-    lappend foot {*}[triangle [expr {$second_until - 200e-9}] 20e-9 -0.1]
-    lappend foot {*}[triangle [expr {($second_until + $stop) / 2}] \
-        [expr {($stop - $second_until) / 4}] -3.0]
-    lappend foot $stop 0
+    set foot [list 0 0 [expr {$first_from - 50e-9}] 0 [expr {$first_from - 2e-9}] -2.0 \
+        [expr {$first_from - 0.5e-9}] 0]
+    lappend foot {*}[triangle [expr {$first_from + 1e-9}] 0.5e-9 [lindex $extremes 0]]
+    lappend foot {*}[triangle [expr {$first_until - 1e-9}] 0.5e-9 1.2]
+    lappend foot [expr {$first_until + 0.5e-9}] 0 [expr {$first_until + 1e-9}] 5.0 \
+        [expr {$second_from - 1e-9}] 5.0 [expr {$second_from - 0.5e-9}] 0
+    lappend foot {*}[triangle [expr {$second_from + 1e-9}] 0.5e-9 -0.1]
+    lappend foot {*}[triangle [expr {$second_until - 1e-9}] 0.5e-9 [lindex $extremes 1]]
+    lappend foot [expr {$second_until + 0.5e-9}] 0 [expr {$second_until + 1e-9}] -3.0 $stop -3.0
     set foot [lsort -real -stride 2 -index 0 $foot]
 
-    # stack at 4 V a device, with 4.6 V of vds on MN1 and 4.7 V of vgs on MP1 inside the window,
-    # and 7 V of vds on MN1 before it
+    # stack at 4 V a device, with 7 V of vds on MN1 before the window, and a rise of vgs on MP1 at
+    # the first edge and of vds on MN1 at the end
     set m1 [list 0 0 200e-9 4.0]
-    lappend m1 {*}[triangle [expr {($start - 100e-9) * 0.6}] 50e-9 7.0 4.0]
-    lappend m1 {*}[triangle [expr {$start + 500e-9}] 20e-9 4.6 4.0]
+    lappend m1 {*}[triangle [expr {$start - 200e-9}] 50e-9 7.0 4.0]
+    lappend m1 {*}[triangle [expr {$stop - 2e-9}] 1e-9 $worst_drain 4.0]
     lappend m1 $stop 4.0
-    set m2 [list 0 0 200e-9 8.0 $stop 8.0]
+    set m2 [list 0 0 200e-9 8.4 $stop 8.4]
     set ng1 [list 0 0 200e-9 1.8 $stop 1.8]
     set ng2 [list 0 0 200e-9 5.8 $stop 5.8]
-    set pg [list 0 0 200e-9 10.2]
-    lappend pg {*}[triangle [expr {$second_from + 600e-9}] 20e-9 7.3 10.2]
-    lappend pg $stop 10.2
+    set pg [list 0 0 200e-9 10.8]
+    lappend pg {*}[triangle [expr {$start + 2e-9}] 1e-9 [expr {12.6 - $worst_gate}] 10.8]
+    lappend pg $stop 10.8
 
     set waves [dict create v(out) $out v(vhv) $vhv v(xdut.foot) $foot v(xdut.xdrv.m1) $m1 \
         v(xdut.xdrv.m2) $m2 v(xdut.xdrv.ng1) $ng1 v(xdut.xdrv.ng2) $ng2 v(xdut.xdrv.pg) $pg]
@@ -267,13 +277,17 @@ file delete $scratch
 file mkdir $scratch
 
 # known answers, in both orders
+set worst [dict create \
+    forward [list 4.7 "xdut.xdrv.xmp1 vgs at [format %.1f [expr {($start + 2e-9) * 1e9}]] ns"] \
+    reverse [list 4.7 "xdut.xdrv.xmn1 vds at [format %.1f [expr {($stop - 2e-9) * 1e9}]] ns"]]
 foreach order {forward reverse} {
     set result [run_post [make_run $scratch/$order $order]]
-    figure_near amplitude_$order $result amplitude_pct 95.0 1e-6
+    lassign [dict get $worst $order] volts line
+    figure_near amplitude_$order $result amplitude_pct 90.0 1e-6
     figure_near rise_$order $result rise_ns 16.0 1e-3
     figure_near fall_$order $result fall_ns 20.0 1e-3
-    figure_near stress_$order $result stress_v 4.7 1e-6
-    output_has worst_device_$order $result "*worst: xdut.xdrv.xmp1 vgs at*"
+    figure_near stress_$order $result stress_v $volts 1e-6
+    output_has worst_device_$order $result "*worst: $line*"
     figure_near input_low_$order $result rx_in_min_v -0.25 1e-6
     figure_near input_high_$order $result rx_in_max_v 1.9 1e-6
 }

@@ -68,26 +68,26 @@ proc output_pole {margin unity} {
 }
 
 # 40 degrees at 10 MHz with the range branch off, 70 degrees at 5 MHz with it on
-lassign [output_pole 40 10e6] r_narrow c_narrow
-lassign [output_pole 70 5e6] r_wide c_wide
-set r_branch [expr {1 / (1 / $r_wide - 1 / $r_narrow)}]
-set c_branch [expr {$c_wide - $c_narrow}]
+lassign [output_pole 40 10e6] r_tight c_tight
+lassign [output_pole 70 5e6] r_ample c_ample
+set r_branch [expr {1 / (1 / $r_ample - 1 / $r_tight)}]
+set c_branch [expr {$c_ample - $c_tight}]
 
 # A third of the output conductance and half the capacitance sit on the amplifier side of the cut,
 # so the probe sees loading on both sides and a sign error in the two-injection formula shows.
-set r_drain [expr {6 * $r_narrow}]
-set c_drain [expr {$c_narrow / 4}]
-set r_load [expr {1 / (1 / $r_narrow - 2 / $r_drain)}]
-set c_load [expr {$c_narrow / 2}]
+set r_drain [expr {6 * $r_tight}]
+set c_drain [expr {$c_tight / 4}]
+set r_load [expr {1 / (1 / $r_tight - 2 / $r_drain)}]
+set c_load [expr {$c_tight / 2}]
 
-# wide is the range (high or low) with the 70 degree margin
-proc write_run {folder wide {drain VOUT}} {
+# ample is the range (high or low) with the 70 degree margin
+proc write_run {folder ample {drain VOUT}} {
     global cases pi gm1 r1 gm2 r_drain c_drain r_load c_load r_branch c_branch
     file mkdir $folder
     file copy -force [file join $cases stability_run.sp] [file join $folder run.sp]
 
     # the branch is bootstrapped off when EXTRA follows VOUT
-    if {$wide eq "high"} {
+    if {$ample eq "high"} {
         set follow "V(RANGE_LOW) / V(VDD)"
     } else {
         set follow "(1 - V(RANGE_LOW) / V(VDD))"
@@ -139,19 +139,19 @@ close [file tempfile scratch stability_test]
 file delete $scratch
 file mkdir $scratch
 
-# known margins, with each range first the narrow one and then the wide one
-write_run $scratch/high_narrow low
-set result [run_post $scratch/high_narrow]
-figure_near margin_high_narrow $result pm_high_deg 40.0 0.25
-figure_near margin_low_wide $result pm_low_deg 70.0 0.25
-figure_near unity_high_narrow $result unity_high_mhz 10.0 0.1
-figure_near unity_low_wide $result unity_low_mhz 5.0 0.05
-write_run $scratch/high_wide high
-set result [run_post $scratch/high_wide]
-figure_near margin_high_wide $result pm_high_deg 70.0 0.25
-figure_near margin_low_narrow $result pm_low_deg 40.0 0.25
-figure_near unity_high_wide $result unity_high_mhz 5.0 0.05
-figure_near unity_low_narrow $result unity_low_mhz 10.0 0.1
+# known margins, with each range taking 40 and then 70 degrees
+write_run $scratch/low_ample low
+set result [run_post $scratch/low_ample]
+figure_near margin_high_40 $result pm_high_deg 40.0 0.25
+figure_near margin_low_70 $result pm_low_deg 70.0 0.25
+figure_near unity_high_10 $result unity_high_mhz 10.0 0.1
+figure_near unity_low_5 $result unity_low_mhz 5.0 0.05
+write_run $scratch/high_ample high
+set result [run_post $scratch/high_ample]
+figure_near margin_high_70 $result pm_high_deg 70.0 0.25
+figure_near margin_low_40 $result pm_low_deg 40.0 0.25
+figure_near unity_high_5 $result unity_high_mhz 5.0 0.05
+figure_near unity_low_10 $result unity_low_mhz 10.0 0.1
 
 # missing and broken run folders
 write_run $scratch/no_cells low

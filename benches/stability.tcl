@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
 # run folder of the deck that signoff has just run
 set dir $env(SIGNOFF_DIR)
 
@@ -113,9 +115,10 @@ foreach {range name} {0 high 1 low} {
     if {![regexp "loop $range margin (\\S+) unity (\\S+)" $log -> margin unity]} {
         fail "no loop gain for range $range"
     }
-    if {![string is double -strict $margin]} {
-        fail "garbled margin for range $range"
+    if {[catch {
+        measure::figure pm_${name}_deg $margin
+        measure::figure unity_${name}_mhz $unity
+    } message]} {
+        fail "range $range: $message"
     }
-    puts "pm_${name}_deg = $margin"
-    puts "unity_${name}_mhz = $unity"
 }

@@ -15,6 +15,8 @@ foreach path $files {
     puts $output
 
     # a file that dies before its summary counts as one failure
+    # exec appends its own line when the file exits non-zero
+    regsub {\n?child process exited abnormally$} [string trimright $output] {} output
     set summary [lindex [split [string trimright $output] \n] end]
     if {![regexp {^(\d+) passed, (\d+) failed$} $summary -> file_passed file_failed]} {
         puts "FAIL $name: no summary line"

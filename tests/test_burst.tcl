@@ -22,7 +22,7 @@ proc slurp {path} {
     return $text
 }
 
-proc spill {path text} {
+proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -85,7 +85,6 @@ proc post_fails {name result pattern} {
     report $name [expr {$status && [string match $pattern $output]}] "status $status, output '$output'"
 }
 
-# command times from the deck itself, so that the post and the deck must agree
 proc seconds {token} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {[regexp -nocase {^([-+0-9.e]+)([fpnum]?)$} $token -> number unit]} {
@@ -130,6 +129,7 @@ proc commands {cards source direction} {
     error "no pwl source $source in the deck"
 }
 
+# command times come from the deck itself, so a post that drifts from its deck fails here
 set cards [deck_cards [file join $root benches burst.sp]]
 set ups [commands $cards Vtx_high rise]
 set downs [commands $cards Vtx_high fall]
@@ -224,8 +224,8 @@ proc make_run {folder order {names {}} {cells {}}} {
     lappend foot [expr {$second_until + 0.5e-9}] 0 [expr {$second_until + 1e-9}] -3.0 $stop -3.0
     set foot [lsort -real -stride 2 -index 0 $foot]
 
-    # stack at 4 V a device, with 7 V of vds on MN1 before the window, and a rise of vgs on MP1 at
-    # the first edge and of vds on MN1 at the end
+    # 4 V for each device of the stack, with 7 V of vds on MN1 before the window, and the worst vgs
+    # on MP1 at the first edge and the worst vds on MN1 at the end
     set m1 [list 0 0 200e-9 4.0]
     lappend m1 {*}[triangle [expr {$start - 200e-9}] 50e-9 7.0 4.0]
     lappend m1 {*}[triangle [expr {$stop - 2e-9}] 1e-9 $worst_drain 4.0]
@@ -268,7 +268,7 @@ proc make_run {folder order {names {}} {cells {}}} {
             set cells [join [list {*}[lrange $lines 0 1] {*}[lreverse [lrange $lines 2 end-1]] [lindex $lines end]] \n]\n
         }
     }
-    spill [file join $folder cells.spice] $cells
+    write_file [file join $folder cells.spice] $cells
     return $folder
 }
 

@@ -179,7 +179,7 @@ post_fails no_unity [run_post $scratch/no_unity] "*no loop gain for range 0*"
 # garbled ngspice logs
 write_run $scratch/garbled low
 set garbled [write_stub $scratch/stub_garbled "loop 0 margin 6l.8 unity 8.4\nloop 1 margin 64.0 unity 18.3"]
-post_fails margin_garbled [run_post $scratch/garbled $garbled] "*garbled margin for range 0*"
+post_fails margin_garbled [run_post $scratch/garbled $garbled] "*stability: range 0:*not a number*"
 set nan [write_stub $scratch/stub_nan "loop 0 margin 61.8 unity 8.4\nloop 1 margin nan unity 18.3"]
 post_fails margin_nan [run_post $scratch/garbled $nan] "*stability:*range 1*"
 set unity [write_stub $scratch/stub_unity "loop 0 margin 61.8 unity 8.4\nloop 1 margin 64.0 unity 1S.3"]

@@ -176,13 +176,13 @@ T {bridge, larger than cbot by the gate load of g3} 30 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1320 0 0 {name=CBOT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1290 0 0 {name=l107 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 260 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=5 nf=1 mult=1 ad=0 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1290 0 0 {name=l109 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 500 1320 0 0 {name=l110 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 540 1350 0 0 {name=l111 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 540 1320 0 0 {name=l112 sig_type=std_logic lab=VQ}
 T {holds g3 at vq whenever g1 is on, about 80 uA} 550 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=0 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1290 0 0 {name=l113 sig_type=std_logic lab=GCN}
 C {devices/lab_pin.sym} 760 1320 0 0 {name=l114 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l115 sig_type=std_logic lab=VSS}
@@ -240,3 +240,4 @@ C {devices/capa.sym} 1040 1760 0 0 {name=CW5 value=20f m=1}
 C {devices/lab_pin.sym} 1040 1730 0 0 {name=l147 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 1040 1790 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1070 1800 0 0 0.2 0.2 {}
+T {ad=0 on mhq and mgc: the kit's drift-drain diode stalls ngspice's transient} 500 1420 0 0 0.2 0.2 {}

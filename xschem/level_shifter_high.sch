@@ -20,13 +20,13 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 0 0 0 {name=MN1 L=8 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 0 0 0 {name=MN1 L=8 W=5 nf=1 mult=1 ad=0 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=DOWN}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {longer, a soft h1 fall and little current into vhvl} 550 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 0 0 0 {name=MN2 L=4 W=5 nf=1 mult=1 ad=3 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 0 0 0 {name=MN2 L=4 W=5 nf=1 mult=1 ad=0 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -93,3 +93,4 @@ T {weak keeper, h rests at vhv without vdd} 1070 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1300 440 0 0 {name=DNP5 model=model__parasitic__diode_ps2dn area=56.1 perim=51.2 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 470 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 410 0 0 {name=l58 sig_type=std_logic lab=VHV}
+T {ad=0 on mn1 and mn2: the kit's drift-drain diode stalls ngspice's transient} 500 100 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-* driver stand-in: stack VHV, M2, M1, VSS with its gates, and a low-voltage device that is not counted
+* driver stand-in, a stack of three devices from VHV to VSS and one low-voltage device
 .subckt driver_switch OUT FOOT VHV VSS
 XMP1 M2 PG VHV VHV sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=14 nf=2 mult=1 m=1
 XDNP1 VSS VHV sky130_fd_pr__model__parasitic__diode_ps2dn area=48.6 perim=28.8

@@ -1,4 +1,4 @@
-burst stand-in run: driver devices only
+burst stand-in with the driver devices only
 
 .param vdd=1.8
 .param vhv=12.0

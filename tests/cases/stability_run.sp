@@ -1,4 +1,4 @@
-stability stand-in run: the preamplifier loop alone, range input driven directly
+stability stand-in with the preamplifier loop alone and the range input driven directly
 
 .param vdd=1.8
 .include cells.spice

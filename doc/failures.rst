@@ -1,4 +1,67 @@
 Design failures
 ===============
 
-Each entry names the failure as it was seen in simulation, its cause and the fix that was made.
+Each entry names a failure as it was seen in simulation, its cause and the fix. Where no fix was made, the entry says so and the figure stands in the pending list.
+
+Pulser
+------
+
+**16 V devices stall the transient.** Every whole-channel and burst transient stopped with "timestep too small" within the first microsecond. The PDK's nfet_g5v0d16v0 and pfet_g5v0d16v0 carry drain-well diodes scaled by ``ad``, and these stall ngspice's transient (a lone pfet_g5v0d16v0 with ``ad=3`` fails at its first time point). The 16 V devices are given ``ad=0``, with a note beside each. Their drain junction capacitance is therefore missing from the schematic.
+
+**Isolated p-well diodes stall the transient.** The PDK's p-well to deep n-well diode (pw2dn) and diode_pw2nd_11v0 stopped the burst transient within 10 to 30 ns. They were left out of the first cut, which keeps the deep n-well and n-well to substrate diodes only. The 11 V diodes also break down near 12.6 V in the model, so they cannot stand for a 16 V junction.
+
+**Rail ladder too weak.** At 8 to 12 uA the rails moved by 0.5 to 1.5 V under the shifter current and the gate charge of MN2 and MP2, and the edges took 50 ns. The ladder was raised to about 200 uA with MOS decoupling, and bridge capacitors make the rails follow vhv at power-up. This is far above the plan's 10 to 20 uA.
+
+**Wrong bridge ratio.** CTOP of 3.2 pF over CBOT of 1.8 pF put G3 at 0.65 of OUT (11.1 V), which gave MN2 5.5 V. The bridge was changed to 2.45 pF and 3.2 pF.
+
+**Cut-pair gate left short.** GCN charged through a one-way diode reached only G3 less a threshold, and MCN saw 5.8 V of Vgs after receive. GCN now follows G3 through a bidirectional element with L = 4 um.
+
+**XP1 undershoot.** After falling edges XP1 fell below VHVL and MP1 held 5.1 to 5.2 V. 1 pF from XP1 to VHV (and from XN2 to VSS) holds the intermediate nodes. A bridge capacitor from XP1 to XP2 was tried first and pulled XP1 to 6.6 V after falling edges, so it was removed.
+
+**Both sides off rings OUT.** With both tx inputs asserted decoded as neither side on, OUT floated, rang to 107% of vhv and -0.57 V, and the conflict stress reached 5.69 V. Both inputs asserted now keep the low side on.
+
+**MP2 at the first edge of a burst.** Eight equal rail elements left MP2 at 4.76 V static and about 0.4 V more at the first edge (5.17 V). The lower rail elements were resized to raise VQ to about 0.26 vhv, which gave 4.99 V at tt. The margin is still too small at the other corners.
+
+**Fast vhv ramp.** A 200 ns vhv ramp gave MP2 7.6 V in the supply-order bench. A 2 us ramp gives 5.68 V. Not fixed in the first cut.
+
+Receive
+-------
+
+**False operating point.** On the whole channel a plain operating point settled at VOUT 1.79 V and FOOT 0.2 V, with 1.56 V across the res_xhigh_po body. The small-signal benches now take their operating point from a transient, written out as nodesets before the ``op``.
+
+**Redirection inside ngspice.** ``shell cmd > file`` lost its redirection, so the nodeset files came out empty without an error. The benches use ``shell sh -c "..."``.
+
+**Transient start values.** In signoff's compatibility mode the transient's own operating point takes the sources' DC values, not their value at t = 0. The benches start with ``uic``.
+
+**Silent RF.** The res_xhigh_po body makes no noise in ``.noise``. The noise bench adds a noise-only source of 4kT/RF, with RF measured from the AC response at 100 Hz, and prints the kit's own contribution beside it.
+
+**Negative switch noise.** A fully on nfet_g5v0d10v5 gives negative or NaN channel noise. The noise bench subtracts the kit's drain-noise terms by name and adds 4kT/Ron from the operating point.
+
+**Bias start-up dead at ss_cold.** The start-up device tied PGATE to NGATE, which needs Vtp plus Vtn above 1.62 V. It now pulls PGATE to VSS.
+
+**BSIM4 fatal error.** pfet_01v8 with W = 1 um and L from 8 to 20 um, and W = 0.42 um with L = 20 um, stopped ngspice at ss with "Pclm not positive". The long devices use W = 0.84 um and L = 8 um.
+
+**False bias state.** The bias transient jumped at tt to a state with 190 kV on DEGEN and 1.4 mA drawn. The second terminal of RBIAS now goes to VSS.
+
+**MOS capacitor in depletion.** The mirror-gate filter capacitor (pfet_01v8, Vsg below threshold) gave 940 fA/rtHz at tt. It is now an lvt MOS capacitor.
+
+**Cascode in triode at ff, 105 C, 1.62 V.** The transimpedance fell to 91.6 dBohm with 1 MHz of bandwidth because a long-diode cascode bias did not track Vm. A replica diode of MNC over 25 kohm sets VCN now.
+
+**Open-loop gain short.** A0 was 45.8 dB with the cascode at L = 0.15 um. MNC is now L = 0.25 um.
+
+**Current source near triode.** MSOURCE at L = 2 um was near triode at ss_hot. It is now L = 1 um.
+
+**True transimpedance low at ss_hot.** zt_true fell below 97 dBohm at ss_hot until RF was re-centred, because the res corners move RF by about 16% on top of the temperature coefficient.
+
+**Start-up bench hang.** At ss_cold with VHV ahead of VDD the start-up bench hung. Both supplies now ramp, and the transient uses ``uic``.
+
+Integration
+-----------
+
+**Double clock edges.** The adc_bridge's unknown band made Icarus see each clock edge twice, which gave 6-clock and 4-clock pulses. The bridge's two thresholds are both vdd/2.
+
+**Integer division.** ``measure::crossings`` and ``measure::at`` divided integers on integer inputs. Both convert to double, and a test holds it.
+
+**Quoted instance parameters.** ``stress::devices`` split xschem's quoted expressions (``ad='int((nf+1)/2) * W/nf * 0.29'``) into words. Quoted groups are collapsed first, with a test case.
+
+**Non-finite figures passed.** The stability post printed ``nan`` and garbled unity-gain frequencies as figures, because ``string is double`` accepts ``nan``. Every figure now goes through ``measure::figure``, which rejects them.

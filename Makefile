@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim channel test test-measure signoff clean
+.PHONY: all netlist cosim channel test test-measure signoff results clean
 
 all: channel
 
@@ -37,6 +37,10 @@ signoff: netlist cosim
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# the README's results table, from the last whole run
+results:
+	tclsh scripts/results_table.tcl signoff/channel.toml signoff/channel.limits.toml build/signoff/channel
 
 test-measure:
 	tclsh tests/run.tcl

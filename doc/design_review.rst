@@ -70,3 +70,41 @@ First review
      - low
      - H1's low level is set by the edge-limited output stage.
      - rows ``rise`` and ``amplitude``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Every burst but the first follows receive, where the open ladder end has settled near VQ. Releasing the VQ hold on fire lets capacitive division pull G3 down about 1.6 V, and a megohm ladder does not recover within the 4-clock guard, so MN3 sees about 5.7 V on the next OUT high.
+     - high
+     - The VQ hold of G3 stays on whenever G1 is on, so it holds through the guard until the first tx_high.
+     - rows ``stress`` and ``stress_mismatch``: the burst bench runs a burst, receive and a second burst, and takes stress and the input limits over both
+   * - S2
+     - The 0 to VMID control RXH cannot operate a single cut device between OUT and the ladder: an NMOS stops conducting with OUT above 3.7 V, a PMOS sees 12.6 V of Vgs, and the VQ hold sees 6 V in transmit.
+     - high
+     - A complementary cut pair whose gates track G3 in transmit, the NMOS gate pulled to VSS in receive through a 16 V device, and a 16 V device for the VQ hold.
+     - rows ``stress`` and ``stress_mismatch`` (the cut pair and the hold are in the stress set), and ``offset``
+   * - S3
+     - G2 and H2 cannot come from the OUT to VHALF ladder within 5 V, because G2 must stay under 5.0 V with OUT low and under about 5.9 V with OUT high.
+     - high
+     - G2 and H2 sit on VMID and VHVL in the first cut. Dividers from OUT with a slope of about 0.1 are the planned fix, since MP2 holds the last of the stress margin.
+     - rows ``stress`` and ``stress_mismatch``, pending
+   * - S4
+     - A low range that never switches in passes every binding row, because the transimpedance, echo and noise rows use the high range alone and the low-range bandwidth row is a stretch row.
+     - medium
+     - A project row holds the low-range transimpedance between 85 and 91 dBohm at every corner. The model's low-range error row comes with the model.
+     - project row ``transimpedance_low``, and the model's low-range row on the pending list
+   * - S5
+     - With VHV present and VDD absent, the ladder at its transmit setting connects OUT to VHALF, and the charge on OUT is dumped into FOOT when VDD comes up and turns the NMOS stack on.
+     - medium
+     - G1 is held at VSS until VDD passes about 1.1 V, so the foot switch is fully on first. OUT rises only to about 0.6 V within 1 us of vhv alone, because the ladder is slow.
+     - project rows ``supply_input_low``, ``supply_input_high`` and ``supply_stress`` (supply bench, both orders)

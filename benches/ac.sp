@@ -21,7 +21,8 @@ Xrx rx_drive rx vdd 0 logic_buffer
 Vrx_reset rx_reset_source 0 dc 0 pwl(0 0 1.54u 0 1.5403u {vdd} 1.732u {vdd} 1.7323u 0)
 Rrx_reset rx_reset_source rx_reset_drive 100
 Xrx_reset rx_reset_drive rx_reset vdd 0 logic_buffer
-Vrange range_source 0 0
+Vrange range_source 0 {range_level}
+.param range_level=0
 Rrange range_source range_drive 100
 Xrange range_drive range_low vdd 0 logic_buffer
 
@@ -71,18 +72,6 @@ meas ac rf_model find zt_ohm at=100
 set rf_model_value = $&rf_model
 print zt_high_dbohm bw_high_mhz
 
-* low range
-alter vrange dc = vdd_value
-op
-ac dec 40 100 200meg
-let zt = db(v(vout))
-meas ac zt_low_dbohm find zt at=2.6meg
-meas ac zt_flat find zt at=1k
-let zt_cut = zt_flat - 3
-meas ac bw_low when zt=zt_cut cross=last
-let bw_low_mhz = bw_low / 1e6
-print zt_low_dbohm bw_low_mhz
-
 * rf at its true value
 * two trial lengths give the resistance per micron, then rf is scaled by the kit's coefficient
 alterparam preamp rf_length = 10
@@ -113,6 +102,26 @@ meas ac rf_true find zt_ohm at=100
 let rf_true_kohm = rf_true / 1e3
 let rf_model_kohm = $rf_model_value / 1e3
 print zt_true_dbohm bw_true_mhz rf_model_kohm rf_true_kohm
+
+* low range, from a transient of its own
+* an operating point reached from the high range can land on a false state of the range resistor
+shell sh -c "sed -e /^.control/,/^.endc/d -e s/range_level=0/range_level=vdd/ run.sp | grep -v -x -e .end > receive_low.sp"
+source receive_low.sp
+tran 2n 8u 0 10n uic
+meas tran vout_low_settled find v(vout) at=8u
+meas tran foot_low_settled find v(xdut.foot) at=8u
+wrnodev receive_low.ic
+shell sh -c "sed -e s/^.ic/.nodeset/ receive_low.ic | cat receive_low.sp - > receive_low_op.sp"
+source receive_low_op.sp
+op
+ac dec 40 100 200meg
+let zt = db(v(vout))
+meas ac zt_low_dbohm find zt at=2.6meg
+meas ac zt_flat find zt at=1k
+let zt_cut = zt_flat - 3
+meas ac bw_low when zt=zt_cut cross=last
+let bw_low_mhz = bw_low / 1e6
+print zt_low_dbohm bw_low_mhz
 .endc
 
 .end

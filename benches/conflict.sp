@@ -98,7 +98,9 @@ save v(xdut.vhalf) v(xdut.vhvl) v(xdut.vmid) v(xdut.vq) v(xdut.xdrv.g3) v(xdut.x
 save v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.w3) v(xdut.xdrv.xn2) v(xdut.xdrv.xn3)
 save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xlsg.inb) v(xdut.xlsh.down)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
-save v(i(vhv))
+save v(i(vhv)) v(xdut.enh)
+save @m.xdut.xdrv.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.1n 2760.08n 0 4n
 write conflict.raw
 .endc

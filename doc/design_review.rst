@@ -108,3 +108,31 @@ Second review
      - medium
      - G1 is held at VSS until VDD passes about 1.1 V, so the foot switch is fully on first. OUT rises only to about 0.6 V within 1 us of vhv alone, because the ladder is slow.
      - project rows ``supply_input_low``, ``supply_input_high`` and ``supply_stress`` (supply bench, both orders)
+
+Departures from the plan
+------------------------
+
+The first circuit departs from the plan where simulation showed the plan's form to fail or not to run. These changes have not been through a review of their own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - plan
+     - circuit
+     - reason
+   * - Both tx inputs asserted turn neither side on.
+     - Both asserted keep the NMOS side on.
+     - With neither side on, OUT floated and rang to 107% of vhv and -0.57 V, and a stack device saw 5.69 V.
+   * - G2 and H2 follow OUT with a small slope.
+     - G2 sits on VMID and H2 on VHVL.
+     - A slope of 0.1 moved the stress onto MN1 and MP1 (5.40 V), see the second review's S3.
+   * - The rail ladder draws 10 to 20 uA from vhv.
+     - The ladder draws about 200 uA, with MOS decoupling on VMID and VHVL.
+     - At 8 to 12 uA the taps moved by 0.5 to 1.5 V under the gate charge of MN2 and MP2, and the edges took 50 ns.
+   * - The edge current is set by replica-biased drive from the bias cell.
+     - MN1 (W 10 um) and MP1 (W 24 um) are sized to set about 5 mA, and IBH and IBL end in diode loads.
+     - Time. The edges meet their rows at every corner (27.6 ns and 33.4 ns at ss_hot).
+   * - Isolated p-well to deep n-well diodes drawn with their areas.
+     - Not drawn.
+     - The PDK's model stalls ngspice's transient with its anode off ground (see Design failures).

@@ -6,9 +6,19 @@ Each entry names a failure as it was seen in simulation, its cause and the fix. 
 Pulser
 ------
 
-**16 V devices stall the transient.** Every whole-channel and burst transient stopped with "timestep too small" within the first microsecond. The PDK's nfet_g5v0d16v0 and pfet_g5v0d16v0 carry drain-well diodes scaled by ``ad``, and these stall ngspice's transient (a lone pfet_g5v0d16v0 with ``ad=3`` fails at its first time point). The 16 V devices are given ``ad=0``, with a note beside each. Their drain junction capacitance is therefore missing from the schematic.
+**16 V devices stall the transient.** Every whole-channel and burst transient stopped with "timestep too small" within the first microsecond. The PDK's nfet_g5v0d16v0 and pfet_g5v0d16v0 carry drain-well diodes scaled by ``ad``, and these stall ngspice's transient (a lone pfet_g5v0d16v0 with ``ad=3`` fails at its first time point). The diode models carry a series resistance meant for an area in square metres (``rs = 900e-12``), which ngspice divides by the area in square micrometres, so the junction gets a few picoohms in series. A diode with its anode on ground runs, and one with its anode on any other node stalls. The 16 V devices are given ``ad=0`` and ``pd=0``, with a note beside each. Where the junction's anode is on VSS it is drawn beside the device as the PDK's diode of the same area and perimeter. Elsewhere it is left out (MHQ) or carried as an estimated capacitance (the pfet_g5v0d16v0 sense devices of the interlock).
 
-**Isolated p-well diodes stall the transient.** The PDK's p-well to deep n-well diode (pw2dn) and diode_pw2nd_11v0 stopped the burst transient within 10 to 30 ns. They were left out of the first cut, which keeps the deep n-well and n-well to substrate diodes only. The 11 V diodes also break down near 12.6 V in the model, so they cannot stand for a 16 V junction.
+**Isolated p-well diodes stall the transient.** The PDK's p-well to deep n-well diode (pw2dn) stopped the burst transient within 10 to 30 ns, for the reason above, since every p-well of the stack sits at a source and not at ground. The pw2dn and pd2nw models take no series-resistance parameter, and the 11 V diodes break down near 12.6 V in the model, so no form of the junction was found that runs. The p-well to deep n-well diodes are not drawn, and the deep n-well and n-well to substrate diodes are.
+
+**Drain junction slows the cut-pair gate.** The drawn drain junction of MGC (area 24.5 um2) with an 8 by 8 um bridge capacitor on GCN slowed GCN's recovery after receive, and MCN reached 5.33 V of Vgs at ss_cold. The bridge capacitor was reduced to 4 by 4 um.
+
+**Receive noise through the gate network.** The VQ hold of G3 (MHQ, W 5 um) was only weakly on in receive, and its channel and drift noise reached OUT through CTOP. The noise at tt was 877 fA/rtHz against 736 on the receive path alone. MHQ is now W 50 um, which brought the hold's share from about 50.8k to 6.2k fA2 at tt and the noise to 851 fA/rtHz. A switched 30 pF on G3 was tried first and raised MP2 to 6.3 V on entry to receive.
+
+**Slope on G2 and H2 raised the stress.** Dividers from the ladder end with a slope of about 0.1 for G2 (to VMID) and H2 (to VHVL) moved about 0.1 vhv from the middle device onto the inner one, and stress rose to 5.40 V (MN1 and MN4 with OUT high) and 5.30 V (MP1 with OUT low). They were not kept.
+
+**Stronger G1 sense raised the stress.** A shorter pull-up on the interlock's G1 sense (L from 2 to 1 um) cut the rising-edge non-overlap at ss_hot from 6.2 to 5.6 ns, but G1 fell faster and the burst stress at tt rose to 5.02 V. L stays at 2 um.
+
+**G1 floats with VDD absent.** With vhv alone, the keeper of the low-side shifter held G1B high but nothing pulled G1 down, so G1 floated to 1.1 V and FOOT reached 0.46 V. An NMOS from Q to VSS gated by QB held G1 under 4 mV, but G1 then fell faster at the first edge of a burst and MP2 reached 5.02 V at tt. It was not kept, and FOOT stays inside its limits.
 
 **Rail ladder too weak.** At 8 to 12 uA the rails moved by 0.5 to 1.5 V under the shifter current and the gate charge of MN2 and MP2, and the edges took 50 ns. The ladder was raised to about 200 uA with MOS decoupling, and bridge capacitors make the rails follow vhv at power-up. This is far above the plan's 10 to 20 uA.
 
@@ -22,7 +32,7 @@ Pulser
 
 **MP2 at the first edge of a burst.** Eight equal rail elements left MP2 at 4.76 V static and about 0.4 V more at the first edge (5.17 V). The lower rail elements were resized to raise VQ to about 0.26 vhv, which gave 4.99 V at tt. The margin is still too small at the other corners.
 
-**Fast vhv ramp.** A 200 ns vhv ramp gave MP2 7.6 V in the supply-order bench. A 2 us ramp gives 5.68 V. Not fixed in the first cut.
+**Supply order.** A 200 ns vhv ramp gave MP2 7.6 V in the supply-order bench, and a 2 us ramp still gives 5.68 V. During the ramp the taps follow the capacitive division of the rails' MOS decoupling (VMID to VSS, VHVL to VHV) rather than the resistive one, so VHVL leads while VQ and G3 lag, and MP2 holds VHVL less G3. Not fixed yet: the decoupling of each tap is to be split between VHV and VSS in the ratio of the ladder.
 
 Receive
 -------

@@ -1,133 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-cd $root
-
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc write_raw {path names rows} {
-    set channel [open $path wb]
-    puts $channel "Title: burst test"
-    puts $channel "Date: none"
-    puts $channel "Plotname: Transient Analysis"
-    puts $channel "Flags: real"
-    puts $channel "No. Variables: [llength $names]"
-    puts $channel "No. Points: [llength $rows]"
-    puts $channel "Variables:"
-    set k 0
-    foreach name $names {
-        puts $channel "\t$k\t$name\t[expr {$k == 0 ? "time" : "voltage"}]"
-        incr k
-    }
-    puts $channel "Binary:"
-    foreach row $rows {
-        puts -nonewline $channel [binary format q* $row]
-    }
-    close $channel
-}
-
-# runs the post on a folder, giving its status, figures and output
-proc run_post {folder} {
-    global root env
-    set env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches burst.tcl] 2>@1} output]
-    unset env(SIGNOFF_DIR)
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
-}
-
-proc figure_near {name result figure expected tolerance} {
-    lassign $result status figures output
-    if {$status || ![dict exists $figures $figure]} {
-        report $name 0 "post failed: $output"
-        return
-    }
-    set value [dict get $figures $figure]
-    set ok [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
-    report $name $ok "$figure = $value, expected $expected +/- $tolerance"
-}
-
-proc output_has {name result pattern} {
-    lassign $result status figures output
-    report $name [expr {!$status && [string match $pattern $output]}] "status $status, output '$output'"
-}
-
-proc post_fails {name result pattern} {
-    lassign $result status figures output
-    report $name [expr {$status && [string match $pattern $output]}] "status $status, output '$output'"
-}
-
-proc seconds {token} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {[regexp -nocase {^([-+0-9.e]+)([fpnum]?)$} $token -> number unit]} {
-        if {$unit eq ""} {
-            return [expr {double($number)}]
-        }
-        return [expr {$number * [dict get $scale [string tolower $unit]]}]
-    }
-    error "deck time '$token' is not a number"
-}
-
-proc deck_cards {path} {
-    set cards {}
-    foreach line [split [slurp $path] \n] {
-        if {[string index $line 0] eq "+"} {
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-        } else {
-            lappend cards $line
-        }
-    }
-    return $cards
-}
-
-# times at which a pwl source starts to rise or to fall
-proc commands {cards source direction} {
-    foreach card $cards {
-        if {[regexp -nocase "^$source\\s.*pwl\\s*\\((\[^)\]*)\\)" $card -> points]} {
-            set times {}
-            set last_time ""
-            set last_high ""
-            foreach {time value} $points {
-                set high [expr {$value ne "0"}]
-                if {$last_high ne "" && $high != $last_high && $high == ($direction eq "rise")} {
-                    lappend times [seconds $last_time]
-                }
-                set last_time $time
-                set last_high $high
-            }
-            return $times
-        }
-    }
-    error "no pwl source $source in the deck"
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 # command times come from the deck itself, so a post that drifts from its deck fails here
 set cards [deck_cards [file join $root benches burst.sp]]
@@ -135,43 +6,18 @@ set ups [commands $cards Vtx_high rise]
 set downs [commands $cards Vtx_high fall]
 set receive [commands $cards Vrx rise]
 set leave [lindex [commands $cards Vrx fall] 0]
-set stop ""
-foreach card $cards {
-    regexp -nocase {^\s*tran\s+\S+\s+(\S+)} $card -> stop
+set stop [stop_time $cards]
+if {[llength $ups] != 8 || [llength $downs] != 8 || [llength $receive] != 2} {
+    error "burst.sp no longer has two bursts of four pulses and two receives"
 }
-if {[llength $ups] != 8 || [llength $downs] != 8 || [llength $receive] != 2 || $stop eq ""} {
-    error "burst.sp no longer has two bursts of four pulses, two receives and a tran"
-}
-set stop [seconds $stop]
 set start [lindex $ups 0]
 set windows [list $start [expr {[lindex $receive 0] + 500e-9}] $leave [expr {[lindex $receive 1] + 500e-9}]]
-
-# corners of a piecewise linear wave, sampled on the union of all corners
-proc triangle {center width height {base 0.0}} {
-    return [list [expr {$center - $width}] $base $center $height [expr {$center + $width}] $base]
-}
-
-proc sample {wave time} {
-    set before_time 0.0
-    set before_value [lindex $wave 1]
-    foreach {t v} $wave {
-        if {$t >= $time} {
-            if {$t == $before_time} {
-                return $v
-            }
-            return [expr {$before_value + ($v - $before_value) * ($time - $before_time) / ($t - $before_time)}]
-        }
-        set before_time $t
-        set before_value $v
-    }
-    return $before_value
-}
 
 # The output moves 3 ns after each command. Ramps of 10 ns give 8 ns at 10-90% and ramps of 15 ns
 # give 12 ns, with one slow pulse (20 ns rise for 16 ns, 25 ns fall for 20 ns) and one pulse from
 # 0.6 V to 11.94 V (90% of 12.6 V).
 proc make_run {folder order {names {}} {cells {}}} {
-    global cases ups downs start stop windows
+    global ups downs start stop windows
     file mkdir $folder
     if {$order eq "forward"} {
         set low_pulse 7
@@ -239,49 +85,24 @@ proc make_run {folder order {names {}} {cells {}}} {
 
     set waves [dict create v(out) $out v(vhv) $vhv v(xdut.foot) $foot v(xdut.xdrv.m1) $m1 \
         v(xdut.xdrv.m2) $m2 v(xdut.xdrv.ng1) $ng1 v(xdut.xdrv.ng2) $ng2 v(xdut.xdrv.pg) $pg]
-    set times {}
-    dict for {name wave} $waves {
-        foreach {t v} $wave {
-            lappend times $t
-        }
-    }
-    set times [lsort -real -unique $times]
     if {$names eq ""} {
         set names [list time {*}[dict keys $waves]]
     }
-    set rows {}
-    foreach t $times {
-        set row [list $t]
-        foreach name [dict keys $waves] {
-            lappend row [sample [dict get $waves $name] $t]
-        }
-        lappend rows $row
-    }
-    write_raw [file join $folder burst.raw] $names $rows
+    write_raw [file join $folder burst.raw] $names [sample_waves $waves]
 
     # netlist, with the device cards reversed for the second order
-    file copy -force [file join $cases burst_run.sp] [file join $folder run.sp]
-    if {$cells eq ""} {
-        set cells [slurp [file join $cases burst_cells.spice]]
-        if {$order ne "forward"} {
-            set lines [split [string trimright $cells] \n]
-            set cells [join [list {*}[lrange $lines 0 1] {*}[lreverse [lrange $lines 2 end-1]] [lindex $lines end]] \n]\n
-        }
-    }
-    write_file [file join $folder cells.spice] $cells
+    write_netlist $folder driver_run.sp [expr {$order ne "forward"}] $cells
     return $folder
 }
 
-close [file tempfile scratch burst_test]
-file delete $scratch
-file mkdir $scratch
+set scratch [scratch_folder burst]
 
 # known answers, in both orders
 set worst [dict create \
     forward [list 4.7 "xdut.xdrv.xmp1 vgs at [format %.1f [expr {($start + 2e-9) * 1e9}]] ns"] \
     reverse [list 4.7 "xdut.xdrv.xmn1 vds at [format %.1f [expr {($stop - 2e-9) * 1e9}]] ns"]]
 foreach order {forward reverse} {
-    set result [run_post [make_run $scratch/$order $order]]
+    set result [run_post burst [make_run $scratch/$order $order]]
     lassign [dict get $worst $order] volts line
     figure_near amplitude_$order $result amplitude_pct 90.0 1e-6
     figure_near rise_$order $result rise_ns 16.0 1e-3
@@ -293,32 +114,22 @@ foreach order {forward reverse} {
 }
 
 # missing and broken runs
-set text [slurp [file join $cases burst_cells.spice]]
+set text [slurp [file join $cases driver_cells.spice]]
 file mkdir $scratch/empty
-post_fails raw_missing [run_post $scratch/empty] "*no raw file*"
-make_run $scratch/cut forward
-set channel [open $scratch/cut/burst.raw rb]
-set binary [read $channel]
-close $channel
-set channel [open $scratch/cut/burst.raw wb]
-puts -nonewline $channel [string range $binary 0 end-100]
-close $channel
-post_fails raw_truncated [run_post $scratch/cut] "*truncated*"
+post_fails raw_missing [run_post burst $scratch/empty] "*no raw file*"
+cut_file [make_run $scratch/cut forward]/burst.raw 100
+post_fails raw_truncated [run_post burst $scratch/cut] "*truncated*"
 make_run $scratch/no_foot forward \
     {time v(out) v(vhv) v(foot) v(xdut.xdrv.m1) v(xdut.xdrv.m2) v(xdut.xdrv.ng1) v(xdut.xdrv.ng2) v(xdut.xdrv.pg)}
-post_fails foot_absent [run_post $scratch/no_foot] "*xdut.foot*not in the raw file*"
+post_fails foot_absent [run_post burst $scratch/no_foot] "*xdut.foot*not in the raw file*"
 make_run $scratch/no_m2 forward \
     {time v(out) v(vhv) v(xdut.foot) v(xdut.xdrv.m1) v(xdut.xdrv.mid) v(xdut.xdrv.ng1) v(xdut.xdrv.ng2) v(xdut.xdrv.pg)}
-post_fails device_node_absent [run_post $scratch/no_m2] "*xdut.xdrv.m2*not in the raw file*"
-make_run $scratch/no_cells forward
-file delete $scratch/no_cells/cells.spice
-post_fails cells_missing [run_post $scratch/no_cells] "*no netlist*"
+post_fails device_node_absent [run_post burst $scratch/no_m2] "*xdut.xdrv.m2*not in the raw file*"
+fails_without burst cells_missing [make_run $scratch/no_cells forward] cells.spice "*no netlist*"
 make_run $scratch/no_devices forward {} [string map {g5v0d10v5 g5v0d16v0} $text]
-post_fails devices_none [run_post $scratch/no_devices] "*no device*"
+post_fails devices_none [run_post burst $scratch/no_devices] "*no device*"
 make_run $scratch/flat flat
-post_fails pulses_missing [run_post $scratch/flat] "*no full rise*"
-post_fails folder_unset [list [catch {exec tclsh [file join $root benches burst.tcl] 2>@1} output] {} $output] "*SIGNOFF_DIR*"
+post_fails pulses_missing [run_post burst $scratch/flat] "*no full rise*"
+post_fails folder_unset [run_post burst ""] "*SIGNOFF_DIR*"
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

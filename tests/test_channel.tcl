@@ -1,68 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc write_raw {path names rows} {
-    set channel [open $path wb]
-    puts $channel "Title: channel test"
-    puts $channel "Plotname: Transient Analysis"
-    puts $channel "Flags: real"
-    puts $channel "No. Variables: [llength $names]"
-    puts $channel "No. Points: [llength $rows]"
-    puts $channel "Variables:"
-    set k 0
-    foreach name $names {
-        puts $channel "\t$k\t$name\t[expr {$k == 0 ? "time" : "voltage"}]"
-        incr k
-    }
-    puts $channel "Binary:"
-    foreach row $rows {
-        puts -nonewline $channel [binary format q* $row]
-    }
-    close $channel
-}
-
-# runs the post on a folder, giving its status, figures and output
-proc run_post {folder} {
-    global root env
-    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
-    set env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches channel.tcl] 2>@1} output]
-    set env(SIGNOFF_DIR) $saved
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
-}
-
-proc figure_near {name result figure expected tolerance} {
-    lassign $result status figures output
-    if {$status || ![dict exists $figures $figure]} {
-        report $name 0 "post failed: $output"
-        return
-    }
-    set value [dict get $figures $figure]
-    report $name [expr {abs($value - $expected) <= $tolerance}] "$figure = $value, expected $expected +/- $tolerance"
-}
-
-proc post_fails {name result pattern} {
-    lassign $result status figures output
-    report $name [expr {$status && [string match $pattern $output]}] "status $status, output '$output'"
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 set pi [expr {acos(-1)}]
 set frequency 2.6e6
@@ -112,27 +48,25 @@ proc make_run {folder heights {names {time v(out) v(vout) v(rx) v(vdd) v(vhv) v(
     write_raw [file join $folder channel.raw] $names $rows
 }
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] channel_test_[pid]]
+set scratch [scratch_folder channel]
 
 # known answers, with the low pulse second and then last
 make_run $scratch/good {12 11.5 11.3 12}
-set good [run_post $scratch/good]
+set good [run_post channel $scratch/good]
 figure_near pulses_short_third $good pulses 3 0
 figure_near echo_known $good echo_dbohm 100.0 0.05
 figure_near recovery_known $good recovery_mv 20.0 0.2
 make_run $scratch/last {12 12 11.5 11.3}
-figure_near pulses_short_last [run_post $scratch/last] pulses 3 0
+figure_near pulses_short_last [run_post channel $scratch/last] pulses 3 0
 make_run $scratch/full {12 11.45 12 12}
-figure_near pulses_full [run_post $scratch/full] pulses 4 0
+figure_near pulses_full [run_post channel $scratch/full] pulses 4 0
 
 # missing and garbled runs
 file mkdir $scratch/empty
-post_fails raw_missing [run_post $scratch/empty] "*no raw file*"
+post_fails raw_missing [run_post channel $scratch/empty] "*no raw file*"
 make_run $scratch/no_vout {12 12 12 12} {time v(out) v(vo) v(rx) v(vdd) v(vhv) v(echo)}
-post_fails node_absent [run_post $scratch/no_vout] "*vout*not in the raw file*"
+post_fails node_absent [run_post channel $scratch/no_vout] "*vout*not in the raw file*"
 make_run $scratch/no_rx {12 12 12 12} {time v(out) v(vout) v(rxb) v(vdd) v(vhv) v(echo)}
-post_fails rx_absent [run_post $scratch/no_rx] "*rx*not in the raw file*"
+post_fails rx_absent [run_post channel $scratch/no_rx] "*rx*not in the raw file*"
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

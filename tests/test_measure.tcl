@@ -1,94 +1,7 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] harness.tcl]
 source [file join $root scripts measure.tcl]
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} value]} {
-        report $name 0 "raised '$value'"
-        return
-    }
-    set ok [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
-    report $name $ok "got $value, expected $expected +/- $tolerance"
-}
-
-proc same {name script expected} {
-    if {[catch {uplevel 1 $script} value]} {
-        report $name 0 "raised '$value'"
-        return
-    }
-    report $name [expr {$value eq $expected}] "got '$value', expected '$expected'"
-}
-
-proc near_list {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} values]} {
-        report $name 0 "raised '$values'"
-        return
-    }
-    set ok [expr {[llength $values] == [llength $expected]}]
-    foreach value $values target $expected {
-        if {$ok && abs($value - $target) > $tolerance} {
-            set ok 0
-        }
-    }
-    report $name $ok "got {$values}, expected {$expected}"
-}
-
-proc fails {name script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        report $name 0 "returned '$message' instead of failing"
-        return
-    }
-    report $name [string match $pattern $message] "failed with '$message', expected '$pattern'"
-}
-
-proc write_raw {path format names rows} {
-    set channel [open $path wb]
-    puts $channel "Title: measure test"
-    puts $channel "Date: none"
-    puts $channel "Plotname: Transient Analysis"
-    puts $channel "Flags: real"
-    puts $channel "No. Variables: [llength $names]"
-    puts $channel "No. Points: [llength $rows]"
-    puts $channel "Variables:"
-    set k 0
-    foreach name $names {
-        puts $channel "\t$k\t$name\t[expr {$k == 0 ? "time" : "voltage"}]"
-        incr k
-    }
-    if {$format eq "binary"} {
-        puts $channel "Binary:"
-        foreach row $rows {
-            puts -nonewline $channel [binary format q* $row]
-        }
-    } else {
-        puts $channel "Values:"
-        set p 0
-        foreach row $rows {
-            puts $channel " $p\t[lindex $row 0]"
-            foreach value [lrange $row 1 end] {
-                puts $channel "\t$value"
-            }
-            puts $channel ""
-            incr p
-        }
-    }
-    close $channel
-}
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test_[pid]]
-file mkdir $scratch
+set scratch [scratch_folder measure]
 
 # trapezoid: 0 to 10 V in 20 ns from 100 ns, flat, 10 to 0 V in 40 ns from 300 ns
 set T {}
@@ -113,10 +26,10 @@ for {set i 0} {$i <= 500} {incr i} {
 }
 
 # raw files, binary and ascii
-write_raw $scratch/pulse.raw binary {time V(OUT) v(xdut.xdrv.mid1) i(vdd)} \
+write_raw $scratch/pulse.raw {time V(OUT) v(xdut.xdrv.mid1) i(vdd)} \
     [lmap t $T y $Y r $R {list $t $y $r 1e-3}]
-write_raw $scratch/pulse_ascii.raw ascii {time V(OUT) v(xdut.xdrv.mid1)} \
-    [lmap t $T y $Y r $R {list $t $y $r}]
+write_raw $scratch/pulse_ascii.raw {time V(OUT) v(xdut.xdrv.mid1)} \
+    [lmap t $T y $Y r $R {list $t $y $r}] ascii
 set waves [measure::read_raw $scratch/pulse.raw]
 set ascii [measure::read_raw $scratch/pulse_ascii.raw]
 same read_names {dict keys $waves} {time out xdut.xdrv.mid1 i(vdd)}
@@ -182,8 +95,7 @@ near amplitude_other {measure::amplitude $sine_t $sine_y 7.8e6 0.5e-6 [expr {0.5
 fails amplitude_frequency {measure::amplitude $sine_t $sine_y 0 0 1e-6} "*positive*"
 
 # a real ngspice raw: RC step, tau of 1 us
-set deck [open $scratch/rc.sp w]
-puts $deck "rc step
+write_file $scratch/rc.sp "rc step
 V1 in 0 pulse(0 1 1u 1n 1n 10u 20u)
 R1 in out 1k
 C1 out 0 1n
@@ -192,8 +104,8 @@ set num_threads=1
 tran 5n 4u
 write $scratch/rc.raw v(out) v(in)
 .endc
-.end"
-close $deck
+.end
+"
 if {[catch {exec ngspice -b $scratch/rc.sp 2>@1} log]} {
     report ngspice_run 0 $log
 } else {
@@ -205,29 +117,20 @@ if {[catch {exec ngspice -b $scratch/rc.sp 2>@1} log]} {
 }
 
 # missing and garbled raw files
-proc rewrite {path text} {
-    set channel [open $path wb]
-    puts -nonewline $channel $text
-    close $channel
-}
-set channel [open $scratch/pulse.raw rb]
-set binary [read $channel]
-close $channel
-set channel [open $scratch/pulse_ascii.raw rb]
-set text [read $channel]
-close $channel
+set binary [slurp $scratch/pulse.raw]
+set text [slurp $scratch/pulse_ascii.raw]
 fails raw_missing {measure::read_raw $scratch/absent.raw} "*no raw file*"
-rewrite $scratch/cut.raw [string range $binary 0 end-100]
+write_file $scratch/cut.raw [string range $binary 0 end-100]
 fails raw_truncated {measure::read_raw $scratch/cut.raw} "*truncated*"
-rewrite $scratch/header.raw [string range $binary 0 60]
+write_file $scratch/header.raw [string range $binary 0 60]
 fails raw_header {measure::read_raw $scratch/header.raw} "*header*"
-rewrite $scratch/cut_ascii.raw [string range $text 0 end-200]
+write_file $scratch/cut_ascii.raw [string range $text 0 end-200]
 fails raw_ascii_truncated {measure::read_raw $scratch/cut_ascii.raw} "*truncated*"
-rewrite $scratch/garbled.raw [regsub {(\n 1\t)\S+} $text {\1garbage}]
+write_file $scratch/garbled.raw [regsub {(\n 1\t)\S+} $text {\1garbage}]
 fails raw_ascii_garbled {measure::read_raw $scratch/garbled.raw} "*garbage*"
-rewrite $scratch/complex.raw [string map {"Flags: real" "Flags: complex"} $binary]
+write_file $scratch/complex.raw [string map {"Flags: real" "Flags: complex"} $binary]
 fails raw_complex {measure::read_raw $scratch/complex.raw} "*complex*"
-rewrite $scratch/operating.raw [string map {"\ttime\ttime" "\tv(in)\tvoltage"} $binary]
+write_file $scratch/operating.raw [string map {"\ttime\ttime" "\tv(in)\tvoltage"} $binary]
 fails raw_not_transient {measure::read_raw $scratch/operating.raw} "*not a transient*"
 fails node_absent {measure::wave $waves vout} "*not in the raw file*"
 same node_ground {measure::wave $waves 0} {}
@@ -245,6 +148,4 @@ fails figure_infinite {figure_run -Inf} "*not finite*"
 fails figure_text {figure_run abc} "*not a number*"
 fails figure_empty {figure_run ""} "*not a number*"
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,55 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-cd $root
-
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-# runs the post on a folder, giving its status, figures and output
-proc run_post {folder {path ""}} {
-    global root env
-    set saved_path $env(PATH)
-    set env(SIGNOFF_DIR) $folder
-    if {$path ne ""} {
-        set env(PATH) $path:$env(PATH)
-    }
-    set status [catch {exec tclsh [file join $root benches stability.tcl] 2>@1} output]
-    set env(PATH) $saved_path
-    unset env(SIGNOFF_DIR)
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
-}
-
-proc figure_near {name result figure expected tolerance} {
-    lassign $result status figures output
-    if {$status || ![dict exists $figures $figure]} {
-        report $name 0 "post failed: $output"
-        return
-    }
-    set value [dict get $figures $figure]
-    set ok [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
-    report $name $ok "$figure = $value, expected $expected +/- $tolerance"
-}
-
-proc post_fails {name result pattern} {
-    lassign $result status figures output
-    report $name [expr {$status && [string match $pattern $output]}] "status $status, output '$output'"
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 # two-pole loop T = A0 / ((1 + s/w1) (1 + s/w2)) with its first pole at 100 kHz, A0 = gm1 R1 gm2 R,
 # sized for a given margin at a given unity-gain frequency
@@ -135,19 +84,17 @@ proc write_stub {folder text {code 0}} {
     return $folder
 }
 
-close [file tempfile scratch stability_test]
-file delete $scratch
-file mkdir $scratch
+set scratch [scratch_folder stability]
 
 # known margins, with each range taking 40 and then 70 degrees
 write_run $scratch/low_ample low
-set result [run_post $scratch/low_ample]
+set result [run_post stability $scratch/low_ample]
 figure_near margin_high_40 $result pm_high_deg 40.0 0.25
 figure_near margin_low_70 $result pm_low_deg 70.0 0.25
 figure_near unity_high_10 $result unity_high_mhz 10.0 0.1
 figure_near unity_low_5 $result unity_low_mhz 5.0 0.05
 write_run $scratch/high_ample high
-set result [run_post $scratch/high_ample]
+set result [run_post stability $scratch/high_ample]
 figure_near margin_high_70 $result pm_high_deg 70.0 0.25
 figure_near margin_low_40 $result pm_low_deg 40.0 0.25
 figure_near unity_high_5 $result unity_high_mhz 5.0 0.05
@@ -156,39 +103,33 @@ figure_near unity_low_10 $result unity_low_mhz 10.0 0.1
 # missing and broken run folders
 write_run $scratch/no_cells low
 file delete $scratch/no_cells/cells.spice
-post_fails cells_missing [run_post $scratch/no_cells] "*cannot read*cells.spice*"
+post_fails cells_missing [run_post stability $scratch/no_cells] "*cannot read*cells.spice*"
 write_run $scratch/no_run low
 file delete $scratch/no_run/run.sp
-post_fails run_missing [run_post $scratch/no_run] "*cannot read*run.sp*"
+post_fails run_missing [run_post stability $scratch/no_run] "*cannot read*run.sp*"
 write_run $scratch/one_drain low Y
-post_fails one_drain [run_post $scratch/one_drain] "*found 1 of the two*"
+post_fails one_drain [run_post stability $scratch/one_drain] "*found 1 of the two*"
 write_run $scratch/no_nodeset low
 file delete $scratch/no_nodeset/receive_nodeset.spice
-post_fails nodeset_missing [run_post $scratch/no_nodeset] "*no operating point*"
+post_fails nodeset_missing [run_post stability $scratch/no_nodeset] "*no operating point*"
 
 # a loop that never reaches unity gain leaves ngspice without a margin
 write_run $scratch/no_unity low
-set channel [open $scratch/no_unity/cells.spice r]
-set text [read $channel]
-close $channel
-set channel [open $scratch/no_unity/cells.spice w]
-puts -nonewline $channel [regsub {(\nGin A VSS VOUT VSS )\S+} $text {\11e-9}]
-close $channel
-post_fails no_unity [run_post $scratch/no_unity] "*no loop gain for range 0*"
+set text [slurp $scratch/no_unity/cells.spice]
+write_file $scratch/no_unity/cells.spice [regsub {(\nGin A VSS VOUT VSS )\S+} $text {\11e-9}]
+post_fails no_unity [run_post stability $scratch/no_unity] "*no loop gain for range 0*"
 
 # garbled ngspice logs
 write_run $scratch/garbled low
 set garbled [write_stub $scratch/stub_garbled "loop 0 margin 6l.8 unity 8.4\nloop 1 margin 64.0 unity 18.3"]
-post_fails margin_garbled [run_post $scratch/garbled $garbled] "*stability: range 0:*not a number*"
+post_fails margin_garbled [run_post stability $scratch/garbled $garbled] "*stability: range 0:*not a number*"
 set nan [write_stub $scratch/stub_nan "loop 0 margin 61.8 unity 8.4\nloop 1 margin nan unity 18.3"]
-post_fails margin_nan [run_post $scratch/garbled $nan] "*stability:*range 1*"
+post_fails margin_nan [run_post stability $scratch/garbled $nan] "*stability:*range 1*"
 set unity [write_stub $scratch/stub_unity "loop 0 margin 61.8 unity 8.4\nloop 1 margin 64.0 unity 1S.3"]
-post_fails unity_garbled [run_post $scratch/garbled $unity] "*stability:*range 1*"
+post_fails unity_garbled [run_post stability $scratch/garbled $unity] "*stability:*range 1*"
 set one [write_stub $scratch/stub_one "loop 0 margin 61.8 unity 8.4"]
-post_fails margin_one_range [run_post $scratch/garbled $one] "*no loop gain for range 1*"
+post_fails margin_one_range [run_post stability $scratch/garbled $one] "*no loop gain for range 1*"
 set crash [write_stub $scratch/stub_crash "Error: no such vector v(vout)" 1]
-post_fails ngspice_error [run_post $scratch/garbled $crash] "*ngspice failed*"
+post_fails ngspice_error [run_post stability $scratch/garbled $crash] "*ngspice failed*"
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

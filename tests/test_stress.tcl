@@ -1,28 +1,6 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] harness.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts stress.tcl]
-set cases [file join $root tests cases]
-
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc same {name script expected} {
-    if {[catch {uplevel 1 $script} value]} {
-        report $name 0 "raised '$value'"
-        return
-    }
-    report $name [expr {$value eq $expected}] "got '$value', expected '$expected'"
-}
 
 # worst as {volts device quantity time}, volts and time to a tolerance
 proc worst_is {name script volts device quantity time} {
@@ -34,14 +12,6 @@ proc worst_is {name script volts device quantity time} {
     set ok [expr {abs($got_volts - $volts) < 1e-9 && $got_device eq $device
         && $got_quantity eq $quantity && abs($got_time - $time) < 1e-15}]
     report $name $ok "got {$value}, expected {$volts $device $quantity $time}"
-}
-
-proc fails {name script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        report $name 0 "returned '$message' instead of failing"
-        return
-    }
-    report $name [string match $pattern $message] "failed with '$message', expected '$pattern'"
 }
 
 # flattening, with tests/cases/kit standing for the kit's model files
@@ -101,5 +71,4 @@ fails worst_window_empty {stress::worst $waves [list $a] 5 5} "*empty*"
 fails worst_window_outside {stress::worst $waves [list $a] 0 12} "*outside*"
 fails worst_no_devices {stress::worst $waves {} 0 8} "*no devices*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

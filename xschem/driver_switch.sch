@@ -97,6 +97,7 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l52 sig_type=std_logic lab=GCN}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l53 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l54 sig_type=std_logic lab=OUT}
 T {ladder cut, p-well on the out side} 30 700 0 0 0.2 0.2 {}
+T {p-well to deep n-well diodes of the nmos are not drawn. the kit's diode_pw2dn has no series resistance parameter and stalls the transient wherever its anode is off ground} 30 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 260 660 0 0 {name=DNCN model=model__parasitic__diode_ps2dn area=30 perim=20 spiceprefix=X}
 C {devices/lab_pin.sym} 260 690 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l56 sig_type=std_logic lab=LT}
@@ -176,13 +177,15 @@ T {bridge, larger than cbot by the gate load of g3} 30 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1320 0 0 {name=CBOT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1290 0 0 {name=l107 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 260 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=5 nf=1 mult=1 ad=0 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=50 nf=1 mult=1 ad=0 as=14 pd=0 ps=100.6 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1290 0 0 {name=l109 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 500 1320 0 0 {name=l110 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 540 1350 0 0 {name=l111 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 540 1320 0 0 {name=l112 sig_type=std_logic lab=VQ}
-T {holds g3 at vq whenever g1 is on, about 80 uA} 550 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=0 as=3 pd=11.2 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+T {holds g3 at vq whenever g1 is on, wide so that g3 stays quiet in receive} 550 1360 0 0 0.2 0.2 {}
+T {ad=0 on both g5v0d16v0 devices, because the kit's drain diodes inside them stall the transient.
+mgc's drain junction is drawn as dgc. mhq's is left out, since a kit junction diode with its anode off ground (here vq) stalls it too} 550 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=0 as=1.4 pd=0 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1290 0 0 {name=l113 sig_type=std_logic lab=GCN}
 C {devices/lab_pin.sym} 760 1320 0 0 {name=l114 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l115 sig_type=std_logic lab=VSS}
@@ -217,7 +220,8 @@ C {devices/capa.sym} 260 1540 0 0 {name=CWE3 value=5f m=1}
 C {devices/lab_pin.sym} 260 1510 0 0 {name=l135 sig_type=std_logic lab=W3}
 C {devices/lab_pin.sym} 260 1570 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {estimated wire load} 290 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {small, so gcn recovers within the guard after receive} 550 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 1510 0 0 {name=l137 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=l138 sig_type=std_logic lab=GCN}
 C {devices/capa.sym} 0 1760 0 0 {name=CW1 value=200f m=1}
@@ -240,4 +244,6 @@ C {devices/capa.sym} 1040 1760 0 0 {name=CW5 value=20f m=1}
 C {devices/lab_pin.sym} 1040 1730 0 0 {name=l147 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 1040 1790 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1070 1800 0 0 0.2 0.2 {}
-T {ad=0 on mhq and mgc: the kit's drift-drain diode stalls ngspice's transient} 500 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1300 1540 0 0 {name=DGC model=model__parasitic__diode_pd2nw area=19.5 perim=17.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1570 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1510 0 0 {name=l152 sig_type=std_logic lab=GCN}

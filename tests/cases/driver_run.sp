@@ -1,4 +1,4 @@
-burst stand-in with the driver devices only
+channel stand-in with the driver devices only
 
 .param vdd=1.8
 .param vhv=12.0
@@ -12,10 +12,5 @@ Rfoot FOOT VSS 1k
 VDD vdd 0 dc {vdd}
 VHV vhv 0 dc {vhv}
 xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
-
-.control
-tran 0.1n 1u
-write burst.raw
-.endc
 
 .end

@@ -1,0 +1,15 @@
+supply stand-in with the driver devices only, one channel for each power-up order
+
+.param vdd=1.8
+.param vhv=12.0
+.include cells.spice
+
+.subckt channel OUT VOUT tx_high tx_low rx rx_reset range_low VDD VHV VSS
+xdrv OUT FOOT VHV VSS driver_switch
+Rfoot FOOT VSS 1k
+.ends channel
+
+xa outa vouta tx_higha tx_lowa rxa rx_reseta range_lowa vdda vhva 0 channel
+xb outb voutb tx_highb tx_lowb rxb rx_resetb range_lowb vddb vhvb 0 channel
+
+.end

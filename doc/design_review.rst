@@ -29,7 +29,7 @@ First review
      - With the non-overlap only in the sequencer, both tx inputs asserted or a reset in mid-pulse turn both stacks on, and MN3 holds about 6 V.
      - high
      - The interlock enables each side only after the other side's shifter output shows its off level, and blocks tx_high while rx is asserted.
-     - project rows ``conflict_stress`` (conflict bench)
+     - project rows ``conflict_stress``, ``nonoverlap_least`` and ``nonoverlap_most`` (conflict bench)
    * - R4
      - With vhv present and VDD absent the high-voltage latches settle by mismatch, giving 8.2 V of Vgs on MP3 or 3.5 V at FOOT.
      - high
@@ -133,6 +133,9 @@ The first circuit departs from the plan where simulation showed the plan's form 
    * - The edge current is set by replica-biased drive from the bias cell.
      - MN1 (W 10 um) and MP1 (W 24 um) are sized to set about 5 mA, and IBH and IBL end in diode loads.
      - Time. The edges meet their rows at every corner (27.6 ns and 33.4 ns at ss_hot).
+   * - The interlock enables each side only after the other side's shifter output shows its off level.
+     - G1's off level is sensed. H1's off level is taken as a fixed delay after the high-side enable falls.
+     - A sensed H1 was built, with the non-overlap within 1.5 to 6.2 ns over corners, but with it the low-range operating point of the receive benches fell into a false state at tt. It is left for the next issue.
    * - Isolated p-well to deep n-well diodes drawn with their areas.
      - Not drawn.
      - The PDK's model stalls ngspice's transient with its anode off ground (see Design failures).

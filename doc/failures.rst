@@ -18,6 +18,8 @@ Pulser
 
 **Stronger G1 sense raised the stress.** A shorter pull-up on the interlock's G1 sense (L from 2 to 1 um) cut the rising-edge non-overlap at ss_hot from 6.2 to 5.6 ns, but G1 fell faster and the burst stress at tt rose to 5.02 V. L stays at 2 um.
 
+**Sensed H1 upsets the low-range operating point.** An interlock that senses H1's off level through a pfet_g5v0d16v0 gave a non-overlap of 1.5 to 6.2 ns over corners, but with it the low-range operating point of the ac and stability benches fell into a false state at tt (VOUT at 10.8 V, FOOT at -0.89 V), even from nodesets of a settled low-range transient. The first-cut interlock, which takes H1's off level as a fixed delay, was kept.
+
 **G1 floats with VDD absent.** With vhv alone, the keeper of the low-side shifter held G1B high but nothing pulled G1 down, so G1 floated to 1.1 V and FOOT reached 0.46 V. An NMOS from Q to VSS gated by QB held G1 under 4 mV, but G1 then fell faster at the first edge of a burst and MP2 reached 5.02 V at tt. It was not kept, and FOOT stays inside its limits.
 
 **Rail ladder too weak.** At 8 to 12 uA the rails moved by 0.5 to 1.5 V under the shifter current and the gate charge of MN2 and MP2, and the edges took 50 ns. The ladder was raised to about 200 uA with MOS decoupling, and bridge capacitors make the rails follow vhv at power-up. This is far above the plan's 10 to 20 uA.

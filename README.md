@@ -21,53 +21,54 @@ clk, rst_n, fire -> sequencer (SystemVerilog) -> tx_high tx_low rx rx_reset
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, with junction areas and estimated wire loads, no layout extracted), simulated by `signoff run signoff/channel.toml` as CI runs it, at commit de0a6ea. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of the four corners tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. The table is printed by `make results` from the run's `spec/values.csv` and `spec/table.md`.
+Every figure below is from the schematic (leaf cells netlisted from xschem, with junction areas and estimated wire loads, no layout extracted), simulated by `signoff run signoff/channel.toml` as CI runs it, on the design at commit 1fc746c. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of the four corners tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. The table is printed by `make results` from the run's `spec/values.csv` and `spec/table.md`.
 
 | row | limit | tt | worst | where | unit | status |
 |---|---|---|---|---|---|---|
-| amplitude | at least 95 | 97.57 | 96.38 | ss_hot | % of vhv | met on the schematic |
-| rise | at most 40 | 23.34 | 27.84 | ss_hot | ns | met on the schematic |
-| fall | at most 40 | 26.33 | 32.84 | ss_hot | ns | met on the schematic |
-| stress | at most 5 | 4.987 | 5.067 | ss_cold vhv=12.6 | V | missed on the schematic |
-| stress_mismatch | at most 5 | - | 5.091 | ss_cold vhv=12.6 sample 10 | V | missed on the schematic |
-| input_low | at least -0.3 | -0.004495 | -0.005724 | ss_hot | V | met on the schematic |
-| input_high | at most 2.1 | 0.8396 | 0.875 | ff_cold | V | met on the schematic |
-| recovery | at most 50 | 2.867 | 2.867 | tt | mV | met on the schematic |
-| noise | at most 900 | 876.7 | 973.1 | ss_hot | fA/rtHz | missed on the schematic |
+| amplitude | at least 95 | 97.45 | 96.17 | ss_hot | % of vhv | met on the schematic |
+| rise | at most 40 | 23.01 | 27.56 | ss_hot | ns | met on the schematic |
+| fall | at most 40 | 26.63 | 33.38 | ss_hot | ns | met on the schematic |
+| stress | at most 5 | 4.963 | 5.183 | ss_cold vhv=12.6 | V | missed on the schematic |
+| stress_mismatch | at most 5 | - | 5.211 | ss_cold vhv=12.6 sample 19 | V | missed on the schematic |
+| input_low | at least -0.3 | -0.004501 | -0.00573 | ss_hot | V | met on the schematic |
+| input_high | at most 2.1 | 0.8361 | 0.8731 | ff_cold | V | met on the schematic |
+| recovery | at most 50 | 3.15 | 3.15 | tt | mV | met on the schematic |
+| noise | at most 900 | 851.4 | 940 | ss_hot | fA/rtHz | missed on the schematic |
 | transimpedance | at least 97, at most 103 | 100.8 | 101.8 | ss_cold | dBohm | met on the schematic |
-| bandwidth | at least 4 | 7.108 | 5.686 | ss_cold | MHz | met on the schematic |
+| bandwidth | at least 4 | 7.144 | 5.723 | ss_cold | MHz | met on the schematic |
 | power | at most 1 | 0.8947 | 0.8947 | tt | mW | met on the schematic |
 | pulses_typical | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic |
-| echo_typical | at least 97, at most 103 | 100.7 | 100.7 | tt | dBohm | met on the schematic |
+| echo_typical | at least 97, at most 103 | 100.8 | 100.8 | tt | dBohm | met on the schematic |
 | pulses | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic |
-| echo | at least 97, at most 103 | 100.7 | 101.8 | ss_cold | dBohm | met on the schematic |
-| stability_high | at least 45 | 61.53 | 55.47 | ss_hot | deg | met on the schematic |
-| stability_low | at least 45 | 65.08 | 58.43 | ss_hot | deg | met on the schematic |
-| startup | at most 10 | 6.34 | 7.116 | ss_cold | us | met on the schematic |
+| echo | at least 97, at most 103 | 100.8 | 101.8 | ss_cold | dBohm | met on the schematic |
+| stability_high | at least 45 | 60.12 | 54.3 | ss_hot | deg | met on the schematic |
+| stability_low | at least 45 | 63.91 | 57.85 | ss_hot | deg | met on the schematic |
+| startup | at most 10 | 5.46 | 5.714 | ss_cold | us | met on the schematic |
 | model | at most 0.5 | - |  |  | dB | not measured |
 | logic_bench | at most 0 | - |  |  |  | not measured |
 | logic_reset | at most 0 | - |  |  |  | not measured |
 | flow_violations | at most 0 | - |  |  |  | not measured |
 | flow_setup | at least 0 | - |  |  | ns | not measured |
 | flow_hold | at least 0 | - |  |  | ns | not measured |
-| noise_typical | at most 700 | 876.7 | 876.7 | tt | fA/rtHz | missed on the schematic (stretch) |
-| bandwidth_low | at least 12 | 13.67 | 10.72 | ss_cold | MHz | missed on the schematic (stretch) |
-| conflict_stress | at most 5 | 4.964 | 4.997 | ss_cold vhv=12.6 | V | met on the schematic |
-| supply_stress | at most 5 | 5.673 | 5.863 | ss_hot vhv=12.6 | V | missed on the schematic |
-| supply_input_low | at least -0.3 | -0.001444 | -0.001444 | tt | V | met on the schematic |
-| supply_input_high | at most 2.1 | 0.3871 | 0.4273 | ff_cold | V | met on the schematic |
-| transimpedance_true | at least 97, at most 103 | 100.7 | 102.8 | ss_cold | dBohm | met on the schematic |
-| noise_true | at most 900 | 877.2 | 1000 | ss_hot | fA/rtHz | missed on the schematic |
-| transimpedance_low | at least 85, at most 91 | 87.8 | 86.4 | ff_cold | dBohm | met on the schematic |
-| offset | at most 1.2 | 0.9649 | 0.9649 | tt | mV | met on the schematic |
+| noise_typical | at most 700 | 851.4 | 851.4 | tt | fA/rtHz | missed on the schematic (stretch) |
+| bandwidth_low | at least 12 | 13.66 | 10.72 | ss_cold | MHz | missed on the schematic (stretch) |
+| conflict_stress | at most 5 | 4.963 | 4.995 | ss_cold vhv=12.6 | V | met on the schematic |
+| supply_stress | at most 5 | 5.668 | 5.853 | ss_hot vhv=12.6 | V | missed on the schematic |
+| supply_input_low | at least -0.3 | -0.0006106 | -0.001028 | ss_hot | V | met on the schematic |
+| supply_input_high | at most 2.1 | 0.5432 | 0.5824 | ff_cold | V | met on the schematic |
+| transimpedance_true | at least 97, at most 103 | 100.8 | 102.7 | ss_cold | dBohm | met on the schematic |
+| noise_true | at most 900 | 851.9 | 968.3 | ss_hot | fA/rtHz | missed on the schematic |
+| transimpedance_low | at least 85, at most 91 | 87.81 | 86.4 | ff_cold | dBohm | met on the schematic |
+| offset | at most 1.2 | 0.9646 | 0.9646 | tt | mV | met on the schematic |
 | operating_point | at most 5 | 1.812 | 1.812 | tt | mV | met on the schematic |
+| nonoverlap_least | at least 1 | 1.675 | 1.366 | ff_cold | ns | met on the schematic |
+| nonoverlap_most | at most 5 | 4.055 | 6.667 | ss_hot | ns | missed on the schematic |
 
-The whole channel works at typical: four pulses of 97.6% of vhv at OUT, the switch to receive, and the amplified echo at VOUT (100.7 dBohm against a 1 uA echo). The figure below is `make` (bench channel at tt, schematic).
+The whole channel works at typical: four pulses above 95% of vhv at OUT (the burst bench gives 97.45% for the smallest at tt), the switch to receive, and the amplified echo at VOUT (100.8 dBohm against a 1 uA echo). The figure below is from `make` (bench channel at tt, schematic).
 
 ![OUT and VOUT over the whole-channel run at tt](doc/plots/channel_tt.png)
 
-Rows still missed, and parts not built yet, stand in `signoff/pending` with their best figure. The stress margin of the first cut is a few tens of millivolts, and it is missed at ss_cold (5.07 V) and over mismatch. The noise row is met at tt and missed at ss_hot (973 fA/rtHz), because the gate network of the receive switch couples its own noise into OUT. The supply-order stress (vhv first with VDD absent) is 5.86 V.
-
+Rows still missed, and parts not built yet, stand in `signoff/pending` with their best figure. The stress is met at tt and ss_hot with a few tens of millivolts to spare, and missed at ss_cold (5.18 V, MCN just after receive) and over mismatch. The noise is met at tt (851 fA/rtHz) and missed at ss_hot (940 fA/rtHz). The supply-order stress (vhv first with VDD absent) is 5.85 V, and the non-overlap of the interlock reaches 6.7 ns at ss_hot.
 
 ## Ports
 

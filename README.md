@@ -77,7 +77,7 @@ Rows still missed, and parts not built yet, stand in `signoff/pending` with thei
 | OUT | inout | 0 to VHV | transducer terminal |
 | VOUT | output | VDD | preamplifier output, rated for 3 pF |
 | tx_high | input | 1.8 V logic | PMOS side on |
-| tx_low | input | 1.8 V logic | NMOS side on (both asserted turn neither side on) |
+| tx_low | input | 1.8 V logic | NMOS side on (with both asserted the NMOS side stays on and the PMOS side off) |
 | rx | input | 1.8 V logic | receive: foot switch off, NMOS stack as the receive switch |
 | rx_reset | input | 1.8 V logic | closes the preamplifier reset switch |
 | range_low | input | 1.8 V logic | 1 selects the 88 dBohm range |

@@ -300,3 +300,6 @@ C {devices/lab_pin.sym} 280 1790 0 0 {name=l221 sig_type=std_logic lab=IBL}
 C {devices/lab_pin.sym} 240 1760 0 0 {name=l222 sig_type=std_logic lab=IBL}
 C {devices/lab_pin.sym} 280 1730 0 0 {name=l223 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 1760 0 0 {name=l224 sig_type=std_logic lab=VDD}
+T {long inverters, the fixed h1 off delay after enh falls} 1040 170 0 0 0.2 0.2 {}
+T {logic gates: series devices widened by their stack height} 0 830 0 0 0.2 0.2 {}
+T {drives the gate of the 100 um foot switch} 1560 1490 0 0 0.2 0.2 {}

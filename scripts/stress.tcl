@@ -183,14 +183,7 @@ proc stress::walk {subckts name prefix ports pattern} {
             continue
         }
         if {[dict exists $subckts $model]} {
-            set inner [dict get $subckts $model ports]
-            if {[llength $inner] != [llength $mapped]} {
-                fail "$path has [llength $mapped] nodes but subckt $model has [llength $inner] ports"
-            }
-            set bindings [dict create]
-            foreach port $inner node $mapped {
-                dict set bindings $port $node
-            }
+            set bindings [bind $subckts $model $path $mapped]
             lappend found {*}[walk $subckts $model $path $bindings $pattern]
             continue
         }
@@ -206,6 +199,19 @@ proc stress::walk {subckts name prefix ports pattern} {
         }
     }
     return $found
+}
+
+# port to node map of one subckt call
+proc stress::bind {subckts model path mapped} {
+    set inner [dict get $subckts $model ports]
+    if {[llength $inner] != [llength $mapped]} {
+        fail "$path has [llength $mapped] nodes but subckt $model has [llength $inner] ports"
+    }
+    set bindings [dict create]
+    foreach port $inner node $mapped {
+        dict set bindings $port $node
+    }
+    return $bindings
 }
 
 # netlist is one file or a list of files read in order
@@ -235,14 +241,7 @@ proc stress::devices {netlist top pattern} {
             fail "instance $name calls subckt $model, which the netlist does not define"
         }
         set mapped [lmap node [lrange $match 1 end-1] {map_node $node $prefix $ports}]
-        set inner [dict get $subckts $model ports]
-        if {[llength $inner] != [llength $mapped]} {
-            fail "$name has [llength $mapped] nodes but subckt $model has [llength $inner] ports"
-        }
-        set ports [dict create]
-        foreach port $inner node $mapped {
-            dict set ports $port $node
-        }
+        set ports [bind $subckts $model $name $mapped]
         set prefix [expr {$prefix eq "" ? $name : "$prefix.$name"}]
         set scope $model
     }

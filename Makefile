@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim channel test test-measure signoff results clean
+.PHONY: all netlist cosim channel test test-measure signoff results crossings clean
 
 all: channel
 
@@ -41,6 +41,10 @@ signoff: netlist cosim
 # the README's results table, from the last whole run
 results:
 	tclsh scripts/results_table.tcl signoff/channel.toml signoff/channel.limits.toml build/signoff/channel
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlist cosim
+	tclsh scripts/crossings.tcl doc/crossings.rst
 
 test-measure:
 	tclsh tests/run.tcl

@@ -1,5 +1,10 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+
+# xschem and gnuplot fail where HOME is empty, so such a run keeps its own under build/
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := driver_switch rails interlock level_shifter_high level_shifter_low preamp bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)

@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim channel test test-measure signoff results clean
+.PHONY: all netlist cosim layout channel test test-measure signoff results clean
 
 all: channel
 
@@ -14,11 +14,18 @@ netlist: $(NETLISTS)
 
 cosim: build/cosim/sequencer.vvp
 
+layout: build/layout/driver_switch.gds
+
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $<
+	@test -s $@
+
+build/layout/driver_switch.gds: layout/driver_switch.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout.log 2>&1 \
+		|| (tail -20 build/layout.log; exit 1)
 	@test -s $@
 
 build/cosim/sequencer.vvp: rtl/sequencer.sv
@@ -30,7 +37,7 @@ channel: netlist cosim
 	signoff sim signoff/channel.toml channel --corner tt
 	tclsh benches/plot_channel.tcl $(CHANNEL_RUN)/channel.raw build/channel.png
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -22,26 +22,17 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=H1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VHV}
 T {narrow, so its drive sets the rising edge current} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNP1 model=model__parasitic__diode_ps2dn area=75.6 perim=38.8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l6 sig_type=std_logic lab=VHV}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MP2 L=0.5 W=400 nf=12 mult=1 ad=120 as=140 pd=407.2 ps=475.0667 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=XP1}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l10 sig_type=std_logic lab=XP1}
 T {wide for a low vgs at the edge current} 550 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DNP2 model=model__parasitic__diode_ps2dn area=791.5 perim=115.5 spiceprefix=X}
-C {devices/lab_pin.sym} 780 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=XP1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MP3 L=0.5 W=400 nf=12 mult=1 ad=120 as=140 pd=407.2 ps=475.0667 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l13 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=XP2}
-C {sky130_fd_pr/diode.sym} 1300 0 0 0 {name=DNP3 model=model__parasitic__diode_ps2dn area=791.5 perim=115.5 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l18 sig_type=std_logic lab=XP2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CXP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l19 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l20 sig_type=std_logic lab=XP1}
@@ -52,35 +43,23 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l22 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l23 sig_type=std_logic lab=XN3}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l24 sig_type=std_logic lab=XN3}
 T {wide for a low vgs at the edge current} 30 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNN3 model=model__parasitic__diode_ps2dn area=591.6 perim=101.2 spiceprefix=X}
-C {devices/lab_pin.sym} 260 250 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 190 0 0 {name=l26 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 220 0 0 {name=MN2 L=0.5 W=200 nf=8 mult=1 ad=60 as=75 pd=204.8 ps=256 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l27 sig_type=std_logic lab=XN3}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l28 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l29 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 540 220 0 0 {name=l30 sig_type=std_logic lab=XN2}
-C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNN2 model=model__parasitic__diode_ps2dn area=591.6 perim=101.2 spiceprefix=X}
-C {devices/lab_pin.sym} 780 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 190 0 0 {name=l32 sig_type=std_logic lab=XN3}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 220 0 0 {name=MN1 L=0.5 W=10 nf=2 mult=1 ad=3 as=6 pd=11.2 ps=22.4 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l33 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l34 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1060 250 0 0 {name=l35 sig_type=std_logic lab=FOOT}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l36 sig_type=std_logic lab=FOOT}
 T {narrow, so its drive sets the falling edge current} 1070 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNN1 model=model__parasitic__diode_ps2dn area=87.4 perim=40.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 250 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 190 0 0 {name=l38 sig_type=std_logic lab=XN2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 220 0 0 {name=MN4 L=0.5 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 190 0 0 {name=l39 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 1540 220 0 0 {name=l40 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l41 sig_type=std_logic lab=FOOT}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l42 sig_type=std_logic lab=FOOT}
 T {receive partner of mn1 for a low switch resistance} 1590 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNN4 model=model__parasitic__diode_ps2dn area=380.8 perim=87.6 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 250 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 190 0 0 {name=l44 sig_type=std_logic lab=XN2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CXN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l45 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l46 sig_type=std_logic lab=VSS}
@@ -98,18 +77,12 @@ C {devices/lab_pin.sym} 20 690 0 0 {name=l53 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l54 sig_type=std_logic lab=OUT}
 T {ladder cut, p-well on the out side} 30 700 0 0 0.2 0.2 {}
 T {p-well to deep n-well diodes of the nmos are not drawn. the kit's diode_pw2dn has no series resistance parameter and stalls the transient wherever its anode is off ground} 30 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 260 660 0 0 {name=DNCN model=model__parasitic__diode_ps2dn area=30 perim=20 spiceprefix=X}
-C {devices/lab_pin.sym} 260 690 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 630 0 0 {name=l56 sig_type=std_logic lab=LT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 660 0 0 {name=MCP L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 690 0 0 {name=l57 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 500 660 0 0 {name=l58 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l59 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 540 660 0 0 {name=l60 sig_type=std_logic lab=LT}
 T {off in receive since g3 equals lt} 550 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 780 660 0 0 {name=DNCP model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
-C {devices/lab_pin.sym} 780 690 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 630 0 0 {name=l62 sig_type=std_logic lab=LT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 660 0 0 {name=CLT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 630 0 0 {name=l63 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1040 690 0 0 {name=l64 sig_type=std_logic lab=LT}
@@ -136,13 +109,6 @@ C {devices/lab_pin.sym} 800 910 0 0 {name=l77 sig_type=std_logic lab=W1}
 C {devices/lab_pin.sym} 760 880 0 0 {name=l78 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 800 850 0 0 {name=l79 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 800 880 0 0 {name=l80 sig_type=std_logic lab=W1}
-C {sky130_fd_pr/diode.sym} 1040 880 0 0 {name=DN1 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 910 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1040 850 0 0 {name=l82 sig_type=std_logic lab=W1}
-C {devices/capa.sym} 1300 880 0 0 {name=CWE1 value=5f m=1}
-C {devices/lab_pin.sym} 1300 850 0 0 {name=l83 sig_type=std_logic lab=W1}
-C {devices/lab_pin.sym} 1300 910 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1330 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 880 0 0 {name=MA2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 910 0 0 {name=l85 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1540 880 0 0 {name=l86 sig_type=std_logic lab=VHALF}
@@ -163,13 +129,6 @@ C {devices/lab_pin.sym} 280 1130 0 0 {name=l97 sig_type=std_logic lab=W2}
 C {devices/lab_pin.sym} 240 1100 0 0 {name=l98 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l99 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l100 sig_type=std_logic lab=W2}
-C {sky130_fd_pr/diode.sym} 520 1100 0 0 {name=DN2 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1130 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 1070 0 0 {name=l102 sig_type=std_logic lab=W2}
-C {devices/capa.sym} 780 1100 0 0 {name=CWE2 value=5f m=1}
-C {devices/lab_pin.sym} 780 1070 0 0 {name=l103 sig_type=std_logic lab=W2}
-C {devices/lab_pin.sym} 780 1130 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {estimated wire load} 810 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CTOP model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1290 0 0 {name=l105 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 0 1350 0 0 {name=l106 sig_type=std_logic lab=G3}
@@ -213,37 +172,7 @@ C {devices/lab_pin.sym} 1840 1350 0 0 {name=l129 sig_type=std_logic lab=W3}
 C {devices/lab_pin.sym} 1800 1320 0 0 {name=l130 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1840 1290 0 0 {name=l131 sig_type=std_logic lab=GCN}
 C {devices/lab_pin.sym} 1840 1320 0 0 {name=l132 sig_type=std_logic lab=W3}
-C {sky130_fd_pr/diode.sym} 0 1540 0 0 {name=DN3 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l133 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 0 1510 0 0 {name=l134 sig_type=std_logic lab=W3}
-C {devices/capa.sym} 260 1540 0 0 {name=CWE3 value=5f m=1}
-C {devices/lab_pin.sym} 260 1510 0 0 {name=l135 sig_type=std_logic lab=W3}
-C {devices/lab_pin.sym} 260 1570 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {estimated wire load} 290 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 T {small, so gcn recovers within the guard after receive} 550 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 1510 0 0 {name=l137 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=l138 sig_type=std_logic lab=GCN}
-C {devices/capa.sym} 0 1760 0 0 {name=CW1 value=200f m=1}
-C {devices/lab_pin.sym} 0 1730 0 0 {name=l139 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 0 1790 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {estimated wire load} 30 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 260 1760 0 0 {name=CW2 value=50f m=1}
-C {devices/lab_pin.sym} 260 1730 0 0 {name=l141 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 260 1790 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {estimated wire load} 290 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1760 0 0 {name=CW3 value=20f m=1}
-C {devices/lab_pin.sym} 520 1730 0 0 {name=l143 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 520 1790 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {estimated wire load} 550 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 780 1760 0 0 {name=CW4 value=20f m=1}
-C {devices/lab_pin.sym} 780 1730 0 0 {name=l145 sig_type=std_logic lab=H1}
-C {devices/lab_pin.sym} 780 1790 0 0 {name=l146 sig_type=std_logic lab=VHV}
-T {estimated wire load} 810 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1760 0 0 {name=CW5 value=20f m=1}
-C {devices/lab_pin.sym} 1040 1730 0 0 {name=l147 sig_type=std_logic lab=RXH}
-C {devices/lab_pin.sym} 1040 1790 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1070 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1300 1540 0 0 {name=DGC model=model__parasitic__diode_pd2nw area=19.5 perim=17.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1570 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 1510 0 0 {name=l152 sig_type=std_logic lab=GCN}

@@ -1,0 +1,407 @@
+set build [file normalize [expr {[info exists env(LAYOUT_BUILD)] ? $env(LAYOUT_BUILD) : "build/layout"}]]
+file mkdir $build
+cd $build
+foreach old [glob -nocomplain *.mag *.ext *.gds] { file delete $old }
+snap internal
+
+# geometry helpers, all in um
+proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via {layer x y} {
+    switch $layer {
+        via1 { square via1 $x $y 0.13; square m1 $x $y 0.18; square m2 $x $y 0.18 }
+        via2 { square via2 $x $y 0.2; square m2 $x $y 0.3; square m3 $x $y 0.3 }
+        via3 { square via3 $x $y 0.2; square m3 $x $y 0.3; square m4 $x $y 0.3 }
+    }
+}
+
+proc matching {found pattern} {
+    set rects {}
+    dict for {layer list} $found {
+        if {[string match $pattern $layer]} { lappend rects {*}$list }
+    }
+    return $rects
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc shifted {found dx dy} {
+    set moved [dict create]
+    dict for {layer list} $found {
+        foreach r $list {
+            lassign $r x1 y1 x2 y2
+            dict lappend moved $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+    }
+    return $moved
+}
+
+# shapes of a generated cell, read back from its .mag file
+proc shapes {def} {
+    set found [dict create]
+    set layer ""
+    set file [open $def.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend found $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    close $file
+    return $found
+}
+
+# the kit's generator draws the device in a cell of its own
+proc generate {name device parameters} {
+    box values 0 0 0 0
+    if {[catch {magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters}] || [catch {instance list celldef $name} def]} {
+        error "the generator refused $name: $device $parameters"
+    }
+    select cell $name
+    delete
+    writeall force $def
+    return $def
+}
+
+# mim capacitors over the dialog's 30 um limit are drawn by the generator's own draw procedure
+proc generate_large {name device parameters} {
+    set def ${device}_$name
+    load $def -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] $parameters]
+    save $def
+    load driver_switch
+    return $def
+}
+
+proc place {name def x y} {
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# a pin is a via stack up to metal4, where routes start
+set pins [dict create]
+
+proc pin {name x y from} {
+    global pins
+    if {$from eq "m1"} {
+        via via1 [expr {$x - 1.4}] $y
+        rect m2 [expr {$x - 1.4}] [expr {$y - 0.18}] [expr {$x - 0.7}] [expr {$y + 0.18}]
+    }
+    if {$from in {m1 m2}} {
+        via via2 [expr {$x - 0.7}] $y
+        rect m3 [expr {$x - 0.7}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+    }
+    if {$from in {m1 m2 m3}} { via via3 $x $y }
+    dict set pins $name [list $x $y]
+}
+
+proc stripe_via {x y1 y2} {
+    if {$y2 - $y1 >= 0.41} {
+        set low [expr {$y1 + 0.05}]; set high [expr {$y2 - 0.05}]
+    } else {
+        set low [expr {($y1 + $y2) / 2.0 - 0.13}]; set high [expr {$low + 0.26}]
+    }
+    rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    rect m1 [expr {$x - 0.16}] [expr {$low - 0.03}] [expr {$x + 0.16}] [expr {$high + 0.03}]
+    return [list $low $high]
+}
+
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}subdiff $x1 $y1 $x2 $y2
+    rect ${kind}subdiffcont [expr {$x1 + 0.125}] [expr {$y1 + 0.125}] [expr {$x2 - 0.125}] [expr {$y2 - 0.125}]
+    rect locali [expr {$x1 + 0.125}] [expr {$y1 + 0.045}] [expr {$x2 - 0.125}] [expr {$y2 - 0.045}]
+    rect mcon [expr {$x1 + 0.125}] [expr {$y1 + 0.125}] [expr {$x2 - 0.125}] [expr {$y2 - 0.125}]
+    rect m1 [expr {$x1 + 0.065}] [expr {$y1 + 0.065}] [expr {$x2 - 0.065}] [expr {$y2 - 0.065}]
+}
+
+# a transistor with its fingers strapped: the a stripes on a bar over the bottom of the guard ring,
+# the b stripes on a metal2 bar above, the gates on a metal1 bar; x is the ring's left edge,
+# y its bottom (align bottom) or top (align top)
+proc mos {name device x y align parameters args} {
+    set options [dict merge {aside 0 alayer m1 tie 1 dummy 0} $args]
+    set def [generate $name $device [concat $parameters {guard 1 botc 0}]]
+    set found [shapes $def]
+    lassign [bounds [matching $found *subdiffcont]] rx1 ry1 rx2 ry2
+    set dy [expr {$align eq "bottom" ? $y - $ry1 : $y - $ry2}]
+    place $name $def [expr {$x - $rx1}] $dy
+    set found [shifted $found [expr {$x - $rx1}] $dy]
+
+    set stripes [lsort -real -index 0 [matching $found *diffc]]
+    set gates [matching $found polycont]
+    set ring [matching $found *subdiffcont]
+    lassign [bounds $ring] rx1 ry1 rx2 ry2
+    lassign [bounds $stripes] dx1 dy1 dx2 dy2
+    set bottom [lindex [lsort -real -index 1 $ring] 0]
+    set right [lindex [lsort -real -index 2 $ring] end]
+    set abar [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
+    set aside [dict get $options aside]
+    set alayer [dict get $options alayer]
+    set xa [expr {$rx1 - 1.0}]
+    set xg [expr {$rx1 - 3.6}]
+    set xb [expr {$rx2 + 2.4}]
+    set ybar [expr {$ry2 + 0.8}]
+    if {[dict get $options dummy]} {
+        set xa [expr {$rx1 - 0.5}]; set xg $xa; set xb [expr {$rx2 + 0.8}]
+    }
+
+    # source and drain stripes
+    set index 0
+    set bx1 1e9
+    foreach stripe $stripes {
+        lassign $stripe x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        if {$index % 2 == $aside} {
+            if {$alayer eq "m1"} {
+                rect m1 [expr {$cx - 0.115}] [expr {$abar + 0.1}] [expr {$cx + 0.115}] $y1
+            } else {
+                lassign [stripe_via $cx $y1 $y2] low high
+                rect m2 [expr {$cx - 0.15}] $abar [expr {$cx + 0.15}] [expr {max($y2, $high + 0.05)}]
+            }
+        } else {
+            lassign [stripe_via $cx $y1 $y2] low high
+            rect m2 [expr {$cx - 0.15}] [expr {min($y1, $low - 0.05)}] [expr {$cx + 0.15}] $ybar
+            set bx1 [expr {min($bx1, $cx)}]
+        }
+        incr index
+    }
+
+    # a bar, tied to the guard ring where the a side is the body
+    if {$alayer eq "m1"} {
+        if {[dict get $options dummy]} {
+            rect m1 [expr {$xa - 0.15}] [expr {$abar - 0.15}] [expr {$xb + 0.15}] [expr {$abar + 0.15}]
+        } else {
+            rect m1 [expr {$xa - 1.4}] [expr {$abar - 0.15}] [expr {$rx2 - 0.1}] [expr {$abar + 0.15}]
+        }
+        if {[dict get $options tie]} {
+            rect mcon [expr {[lindex $bottom 0] + 0.05}] [lindex $bottom 1] [expr {[lindex $bottom 2] - 0.05}] [lindex $bottom 3]
+        }
+    } else {
+        rect m2 [expr {$rx1 - 0.7}] [expr {$abar - 0.15}] [expr {$rx2 + 0.5}] [expr {$abar + 0.15}]
+        if {[dict get $options tie]} {
+            lassign $right x1 y1 x2 y2
+            rect mcon $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
+            rect m1 [expr {$x1 - 0.06}] $abar [expr {$x2 + 0.06}] $y2
+            via via1 [expr {($x1 + $x2) / 2.0}] $abar
+        }
+    }
+
+    # b bar
+    rect m2 [expr {min($bx1, $xb) - 0.15}] [expr {$ybar - 0.15}] [expr {$xb + 0.3}] [expr {$ybar + 0.15}]
+
+    # gate bar, joined around the left where the generator put contacts at both ends
+    set top {}; set low {}
+    foreach gate $gates {
+        if {[lindex $gate 1] > $dy2} { lappend top $gate } else { lappend low $gate }
+    }
+    set gx [expr {$dx1 - 0.47}]
+    foreach group [list $top $low] {
+        if {![llength $group]} { continue }
+        lassign [bounds $group] x1 y1 x2 y2
+        rect m1 $gx [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    }
+    if {[llength $low]} {
+        lassign [bounds $low] x1 y1 x2 y2
+        lassign [bounds $top] x3 y3 x4 y4
+        rect m1 $gx [expr {$y1 - 0.03}] [expr {$gx + 0.23}] [expr {$y4 + 0.03}]
+    }
+    lassign [bounds $top] x1 y1 x2 y2
+    set yg [expr {($y1 + $y2) / 2.0}]
+    rect m1 [expr {$xg - 1.4}] [expr {$yg - 0.115}] $gx [expr {$yg + 0.115}]
+
+    if {[dict get $options dummy]} {
+        # gate, drain and source all on the well
+        rect m1 [expr {$xa - 0.15}] [expr {$abar - 0.15}] [expr {$xa + 0.15}] [expr {$yg + 0.115}]
+        via via1 $xb $ybar
+        rect m1 [expr {$xb - 0.15}] [expr {$abar - 0.15}] [expr {$xb + 0.15}] $ybar
+    } else {
+        pin $name.a $xa $abar $alayer
+        pin $name.b $xb $ybar m2
+        pin $name.g $xg $yg m1
+    }
+    return [list $rx1 $ry1 $rx2 $ry2 $ybar]
+}
+
+# deep n-well under the p-wells of one stack device, its n-well ring tapped on the right
+# and tied to the b bar, so the junction sees no more than the device's own drain to source
+proc isolate {x1 y1 x2 y2 ybar} {
+    rect dnwell [expr {$x1 - 3.0}] [expr {$y1 - 3.0}] [expr {$x2 + 3.0}] [expr {$y2 + 3.0}]
+    rect nwell [expr {$x1 - 3.4}] [expr {$y1 - 3.4}] [expr {$x2 + 3.4}] [expr {$y1 - 1.97}]
+    rect nwell [expr {$x1 - 3.4}] [expr {$y2 + 1.97}] [expr {$x2 + 3.4}] [expr {$y2 + 3.4}]
+    rect nwell [expr {$x1 - 3.4}] [expr {$y1 - 3.4}] [expr {$x1 - 1.97}] [expr {$y2 + 3.4}]
+    rect nwell [expr {$x2 + 1.97}] [expr {$y1 - 3.4}] [expr {$x2 + 3.4}] [expr {$y2 + 3.4}]
+    set xt [expr {$x2 + 2.685}]
+    tap mvn [expr {$xt - 0.21}] [expr {$y1 - 2.0}] [expr {$xt + 0.21}] [expr {$y2 + 2.0}]
+    rect m2 [expr {$x2 + 1.0}] [expr {$ybar - 0.15}] $xt [expr {$ybar + 0.15}]
+    via via1 $xt $ybar
+}
+
+# mim capacitor: top plate on metal4, bottom plate brought out on metal3 to its left
+proc mim {name w l x y {top 0.5}} {
+    if {$w > 30 || $l > 30} {
+        set def [generate_large $name cap_mim_m3_1 [list w $w l $l]]
+    } else {
+        set def [generate $name cap_mim_m3_1 [list w $w l $l]]
+    }
+    set found [shapes $def]
+    lassign [bounds [dict get $found metal3]] mx1 my1 mx2 my2
+    set dx [expr {$x - $mx1}]; set dy [expr {$y - $my2}]
+    place $name $def $dx $dy
+    set found [shifted $found $dx $dy]
+    lassign [bounds [dict get $found metal3]] mx1 my1 mx2 my2
+    lassign [bounds [dict get $found metal4]] tx1 ty1 tx2 ty2
+    global pins
+    dict set pins $name.top [list [expr {$tx1 + 0.5 + $top * ($tx2 - $tx1 - 1.0)}] [expr {$ty2 - 0.5}]]
+    set yb [expr {$my2 - 1.0}]
+    rect m3 [expr {$mx1 - 1.6}] [expr {$yb - 0.4}] [expr {$mx1 + 0.2}] [expr {$yb + 0.4}]
+    pin $name.bot [expr {$mx1 - 1.2}] $yb m3
+    return [list $mx1 $my1 $mx2 $my2]
+}
+
+load driver_switch -force
+
+# pmos row above the routing channel: name, device, ring left edge, parameters, options
+set pmos_row {
+    MP1 pfet_g5v0d10v5 5    {w 12 l 0.5 nf 2}      {}
+    MP2 pfet_g5v0d10v5 17.1 {w 33.335 l 0.5 nf 12} {}
+    MP3 pfet_g5v0d10v5 37.1 {w 33.335 l 0.5 nf 12} {}
+    MCP pfet_g5v0d10v5 57.1 {w 2 l 0.5 nf 1}       {}
+    MA3 pfet_g5v0d10v5 68.4 {w 0.5 l 4 nf 1}       {tie 0}
+    MB3 pfet_g5v0d10v5 83.2 {w 0.5 l 4 nf 1}       {tie 0}
+    MS3 pfet_g5v0d10v5 98   {w 0.42 l 0.5 nf 1}    {}
+    MT3 pfet_g5v0d10v5 109.3 {w 0.42 l 0.5 nf 1}   {}
+}
+foreach {name device x parameters options} $pmos_row {
+    set ring($name) [mos $name $device $x 30 bottom $parameters {*}$options]
+}
+rect nwell 67.6 29.2 112.7 33.1
+
+# gate ladder: the two elements side by side, each between dummies in a well of its own
+set ladder {
+    DUM_L 125   {tie 1 dummy 1}  MA 153.8 {tie 0}  MB 184.6 {tie 0}  DUM_R 210.4 {tie 1 dummy 1}
+    MS    241.2 {}               MT 252.5 {}
+}
+foreach {row shift y} {1 1.5 40.5 2 0 30} {
+    foreach {name x options} $ladder {
+        set name [regsub {^(DUM|M.)} $name "\\1$row"]
+        set size [expr {[string match M?? $name] && [string index $name 1] in {S T} ? {w 0.42 l 0.5 nf 1} : {w 0.5 l 20 nf 1}}]
+        set ring($name) [mos $name pfet_g5v0d10v5 [expr {$x + $shift}] $y bottom $size {*}$options]
+    }
+    rect nwell [expr {124 + $shift}] [expr {$y - 0.8}] [expr {256 + $shift}] [expr {$y + 3.1}]
+}
+
+# nmos row below the channel, each stack device isolated
+set nmos_row {
+    MF  nfet_01v8      5   {w 5 l 0.15 nf 20}    {alayer m2}
+    MN1 nfet_g5v0d10v5 28  {w 5 l 0.5 nf 2}      {}
+    MN4 nfet_g5v0d10v5 40.1 {w 25 l 0.5 nf 4}    {}
+    MN2 nfet_g5v0d10v5 60  {w 25 l 0.5 nf 8}     {}
+    MN3 nfet_g5v0d10v5 81  {w 25 l 0.5 nf 8}     {}
+    MCN nfet_g5v0d10v5 102 {w 2 l 0.5 nf 1}      {}
+    MHQ nfet_g5v0d16v0 118 {w 50 l 1.055 nf 1}   {aside 1}
+    MGC nfet_g5v0d16v0 135 {w 5 l 1.055 nf 1}    {aside 1}
+}
+foreach {name device x parameters options} $nmos_row {
+    set ring($name) [mos $name $device [expr {$x + 1.3}] -6 top $parameters {*}$options]
+}
+foreach group {{MN1 MN4} MN2 MN3 MCN MHQ} {
+    lassign [bounds [lmap name $group {lrange $ring($name) 0 3}]] x1 y1 x2 y2
+    isolate $x1 $y1 $x2 $y2 [lindex $ring([lindex $group 0]) 4]
+}
+
+# capacitors below the channel
+foreach {name w x top} {CBOT 40 148 0.5 CTOP 35 193 0.67 CXN 22 233 0.45 CXP 22 261 0.5 CLT 12 288 0.5 CGC 4 305 0.5} {
+    mim $name $w $w $x -6 $top
+}
+
+# routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop
+set nets {
+    VHV   {MP1.a CXP.top}
+    H1    {MP1.g}
+    XP1   {MP1.b MP2.a CXP.bot}
+    VHVL  {MP2.g}
+    XP2   {MP2.b MP3.a}
+    OUT   {MP3.b MCP.b MN3.b MCN.a CLT.top CTOP.top}
+    G3    {MP3.g MCP.g MN3.g MHQ.b MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
+           MA3.a MB3.b MB3.g MS3.b MT3.g CTOP.bot CBOT.top CGC.top}
+    LT    {MCP.a MCN.b CLT.bot MA1.a MB1.b MB1.g MS1.b MT1.g}
+    VHALF {MA2.b MA2.g MB2.a MS2.g MT2.b}
+    GCN   {MCN.g MGC.b MA3.b MA3.g MB3.a MS3.g MT3.b CGC.bot}
+    XN3   {MN3.a MN2.b}
+    VMID  {MN2.g}
+    XN2   {MN2.a MN1.b MN4.b CXN.top}
+    G1    {MN1.g MHQ.g}
+    RXH   {MN4.g MGC.g}
+    FOOT  {MN1.a MN4.a MF.b}
+    MFG   {MF.g}
+    VSS   {MF.a MGC.a CXN.bot CBOT.bot}
+    VQ    {MHQ.a}
+}
+
+set drops {}
+set track 1.0
+foreach {net members} $nets {
+    set xs {}
+    foreach member $members {
+        lassign [dict get $pins $member] x y
+        rect m4 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $track
+        via via3 $x $track
+        lappend drops [list $net $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
+        lappend xs $x
+    }
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs], 2.0) - 0.3}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs], 3.5) + 0.3}]
+    rect m3 $x1 [expr {$track - 0.25}] $x2 [expr {$track + 0.25}]
+    set trackof($net) $track
+    set track [expr {$track + 1.1}]
+}
+
+# a drop that crosses a pin or drop of another net would short on metal4
+set collisions {}
+foreach one $drops {
+    lassign $one net x y1 y2
+    foreach other $drops {
+        lassign $other net2 x2 low high
+        if {$net ne $net2 && abs($x - $x2) < 0.9 && $y1 < $high + 0.6 && $low < $y2 + 0.6} {
+            lappend collisions "$net and $net2 near x = $x"
+        }
+    }
+}
+
+if {[llength $collisions]} {
+    error "metal4 drops collide: [join [lsort -unique $collisions] {, }]"
+}
+
+# ports, labelled on their tracks at the left end
+set ports {OUT FOOT H1 G1 RXH MFG VQ VMID VHALF VHVL VHV VSS}
+set order 1
+foreach port $ports {
+    set y $trackof($port)
+    box values [um 2.8] [um [expr {$y - 0.25}]] [um 3.2] [um [expr {$y + 0.25}]]
+    label $port c metal3
+    port make $order
+    incr order
+}
+
+select top cell
+save driver_switch
+gds write driver_switch

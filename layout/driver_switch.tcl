@@ -141,14 +141,18 @@ proc mos {name device x y align parameters args} {
     set options [dict merge {aside 0 alayer m1 tie 1 dummy 0} $args]
     set def [generate $name $device [concat $parameters {guard 1 botc 0}]]
     set found [shapes $def]
-    lassign [bounds [matching $found *subdiffcont]] rx1 ry1 rx2 ry2
+    set guard [expr {[string match p* $device] ? "*nsubdiffcont" : "*psubdiffcont"}]
+    lassign [bounds [matching $found $guard]] rx1 ry1 rx2 ry2
     set dy [expr {$align eq "bottom" ? $y - $ry1 : $y - $ry2}]
     place $name $def [expr {$x - $rx1}] $dy
     set found [shifted $found [expr {$x - $rx1}] $dy]
 
-    set stripes [lsort -real -index 0 [matching $found *diffc]]
+    # the extended drain of a g5v0d16v0 is contacted through an n tap inside the ring
+    set stripes [matching $found *diffc]
+    if {[string match *d16v0 $device]} { lappend stripes {*}[matching $found mvnsubdiffcont] }
+    set stripes [lsort -real -index 0 $stripes]
     set gates [matching $found polycont]
-    set ring [matching $found *subdiffcont]
+    set ring [matching $found $guard]
     lassign [bounds $ring] rx1 ry1 rx2 ry2
     lassign [bounds $stripes] dx1 dy1 dx2 dy2
     set bottom [lindex [lsort -real -index 1 $ring] 0]
@@ -323,9 +327,20 @@ set nmos_row {
 foreach {name device x parameters options} $nmos_row {
     set ring($name) [mos $name $device [expr {$x + 1.3}] -6 top $parameters {*}$options]
 }
-foreach group {{MN1 MN4} MN2 MN3 MCN MHQ} {
+# isolated wells: devices, p-well net, deep n-well net, largest reverse bias in V
+set wells {
+    {MN1 MN4} FOOT XN2 4.75
+    MN2       XN2  XN3 4.75
+    MN3       XN3  OUT 4.75
+    MCN       OUT  LT  0.5
+    MHQ       VQ   G3  6.0
+}
+foreach {group pwell dnwell bias} $wells {
     lassign [bounds [lmap name $group {lrange $ring($name) 0 3}]] x1 y1 x2 y2
     isolate $x1 $y1 $x2 $y2 [lindex $ring([lindex $group 0]) 4]
+    set width [expr {$x2 - $x1 + 3.94}]
+    set height [expr {$y2 - $y1 + 3.94}]
+    lappend junctions [list $pwell $dnwell [expr {$width * $height}] [expr {2 * ($width + $height)}] $bias]
 }
 
 # capacitors below the channel
@@ -402,6 +417,75 @@ foreach port $ports {
     incr order
 }
 
+# inner nets named in the extraction
+foreach net {XP1 XP2 G3 LT GCN XN3 XN2} {
+    set y $trackof($net)
+    box values [um 2.8] [um [expr {$y - 0.25}]] [um 3.2] [um [expr {$y + 0.25}]]
+    label $net c metal3
+}
+
 select top cell
 save driver_switch
 gds write driver_switch
+
+# own rule check, on the cell as drawn
+drc catchup
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    puts "drc: [llength $boxes] of $why"
+    incr errors [llength $boxes]
+}
+puts "drc errors: $errors"
+
+# own extraction, read from the .mag where Magic still sees the extended drain
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o driver_switch_magic.spice
+
+# The kit's generator draws the g5v0d16v0 gate at 1.055 um (rule denmos.1) while its model has bins at
+# L = 0.7 um only for these widths, so the drawn device is given the model's length. ad and pd stay 0 as
+# in the schematic, because the drain diodes inside these models stall the transient.
+set file [open driver_switch_magic.spice]
+set text [regsub -all {\n\+} [read $file] { }]
+close $file
+set lines {}
+foreach line [split $text \n] {
+    if {[string match *nfet_g5v0d16v0* $line]} {
+        if {![regsub {l=1\.0[56]\d*\M} $line {l=0.7} line]} { error "unexpected 16 V device: $line" }
+        regsub {ad=\S+} $line {ad=0} line
+        regsub {pd=\S+} $line {pd=0} line
+    }
+    if {[string match .ends* $line]} { break }
+    lappend lines $line
+}
+
+# p-well to deep n-well junctions, carried as capacitors at the charge-average of the PDK's pw2dn diode
+# from 0 V to the largest reverse bias, less the 0.12 fF/um2 that Magic already extracts on the area
+set cj 0.38945; set mj 0.33982; set pb 0.58758
+set cjsw 0.3743; set mjsw 0.23357
+set index 0
+foreach junction $junctions {
+    lassign $junction anode cathode area perimeter bias
+    set plate [expr {$cj * $pb / (1 - $mj) * (pow(1 + $bias / $pb, 1 - $mj) - 1) / $bias}]
+    set side [expr {$cjsw * $pb / (1 - $mjsw) * (pow(1 + $bias / $pb, 1 - $mjsw) - 1) / $bias}]
+    set farads [expr {$area * ($plate - 0.12) + $perimeter * $side}]
+    lappend lines [format "Cwell%d %s %s %.4gf" $index $cathode $anode $farads]
+    incr index
+}
+lappend lines ".ends"
+set file [open driver_switch.spice w]
+puts $file [join $lines \n]
+close $file
+
+if {$errors > 0} {
+    puts "Magic finds $errors rule errors in driver_switch"
+    exit 1
+}
+quit -noprompt

@@ -304,7 +304,7 @@ set ladder {
     DUM_L 125   {tie 1 dummy 1}  MA 153.8 {tie 0}  MB 184.6 {tie 0}  DUM_R 210.4 {tie 1 dummy 1}
     MS    241.2 {}               MT 252.5 {}
 }
-foreach {row shift y} {1 1.5 40.5 2 0 30} {
+foreach {row shift y} {1 7.5 40.5 2 6 30} {
     foreach {name x options} $ladder {
         set name [regsub {^(DUM|M.)} $name "\\1$row"]
         set size [expr {[string match M?? $name] && [string index $name 1] in {S T} ? {w 0.42 l 0.5 nf 1} : {w 0.5 l 20 nf 1}}]
@@ -344,9 +344,12 @@ foreach {group pwell dnwell bias} $wells {
 }
 
 # capacitors below the channel
-foreach {name w x top} {CBOT 40 148 0.5 CTOP 35 193 0.67 CXN 22 233 0.45 CXP 22 261 0.5 CLT 12 288 0.5 CGC 4 305 0.5} {
+foreach {name w x top} {CBOT 40 148 0.5 CTOP 35 194 0.67 CXN 22 233 0.21 CXP 22 261 0.5 CLT 12 288 0.5} {
     mim $name $w $w $x -6 $top
 }
+
+# the cut-pair gate capacitor sits beside its own ladder element, to keep GCN short
+mim CGC 4 4 121 34.6
 
 # routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop
 set nets {
@@ -390,13 +393,15 @@ foreach {net members} $nets {
     set track [expr {$track + 1.1}]
 }
 
-# a drop that crosses a pin or drop of another net would short on metal4
+# a drop that crosses a pin or drop of another net would short on metal4, and one of its own
+# net that runs beside it breaks the spacing rule
 set collisions {}
 foreach one $drops {
     lassign $one net x y1 y2
     foreach other $drops {
         lassign $other net2 x2 low high
-        if {$net ne $net2 && abs($x - $x2) < 0.9 && $y1 < $high + 0.6 && $low < $y2 + 0.6} {
+        set apart [expr {abs($x - $x2)}]
+        if {($net ne $net2 || $apart > 0.01) && $apart < 0.9 && $y1 < $high + 0.6 && $low < $y2 + 0.6} {
             lappend collisions "$net and $net2 near x = $x"
         }
     }
@@ -417,11 +422,16 @@ foreach port $ports {
     incr order
 }
 
-# inner nets named in the extraction
+# inner nets named in the extraction, the ladder wells at their tie pins
 foreach net {XP1 XP2 G3 LT GCN XN3 XN2} {
     set y $trackof($net)
     box values [um 2.8] [um [expr {$y - 0.25}]] [um 3.2] [um [expr {$y + 0.25}]]
     label $net c metal3
+}
+foreach net {W1 W2 W3} device {MS1 MS2 MS3} {
+    lassign [dict get $pins $device.a] x y
+    box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+    label $net c metal4
 }
 
 select top cell
@@ -439,7 +449,10 @@ foreach {why boxes} [drc listall why] {
 }
 puts "drc errors: $errors"
 
-# own extraction, read from the .mag where Magic still sees the extended drain
+# own extraction, from a flat copy of the .mag where Magic still sees the extended drain, so that
+# the substrate is one node with VSS
+flatten driver_switch_flat
+load driver_switch_flat
 extract do local
 extract no resistance
 extract all
@@ -463,6 +476,7 @@ foreach line [split $text \n] {
         regsub {pd=\S+} $line {pd=0} line
     }
     if {[string match .ends* $line]} { break }
+    regsub {^\.subckt driver_switch_flat } $line {.subckt driver_switch } line
     lappend lines $line
 }
 

@@ -191,37 +191,8 @@ C {devices/lab_pin.sym} 760 1320 0 0 {name=l114 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 1320 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {opens the cut in receive} 810 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1320 0 0 {name=MA3 L=4 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1350 0 0 {name=l117 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1020 1320 0 0 {name=l118 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1060 1290 0 0 {name=l119 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1060 1320 0 0 {name=l120 sig_type=std_logic lab=W3}
-T {shorter, gcn must settle within the guard after receive} 1070 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 1320 0 0 {name=MB3 L=4 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1350 0 0 {name=l121 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1280 1320 0 0 {name=l122 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1320 1290 0 0 {name=l123 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1320 1320 0 0 {name=l124 sig_type=std_logic lab=W3}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 1320 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1350 0 0 {name=l125 sig_type=std_logic lab=W3}
-C {devices/lab_pin.sym} 1540 1320 0 0 {name=l126 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1580 1290 0 0 {name=l127 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1580 1320 0 0 {name=l128 sig_type=std_logic lab=W3}
-T {well switch} 1590 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 1320 0 0 {name=MT3 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1350 0 0 {name=l129 sig_type=std_logic lab=W3}
-C {devices/lab_pin.sym} 1800 1320 0 0 {name=l130 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1840 1290 0 0 {name=l131 sig_type=std_logic lab=GCN}
-C {devices/lab_pin.sym} 1840 1320 0 0 {name=l132 sig_type=std_logic lab=W3}
-C {sky130_fd_pr/diode.sym} 0 1540 0 0 {name=DN3 model=model__parasitic__diode_ps2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l133 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 0 1510 0 0 {name=l134 sig_type=std_logic lab=W3}
-C {devices/capa.sym} 260 1540 0 0 {name=CWE3 value=5f m=1}
-C {devices/lab_pin.sym} 260 1510 0 0 {name=l135 sig_type=std_logic lab=W3}
-C {devices/lab_pin.sym} 260 1570 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {estimated wire load} 290 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {small, so gcn recovers within the guard after receive} 550 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {large against the gate and junction load of gcn, so gcn stays within a volt of g3 through the high half} 550 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 1510 0 0 {name=l137 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=l138 sig_type=std_logic lab=GCN}
 C {devices/capa.sym} 0 1760 0 0 {name=CW1 value=200f m=1}
@@ -247,3 +218,27 @@ T {estimated wire load} 1070 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1300 1540 0 0 {name=DGC model=model__parasitic__diode_pd2nw area=19.5 perim=17.8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1570 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 1510 0 0 {name=l152 sig_type=std_logic lab=GCN}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 0 1980 0 0 {name=MHP1 L=0.7 W=10 nf=1 mult=1 ad=0 as=2.8 pd=0 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1950 0 0 {name=l200 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l201 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 20 2010 0 0 {name=l202 sig_type=std_logic lab=XP1}
+C {devices/lab_pin.sym} 20 1980 0 0 {name=l203 sig_type=std_logic lab=XP1}
+T {keeps xp1 from sagging below vhvl on well leakage while the pmos side is off, 20 nA at 0.45 V of vgs and 105 C} 30 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1980 0 0 {name=MHP2 L=0.7 W=10 nf=1 mult=1 ad=0 as=2.8 pd=0 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1950 0 0 {name=l204 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 500 1980 0 0 {name=l205 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 540 2010 0 0 {name=l206 sig_type=std_logic lab=XP2}
+C {devices/lab_pin.sym} 540 1980 0 0 {name=l207 sig_type=std_logic lab=XP2}
+T {same for xp2 against g3} 550 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1980 0 0 {name=MPQ L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1950 0 0 {name=l208 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 1020 1980 0 0 {name=l209 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1060 2010 0 0 {name=l210 sig_type=std_logic lab=GQ}
+C {devices/lab_pin.sym} 1060 1980 0 0 {name=l211 sig_type=std_logic lab=VQ}
+T {opens the gcn hold in receive} 1070 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1560 1980 0 0 {name=MNQ L=0.7 W=5 nf=1 mult=1 ad=0 as=1.4 pd=0 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1950 0 0 {name=l212 sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} 1540 1980 0 0 {name=l213 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1580 2010 0 0 {name=l214 sig_type=std_logic lab=GQ}
+C {devices/lab_pin.sym} 1580 1980 0 0 {name=l215 sig_type=std_logic lab=GQ}
+T {brings gcn to vq with g1 before the first edge after receive, drift side on gcn} 1590 2020 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=VHALF}
 C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=VHVL}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VHV}
 C {devices/iopin.sym} -400 -180 0 0 {name=p12 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP1 L=0.5 W=24 nf=2 mult=1 ad=7.2 as=14.4 pd=25.2 ps=50.4 nrd=0.025 nrs=0.025 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP1 L=0.5 W=30 nf=2 mult=1 ad=9 as=18 pd=31.2 ps=62.4 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XP1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=H1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VHV}
@@ -174,7 +174,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CTOP model=cap_mim_m3_1 W=35 
 C {devices/lab_pin.sym} 0 1290 0 0 {name=l105 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 0 1350 0 0 {name=l106 sig_type=std_logic lab=G3}
 T {bridge, larger than cbot by the gate load of g3} 30 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1320 0 0 {name=CBOT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1320 0 0 {name=CBOT model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1290 0 0 {name=l107 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 260 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=50 nf=1 mult=1 ad=0 as=14 pd=0 ps=100.6 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
@@ -242,3 +242,7 @@ C {devices/lab_pin.sym} 1540 1980 0 0 {name=l213 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1580 2010 0 0 {name=l214 sig_type=std_logic lab=GQ}
 C {devices/lab_pin.sym} 1580 1980 0 0 {name=l215 sig_type=std_logic lab=GQ}
 T {brings gcn to vq with g1 before the first edge after receive, drift side on gcn} 1590 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CBH model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=l216 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l217 sig_type=std_logic lab=G3}
+T {part of cbot returned to vhv, so g3 follows 0.27 vhv while vhv ramps with out at rest} 30 2240 0 0 0.2 0.2 {}

@@ -10,16 +10,16 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VMID}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VHALF}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VHVL}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=11 nf=4 mult=1 ad=3.3 as=4.95 pd=13.4 ps=20.1 nrd=0.05455 nrs=0.05455 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VHV}
-T {equal elements set the taps by count, about 200 uA so the loads barely move them} 30 40 0 0 0.2 0.2 {}
+T {about 80 uA at tt, so the shifter current into vhvl moves the taps by little} 30 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNR8 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l6 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=11 nf=4 mult=1 ad=3.3 as=4.95 pd=13.4 ps=20.1 nrd=0.05455 nrs=0.05455 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=R7}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 540 0 0 0 {name=l10 sig_type=std_logic lab=R7}
 C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DNR7 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=R7}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=11 nf=4 mult=1 ad=3.3 as=4.95 pd=13.4 ps=20.1 nrd=0.05455 nrs=0.05455 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l13 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=R6}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=R6}
 C {sky130_fd_pr/diode.sym} 1300 0 0 0 {name=DNR6 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l18 sig_type=std_logic lab=R6}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MR5 L=1 W=4 nf=4 mult=1 ad=1.2 as=1.8 pd=6.4 ps=9.6 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MR5 L=1 W=5 nf=4 mult=1 ad=1.5 as=2.25 pd=7.4 ps=11.1 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l19 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l20 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l21 sig_type=std_logic lab=VHVL}
@@ -51,24 +51,24 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=VHALF}
 C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNR4 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l30 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=1 W=12 nf=4 mult=1 ad=3.6 as=5.4 pd=14.4 ps=21.6 nrd=0.05 nrs=0.05 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=1 W=8 nf=4 mult=1 ad=2.4 as=3.6 pd=10.4 ps=15.6 nrd=0.075 nrs=0.075 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l31 sig_type=std_logic lab=VQ}
-C {devices/lab_pin.sym} 500 220 0 0 {name=l32 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 500 220 0 0 {name=l32 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 540 220 0 0 {name=l34 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 540 220 0 0 {name=l34 sig_type=std_logic lab=VQ}
 C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNR3 model=model__parasitic__diode_ps2dn area=54 perim=31.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 190 0 0 {name=l36 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MR2 L=1 W=2.8 nf=4 mult=1 ad=0.84 as=1.26 pd=5.2 ps=7.8 nrd=0.2143 nrs=0.2143 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=MR2 L=1 W=3.6 nf=4 mult=1 ad=1.08 as=1.62 pd=6 ps=9 nrd=0.1667 nrs=0.1667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 250 0 0 {name=l37 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l38 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l39 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l40 sig_type=std_logic lab=VQ}
-T {the lower two narrower and the third wider, so vq sits near 0.26 vhv} 1070 260 0 0 0.2 0.2 {}
+T {an nfet diode, so vmid sits only about 1.1 V over vq} 550 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNR2 model=model__parasitic__diode_ps2dn area=29.2 perim=27 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l42 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MR1 L=1 W=2.8 nf=4 mult=1 ad=0.84 as=1.26 pd=5.2 ps=7.8 nrd=0.2143 nrs=0.2143 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MR1 L=1 W=3.6 nf=4 mult=1 ad=1.08 as=1.62 pd=6 ps=9 nrd=0.1667 nrs=0.1667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 220 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 190 0 0 {name=l45 sig_type=std_logic lab=R1}
@@ -79,53 +79,38 @@ C {devices/lab_pin.sym} 1820 190 0 0 {name=l48 sig_type=std_logic lab=R1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CB8 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l49 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l50 sig_type=std_logic lab=R7}
-T {equal bridges, about 10 pF each} 30 480 0 0 0.2 0.2 {}
+T {bridges of about 10 pF, sized inversely to each element drop so that the division holds at power-up} 30 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=CB7 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 410 0 0 {name=l51 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 260 470 0 0 {name=l52 sig_type=std_logic lab=R6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=CB6 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 410 0 0 {name=l53 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l54 sig_type=std_logic lab=VHVL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=CB5 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=CB5 model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 410 0 0 {name=l55 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 780 470 0 0 {name=l56 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CB4 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CB4 model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 410 0 0 {name=l57 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1040 470 0 0 {name=l58 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=CB3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=CB3 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 410 0 0 {name=l59 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1300 470 0 0 {name=l60 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 440 0 0 {name=CB2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 440 0 0 {name=CB2 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 410 0 0 {name=l61 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1560 470 0 0 {name=l62 sig_type=std_logic lab=R1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 440 0 0 {name=CB1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 440 0 0 {name=CB1 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 410 0 0 {name=l63 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1820 470 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=MD1 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l66 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {vmid decoupling against the mn2 gate charge} 30 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 660 0 0 {name=MD2 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 630 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 660 0 0 {name=l70 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 280 690 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 660 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 660 0 0 {name=MD3 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 540 690 0 0 {name=l73 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 500 660 0 0 {name=l74 sig_type=std_logic lab=VHVL}
-C {devices/lab_pin.sym} 540 630 0 0 {name=l75 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 540 660 0 0 {name=l76 sig_type=std_logic lab=VHV}
-T {vhvl decoupling against the mp2 gate charge} 550 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 780 660 0 0 {name=DND3 model=model__parasitic__diode_ps2dn area=2343.6 perim=227.6 spiceprefix=X}
-C {devices/lab_pin.sym} 780 690 0 0 {name=l77 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 630 0 0 {name=l78 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 660 0 0 {name=MD4 L=20 W=100 nf=4 mult=1 ad=30 as=45 pd=102.4 ps=153.6 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 690 0 0 {name=l79 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 1020 660 0 0 {name=l80 sig_type=std_logic lab=VHVL}
-C {devices/lab_pin.sym} 1060 630 0 0 {name=l81 sig_type=std_logic lab=VHV}
-C {devices/lab_pin.sym} 1060 660 0 0 {name=l82 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/diode.sym} 1300 660 0 0 {name=DND4 model=model__parasitic__diode_ps2dn area=2343.6 perim=227.6 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 690 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 630 0 0 {name=l84 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CMH model=cap_mim_m3_1 W=61 L=61 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l300 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 0 690 0 0 {name=l301 sig_type=std_logic lab=VMID}
+T {split decoupling, each tap divided between vhv and vss in its own ladder ratio so that it follows the ladder while vhv ramps} 30 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 660 0 0 {name=CML model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 630 0 0 {name=l302 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 260 690 0 0 {name=l303 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 660 0 0 {name=CDH model=cap_mim_m3_1 W=81 L=81 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l304 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 520 690 0 0 {name=l305 sig_type=std_logic lab=VHVL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 660 0 0 {name=CDL model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 630 0 0 {name=l306 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 780 690 0 0 {name=l307 sig_type=std_logic lab=VSS}

@@ -42,10 +42,10 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=XP2}
 C {sky130_fd_pr/diode.sym} 1300 0 0 0 {name=DNP3 model=model__parasitic__diode_ps2dn area=791.5 perim=115.5 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l18 sig_type=std_logic lab=XP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CXP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CXP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l19 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 1560 30 0 0 {name=l20 sig_type=std_logic lab=XP1}
-T {slows xp1 against xp2 at the edges, so mp1 and mp2 share the swing} 1590 40 0 0 0.2 0.2 {}
+T {slows xp1 against xp2 at the edges, so mp1 and mp2 share the swing, and holds xp1 near 0.68 vhv with cxpl on a vhv ramp} 1590 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MN3 L=0.5 W=200 nf=8 mult=1 ad=60 as=75 pd=204.8 ps=256 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l21 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l22 sig_type=std_logic lab=G3}
@@ -246,3 +246,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CBH model=cap_mim_m3_1 W=28 L
 C {devices/lab_pin.sym} 0 2170 0 0 {name=l216 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 0 2230 0 0 {name=l217 sig_type=std_logic lab=G3}
 T {part of cbot returned to vhv, so g3 follows 0.27 vhv while vhv ramps with out at rest} 30 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2200 0 0 {name=CXPL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2170 0 0 {name=l218 sig_type=std_logic lab=XP1}
+C {devices/lab_pin.sym} 520 2230 0 0 {name=l219 sig_type=std_logic lab=VSS}
+T {cxp split against vss as xp1 rests near 0.68 vhv, so a vhv ramp leaves no charge on xp1 to leak through the off stack into out} 550 2240 0 0 0.2 0.2 {}

@@ -28,6 +28,7 @@ Rrange range_source range_drive 100
 Xrange range_drive range_low logic 0 logic_buffer
 
 .csparam vdd_value = {vdd}
+.csparam vhv_value = {vhv}
 
 Xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
 Xtransducer out 0 transducer
@@ -35,7 +36,8 @@ Cload vout 0 3p
 
 .control
 set num_threads=1
-save v(vout) v(xdut.foot) i(vdd)
+save v(vout) v(xdut.foot) i(vdd) i(vhv)
+save @m.xdut.xrails.xmr3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrails.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 2n 14u 0 10n uic
 
 * supply power over the last 2 us, with the buffers idle
@@ -45,6 +47,14 @@ meas tran vout_quiescent avg v(vout) from=12u to=14u
 meas tran input_quiescent avg v(xdut.foot) from=12u to=14u
 let offset_mv = 1e3 * abs(vout_quiescent - input_quiescent)
 print rx_mw offset_mv vout_quiescent input_quiescent
+
+* pulser supply between bursts, and what the vq tap gives the driver: the current into vq from above less the current on down the ladder
+meas tran vhv_current avg i(vhv) from=12u to=14u
+let vhv_idle_mw = -vhv_current * 1e3 * vhv_value
+meas tran vq_in avg @m.xdut.xrails.xmr3.msky130_fd_pr__nfet_g5v0d10v5[id] from=12u to=14u
+meas tran vq_on avg @m.xdut.xrails.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id] from=12u to=14u
+let vq_receive_ua = 1e6 * (vq_in - abs(vq_on))
+print vhv_idle_mw vq_receive_ua
 .endc
 
 .end

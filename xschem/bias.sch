@@ -5,8 +5,6 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=IBP}
-C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=IBH}
-C {devices/iopin.sym} -400 -160 0 0 {name=p3 lab=IBL}
 C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -62,27 +60,7 @@ C {devices/lab_pin.sym} 1060 220 0 0 {name=l33 sig_type=std_logic lab=NGATE}
 C {devices/lab_pin.sym} 1100 250 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 220 0 0 {name=l35 sig_type=std_logic lab=VSS}
 T {10 uA, matched to mn1} 1130 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=MOUTHIGH L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 190 0 0 {name=l36 sig_type=std_logic lab=IBH}
-C {devices/lab_pin.sym} 1420 220 0 0 {name=l37 sig_type=std_logic lab=NGATE}
-C {devices/lab_pin.sym} 1460 250 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1460 220 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {10 uA, matched to mn1} 1490 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MOUTLOW L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l40 sig_type=std_logic lab=IBL}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l41 sig_type=std_logic lab=NGATE}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {10 uA, matched to mn1} 50 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 360 440 0 0 {name=CWIREPREAMP value=20f m=1 device="estimated wire load"}
 C {devices/lab_pin.sym} 360 410 0 0 {name=l44 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 360 470 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {estimated wire load} 410 480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 440 0 0 {name=CWIREHIGH value=30f m=1 device="estimated wire load"}
-C {devices/lab_pin.sym} 720 410 0 0 {name=l46 sig_type=std_logic lab=IBH}
-C {devices/lab_pin.sym} 720 470 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {estimated wire load} 770 480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 440 0 0 {name=CWIRELOW value=30f m=1 device="estimated wire load"}
-C {devices/lab_pin.sym} 1080 410 0 0 {name=l48 sig_type=std_logic lab=IBL}
-C {devices/lab_pin.sym} 1080 470 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1130 480 0 0 0.2 0.2 {}

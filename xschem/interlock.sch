@@ -12,8 +12,6 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=ENH}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=ENL}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=RXL}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=MFG}
-C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=IBH}
-C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=IBL}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -400 -180 0 0 {name=p12 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSG L=0.5 W=1 nf=1 mult=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -289,17 +287,6 @@ C {devices/lab_pin.sym} 1840 1570 0 0 {name=l213 sig_type=std_logic lab=MFG}
 C {devices/lab_pin.sym} 1800 1540 0 0 {name=l214 sig_type=std_logic lab=RX}
 C {devices/lab_pin.sym} 1840 1510 0 0 {name=l215 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1840 1540 0 0 {name=l216 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MBH L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1790 0 0 {name=l217 sig_type=std_logic lab=IBH}
-C {devices/lab_pin.sym} -20 1760 0 0 {name=l218 sig_type=std_logic lab=IBH}
-C {devices/lab_pin.sym} 20 1730 0 0 {name=l219 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 1760 0 0 {name=l220 sig_type=std_logic lab=VDD}
-T {holds the unused ibh sink near 1 V} 30 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=MBL L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1790 0 0 {name=l221 sig_type=std_logic lab=IBL}
-C {devices/lab_pin.sym} 240 1760 0 0 {name=l222 sig_type=std_logic lab=IBL}
-C {devices/lab_pin.sym} 280 1730 0 0 {name=l223 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 1760 0 0 {name=l224 sig_type=std_logic lab=VDD}
 T {long inverters, the fixed h1 off delay after enh falls} 1040 170 0 0 0.2 0.2 {}
 T {logic gates: series devices widened by their stack height} 0 830 0 0 0.2 0.2 {}
 T {drives the gate of the 100 um foot switch} 1560 1490 0 0 0.2 0.2 {}

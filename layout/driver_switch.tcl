@@ -285,26 +285,24 @@ load driver_switch -force
 
 # pmos row above the routing channel: name, device, ring left edge, parameters, options
 set pmos_row {
-    MP1 pfet_g5v0d10v5 5    {w 12 l 0.5 nf 2}      {}
-    MP2 pfet_g5v0d10v5 17.1 {w 33.335 l 0.5 nf 12} {}
-    MP3 pfet_g5v0d10v5 37.1 {w 33.335 l 0.5 nf 12} {}
-    MCP pfet_g5v0d10v5 57.1 {w 2 l 0.5 nf 1}       {}
-    MA3 pfet_g5v0d10v5 68.4 {w 0.5 l 4 nf 1}       {tie 0}
-    MB3 pfet_g5v0d10v5 83.2 {w 0.5 l 4 nf 1}       {tie 0}
-    MS3 pfet_g5v0d10v5 98   {w 0.42 l 0.5 nf 1}    {}
-    MT3 pfet_g5v0d10v5 109.3 {w 0.42 l 0.5 nf 1}   {}
+    MP1  pfet_g5v0d10v5 5    {w 15 l 0.5 nf 2}      {}
+    MP2  pfet_g5v0d10v5 17.1 {w 33.335 l 0.5 nf 12} {}
+    MP3  pfet_g5v0d10v5 37.1 {w 33.335 l 0.5 nf 12} {}
+    MCP  pfet_g5v0d10v5 57.1 {w 2 l 0.5 nf 1}       {}
+    MHP1 nfet_g5v0d16v0 68   {w 10 l 1.055 nf 1}    {aside 1}
+    MHP2 nfet_g5v0d16v0 89   {w 10 l 1.055 nf 1}    {aside 1}
+    MPQ  pfet_g5v0d10v5 107  {w 2 l 0.5 nf 1}       {}
 }
 foreach {name device x parameters options} $pmos_row {
     set ring($name) [mos $name $device $x 30 bottom $parameters {*}$options]
 }
-rect nwell 67.6 29.2 112.7 33.1
 
 # gate ladder: the two elements side by side, each between dummies in a well of its own
 set ladder {
     DUM_L 125   {tie 1 dummy 1}  MA 153.8 {tie 0}  MB 184.6 {tie 0}  DUM_R 210.4 {tie 1 dummy 1}
     MS    241.2 {}               MT 252.5 {}
 }
-foreach {row shift y} {1 7.5 40.5 2 6 30} {
+foreach {row shift y} {1 9.5 40.5 2 8 30} {
     foreach {name x options} $ladder {
         set name [regsub {^(DUM|M.)} $name "\\1$row"]
         set size [expr {[string match M?? $name] && [string index $name 1] in {S T} ? {w 0.42 l 0.5 nf 1} : {w 0.5 l 20 nf 1}}]
@@ -315,14 +313,15 @@ foreach {row shift y} {1 7.5 40.5 2 6 30} {
 
 # nmos row below the channel, each stack device isolated
 set nmos_row {
-    MF  nfet_01v8      5   {w 5 l 0.15 nf 20}    {alayer m2}
-    MN1 nfet_g5v0d10v5 28  {w 5 l 0.5 nf 2}      {}
-    MN4 nfet_g5v0d10v5 40.1 {w 25 l 0.5 nf 4}    {}
-    MN2 nfet_g5v0d10v5 60  {w 25 l 0.5 nf 8}     {}
-    MN3 nfet_g5v0d10v5 81  {w 25 l 0.5 nf 8}     {}
-    MCN nfet_g5v0d10v5 102 {w 2 l 0.5 nf 1}      {}
-    MHQ nfet_g5v0d16v0 118 {w 50 l 1.055 nf 1}   {aside 1}
-    MGC nfet_g5v0d16v0 135 {w 5 l 1.055 nf 1}    {aside 1}
+    MF  nfet_01v8      5    {w 5 l 0.15 nf 20}    {alayer m2}
+    MN1 nfet_g5v0d10v5 28   {w 5 l 0.5 nf 2}      {}
+    MN4 nfet_g5v0d10v5 40.1 {w 25 l 0.5 nf 4}     {}
+    MN2 nfet_g5v0d10v5 60   {w 25 l 0.5 nf 8}     {}
+    MN3 nfet_g5v0d10v5 81   {w 25 l 0.5 nf 8}     {}
+    MCN nfet_g5v0d10v5 102  {w 2 l 0.5 nf 1}      {}
+    MNQ nfet_g5v0d16v0 117  {w 5 l 1.055 nf 1}    {aside 1}
+    MHQ nfet_g5v0d16v0 136  {w 50 l 1.055 nf 1}   {aside 1}
+    MGC nfet_g5v0d16v0 153  {w 5 l 1.055 nf 1}    {aside 1}
 }
 foreach {name device x parameters options} $nmos_row {
     set ring($name) [mos $name $device [expr {$x + 1.3}] -6 top $parameters {*}$options]
@@ -333,7 +332,10 @@ set wells {
     MN2       XN2  XN3 4.75
     MN3       XN3  OUT 4.75
     MCN       OUT  LT  0.5
+    MNQ       GQ   GCN 4.75
     MHQ       VQ   G3  6.0
+    MHP1      XP1  VHV 4.75
+    MHP2      XP2  VHV 8.6
 }
 foreach {group pwell dnwell bias} $wells {
     lassign [bounds [lmap name $group {lrange $ring($name) 0 3}]] x1 y1 x2 y2
@@ -343,36 +345,40 @@ foreach {group pwell dnwell bias} $wells {
     lappend junctions [list $pwell $dnwell [expr {$width * $height}] [expr {2 * ($width + $height)}] $bias]
 }
 
-# capacitors below the channel
-foreach {name w x top} {CBOT 40 148 0.5 CTOP 35 194 0.67 CXN 22 233 0.21 CXP 22 261 0.5 CLT 12 288 0.5} {
+# capacitors below the channel, and beside the ladder above it
+foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 30 240 0.34 CXP 22 275 0.5} {
     mim $name $w $w $x -6 $top
 }
+foreach {name w x top} {CBH 28 274 0.5 CXPL 15 307 0.5 CLT 12 327 0.5} {
+    mim $name $w $w $x [expr {30.4 + $w}] $top
+}
 
-# the cut-pair gate capacitor sits beside its own ladder element, to keep GCN short
-mim CGC 4 4 121 34.6
+# the cut-pair gate capacitor sits beside its own switch, to keep GCN short
+mim CGC 10 10 115 41
 
 # routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop
 set nets {
-    VHV   {MP1.a CXP.top}
+    VHV   {MP1.a CXP.top MHP1.b MHP2.b CBH.top}
     H1    {MP1.g}
-    XP1   {MP1.b MP2.a CXP.bot}
-    VHVL  {MP2.g}
-    XP2   {MP2.b MP3.a}
+    XP1   {MP1.b MP2.a CXP.bot MHP1.a CXPL.top}
+    VHVL  {MP2.g MHP1.g}
+    XP2   {MP2.b MP3.a MHP2.a}
     OUT   {MP3.b MCP.b MN3.b MCN.a CLT.top CTOP.top}
-    G3    {MP3.g MCP.g MN3.g MHQ.b MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
-           MA3.a MB3.b MB3.g MS3.b MT3.g CTOP.bot CBOT.top CGC.top}
+    G3    {MP3.g MCP.g MN3.g MHQ.b MHP2.g MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
+           CTOP.bot CBOT.top CGC.top CBH.bot}
     LT    {MCP.a MCN.b CLT.bot MA1.a MB1.b MB1.g MS1.b MT1.g}
     VHALF {MA2.b MA2.g MB2.a MS2.g MT2.b}
-    GCN   {MCN.g MGC.b MA3.b MA3.g MB3.a MS3.g MT3.b CGC.bot}
+    GCN   {MCN.g MGC.b MNQ.b CGC.bot}
+    GQ    {MPQ.b MNQ.a}
     XN3   {MN3.a MN2.b}
     VMID  {MN2.g}
     XN2   {MN2.a MN1.b MN4.b CXN.top}
-    G1    {MN1.g MHQ.g}
-    RXH   {MN4.g MGC.g}
+    G1    {MN1.g MHQ.g MNQ.g}
+    RXH   {MN4.g MGC.g MPQ.g}
     FOOT  {MN1.a MN4.a MF.b}
     MFG   {MF.g}
-    VSS   {MF.a MGC.a CXN.bot CBOT.bot}
-    VQ    {MHQ.a}
+    VSS   {MF.a MGC.a CXN.bot CBOT.bot CXPL.bot}
+    VQ    {MHQ.a MPQ.a}
 }
 
 set drops {}
@@ -423,12 +429,12 @@ foreach port $ports {
 }
 
 # inner nets named in the extraction, the ladder wells at their tie pins
-foreach net {XP1 XP2 G3 LT GCN XN3 XN2} {
+foreach net {XP1 XP2 G3 LT GCN GQ XN3 XN2} {
     set y $trackof($net)
     box values [um 2.8] [um [expr {$y - 0.25}]] [um 3.2] [um [expr {$y + 0.25}]]
     label $net c metal3
 }
-foreach net {W1 W2 W3} device {MS1 MS2 MS3} {
+foreach net {W1 W2} device {MS1 MS2} {
     lassign [dict get $pins $device.a] x y
     box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
     label $net c metal4

@@ -319,9 +319,9 @@ set nmos_row {
     MN2 nfet_g5v0d10v5 60   {w 25 l 0.5 nf 8}     {}
     MN3 nfet_g5v0d10v5 81   {w 25 l 0.5 nf 8}     {}
     MCN nfet_g5v0d10v5 102  {w 2 l 0.5 nf 1}      {}
-    MNQ nfet_g5v0d16v0 117  {w 5 l 1.055 nf 1}    {aside 1}
-    MHQ nfet_g5v0d16v0 136  {w 50 l 1.055 nf 1}   {aside 1}
-    MGC nfet_g5v0d16v0 153  {w 5 l 1.055 nf 1}    {aside 1}
+    MGC nfet_g5v0d16v0 117.5 {w 5 l 1.055 nf 1}    {aside 1}
+    MNQ nfet_g5v0d16v0 132  {w 5 l 1.055 nf 1}    {aside 1}
+    MHQ nfet_g5v0d16v0 153.5 {w 50 l 1.055 nf 1}   {aside 1}
 }
 foreach {name device x parameters options} $nmos_row {
     set ring($name) [mos $name $device [expr {$x + 1.3}] -6 top $parameters {*}$options]
@@ -356,7 +356,8 @@ foreach {name w x top} {CBH 28 274 0.5 CXPL 15 307 0.5 CLT 12 327 0.5} {
 # the cut-pair gate capacitor sits beside its own switch, to keep GCN short
 mim CGC 10 10 115 41
 
-# routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop
+# routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop;
+# the cut-pair gate GCN gets empty tracks beside it, since every femtofarad on it slows its recovery
 set nets {
     VHV   {MP1.a CXP.top MHP1.b MHP2.b CBH.top}
     H1    {MP1.g}
@@ -368,7 +369,9 @@ set nets {
            CTOP.bot CBOT.top CGC.top CBH.bot}
     LT    {MCP.a MCN.b CLT.bot MA1.a MB1.b MB1.g MS1.b MT1.g}
     VHALF {MA2.b MA2.g MB2.a MS2.g MT2.b}
+    -     {}
     GCN   {MCN.g MGC.b MNQ.b CGC.bot}
+    -     {}
     GQ    {MPQ.b MNQ.a}
     XN3   {MN3.a MN2.b}
     VMID  {MN2.g}
@@ -384,6 +387,10 @@ set nets {
 set drops {}
 set track 1.0
 foreach {net members} $nets {
+    if {![llength $members]} {
+        set track [expr {$track + 1.1}]
+        continue
+    }
     set xs {}
     foreach member $members {
         lassign [dict get $pins $member] x y

@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim layout channel test test-measure signoff results clean
+.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results clean
 
 all: channel
 
@@ -27,6 +27,11 @@ build/layout/driver_switch.gds: layout/driver_switch.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout.log 2>&1 \
 		|| (tail -20 build/layout.log; exit 1)
 	@test -s $@
+
+# the committed picture of the layout, made with netpbm's pnmtopng
+layout-plot: build/layout/driver_switch.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/plot.tcl < /dev/null > build/plot.log 2>&1 \
+		|| (tail -20 build/plot.log; exit 1)
 
 build/cosim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/cosim

@@ -77,3 +77,14 @@ Integration
 **Quoted instance parameters.** ``stress::devices`` split xschem's quoted expressions (``ad='int((nf+1)/2) * W/nf * 0.29'``) into words. Quoted groups are collapsed first, with a test case.
 
 **Non-finite figures passed.** The stability post printed ``nan`` and garbled unity-gain frequencies as figures, because ``string is double`` accepts ``nan``. Every figure now goes through ``measure::figure``, which rejects them.
+
+Layout
+------
+
+**The 16 V devices leave the signoff flow.** Magic writes the PDK's own nfet_g5v0d16v0 cells to GDS without their extended-drain marker (EDID, 81/57), and reads the GDS back as an nfet_g5v0d10v5 of L = 0.93 um with source and drain joined. Magic's rules on that GDS then see the drift n-well as a plain n-well (nwell.1, diff/tap.9), and the match of the written GDS fails on every 16 V device. The generator also refuses a gate under 1.055 um (rule denmos.1), while the PDK's model is binned at L = 0.7 um for these widths. The cell as drawn is clean in Magic's rules and in KLayout's deck, and Magic extracts it correctly from the .mag. The project signs off on its own extraction of a flat copy of the .mag, in which each 16 V device is given the model's 0.7 um with ``ad`` and ``pd`` at 0 as in the schematic. The drc and lvs items of driver_switch stay open with this reason.
+
+**Substrate named after a port.** The first own extraction, taken from the hierarchical cell, joined the substrate to VQ and marked it floating, so every well and wire capacitance to the substrate landed on VQ (0.48 pF from G3 alone). The cell is now flattened before it is extracted, and the substrate is VSS.
+
+**Ladder wells joined to their elements.** In the first drawing the source bars of the ladder devices ran past the ring into the neighbouring dummy, which joined W1 to G3 and W2 to VHALF. The extraction showed it at once, and a bar now ends at its own ring.
+
+**Wiring on GCN raised the cut-pair stress.** With CGC at the far end of the capacitor row, the GCN track ran about 245 um and GCN carried about 70 fF, and MCN reached 6.48 V of Vgs at the first edge after receive (burst bench at tt and vhv 12.6 V, extracted stack), against 4.97 V on the schematic. CGC was moved beside the cut pair, then MGC, and the GCN track got an empty track on each side. The GCN hold through GQ added since puts MNQ's isolated p-well on GCN through its deep n-well, about 50 fF of junction, and GCN now carries about 115 fF. The extracted stack gives 5.20 V (MCN) at tt and vhv 12.6 V against 5.08 V (MP2) on the schematic, so this row stays pending.

@@ -1,0 +1,15 @@
+hold stand-in with the driver devices only, idle on a and receive on b
+
+.param vdd=1.8
+.param vhv=12.6
+.include cells.spice
+
+.subckt channel OUT VOUT tx_high tx_low rx rx_reset range_low VDD VHV VSS
+xdrv OUT FOOT VHV VSS driver_switch
+Rfoot FOOT VSS 1k
+.ends channel
+
+xa outa vouta tx_higha tx_lowa rxa low low vdd vhv 0 channel
+xb outb voutb tx_highb tx_lowb rxb rx_resetb low vdd vhv 0 channel
+
+.end

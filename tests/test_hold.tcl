@@ -1,0 +1,59 @@
+source [file join [file dirname [info script]] harness.tcl]
+
+# the post reads both instances of the deck
+set cards [deck_cards [file join $root benches hold.sp]]
+set stop [stop_time $cards]
+
+# Each side holds its stack at an operating point, 4 V a device, with one device of one side
+# further out: the vgs of MP1 ({side gate volts}) or the vds of MN1 ({side drain volts}).
+proc make_run {folder order {rename {}} {cells {}}} {
+    global stop
+    file mkdir $folder
+    switch -- $order {
+        a_worst { set stresses {{a gate 6.7} {b drain 4.9}} }
+        b_worst { set stresses {{a drain 4.8} {b gate 5.3}} }
+    }
+    set waves [dict create]
+    set steps {}
+    for {set step 0} {$step <= 40} {incr step} {
+        lappend steps $step
+    }
+    foreach stress $stresses {
+        lassign $stress side kind volts
+        set m1 [expr {$kind eq "drain" ? $volts : 4.0}]
+        set pg [expr {$kind eq "gate" ? 12.6 - $volts : 10.8}]
+        foreach {node value} [list vhv 12.6 x$side.xdrv.m1 $m1 x$side.xdrv.m2 8.4 \
+                x$side.xdrv.ng1 1.8 x$side.xdrv.ng2 5.8 x$side.xdrv.pg $pg] {
+            dict set waves v($node) [concat {*}[lmap step [lrange $steps 0 end] {list [expr {$step * $stop / 40.0}] $value}]]
+        }
+    }
+    set names [list time {*}[dict keys $waves]]
+    if {$rename ne ""} {
+        lassign $rename from to
+        set names [lmap name $names {expr {$name eq $from ? $to : $name}}]
+    }
+    write_raw [file join $folder hold.raw] $names [sample_waves $waves] ascii
+    write_netlist $folder hold_run.sp [expr {$order eq "b_worst"}] $cells
+    return $folder
+}
+
+set scratch [scratch_folder hold]
+
+# known answers, with the worst device on side a and then on side b
+foreach order {a_worst b_worst} volts {6.7 5.3} worst {"*worst a: xa.xdrv.xmp1 vgs\n*" "*worst b: xb.xdrv.xmp1 vgs\n*"} {
+    set result [run_post hold [make_run $scratch/$order $order]]
+    figure_near stress_$order $result hold_stress_v $volts 1e-6
+    output_has worst_device_$order $result $worst
+}
+
+# missing and broken runs
+broken_raw_cases hold $scratch a_worst
+make_run $scratch/no_m1 a_worst {v(xb.xdrv.m1) v(xb.xdrv.mid)}
+post_fails device_node_absent [run_post hold $scratch/no_m1] "*xb.xdrv.m1*not in the raw file*"
+fails_without hold cells_missing [make_run $scratch/no_cells a_worst] cells.spice "*no netlist*cells.spice*"
+make_run $scratch/no_side a_worst
+write_file $scratch/no_side/run.sp [regsub {\nxb [^\n]*} [slurp $scratch/no_side/run.sp] {}]
+post_fails side_missing [run_post hold $scratch/no_side] "*no instance xb*"
+post_fails folder_unset [run_post hold ""] "*SIGNOFF_DIR*"
+
+finish

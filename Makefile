@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim channel test test-measure signoff results clean
+.PHONY: all netlist cosim channel test test-measure signoff results pace clean
 
 all: channel
 
@@ -37,6 +37,11 @@ signoff: netlist cosim
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# breakpoint sources of the burst and conflict benches, committed beside their decks
+pace:
+	tclsh scripts/pace.tcl benches/burst.sp benches/burst_pace.spice
+	tclsh scripts/pace.tcl benches/conflict.sp benches/conflict_pace.spice
 
 # the README's results table, from the last whole run
 results:

@@ -1,8 +1,6 @@
-set build [file normalize [expr {[info exists env(LAYOUT_BUILD)] ? $env(LAYOUT_BUILD) : "build/layout"}]]
-file mkdir $build
-cd $build
+file mkdir build/layout
+cd build/layout
 foreach old [glob -nocomplain *.mag *.ext *.gds] { file delete $old }
-snap internal
 
 # geometry helpers, all in um
 proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }

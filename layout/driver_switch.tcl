@@ -449,6 +449,58 @@ select top cell
 save driver_switch
 gds write driver_switch
 
+# Magic writes the PDK's g5v0d16v0 cells without their extended-drain marker (EDID, 81/57) and reads
+# such a GDS back as an nfet_g5v0d10v5 with source and drain joined, so the marker is added here
+# over each drift region, from the drain tap through the gate to the source.
+proc gds_real {bytes} {
+    binary scan $bytes cucu7 head digits
+    set mantissa 0.0
+    foreach digit [lreverse $digits] { set mantissa [expr {($mantissa + $digit) / 256.0}] }
+    set value [expr {$mantissa * pow(16, ($head & 0x7f) - 64)}]
+    return [expr {$head & 0x80 ? -$value : $value}]
+}
+
+proc gds_record {type data {kind 0}} {
+    return [binary format Scc [expr {4 + [string length $data]}] $type $kind]$data
+}
+
+proc mark_extended_drains {file} {
+    set handle [open $file rb]
+    set data [read $handle]
+    close $handle
+    set output ""
+    set position 0
+    set name ""
+    while {$position < [string length $data]} {
+        binary scan $data @${position}Sucu length type
+        set length [expr {$length & 0xffff}]
+        if {$length < 4} { break }
+        set record [string range $data $position [expr {$position + $length - 1}]]
+        if {$type == 0x03} {
+            set metres [gds_real [string range $record 12 19]]
+            set scale [expr {5e-9 / $metres}]
+        }
+        if {$type == 0x06} { set name [string trimright [string range $record 4 end] "\0"] }
+        if {$type == 0x07 && [string match *nfet_g5v0d16v0* $name]} {
+            set found [shapes $name]
+            lassign [bounds [concat [matching $found extdrain] [matching $found mvnmos] \
+                [matching $found mvndiff] [matching $found mvnsubdiff]]] x1 y1 x2 y2
+            set xy {}
+            foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+                lappend xy [expr {round($x * 200 * $scale)}] [expr {round($y * 200 * $scale)}]
+            }
+            append output [gds_record 0x08 ""] [gds_record 0x0d [binary format S 81] 2] \
+                [gds_record 0x0e [binary format S 57] 2] [gds_record 0x10 [binary format I* $xy] 3] [gds_record 0x11 ""]
+        }
+        append output $record
+        incr position $length
+    }
+    set handle [open $file wb]
+    puts -nonewline $handle $output
+    close $handle
+}
+mark_extended_drains driver_switch.gds
+
 # own rule check, on the cell as drawn
 drc catchup
 drc check

@@ -1,4 +1,4 @@
-conflict: both transmit inputs asserted, and a reset in mid-pulse
+conflict: both transmit inputs asserted, a reset in mid-pulse, and rx during a high half
 
 .include spice/channel.spice
 .include benches/parts.spice
@@ -11,14 +11,15 @@ xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
 xload out 0 transducer
 cload vout 0 3p
 
-* high, both, low, high cut by a reset after 4 clocks, then both from low
+* high, both, low, high cut by a reset after 4 clocks, both from low,
+* then rx with its reset pulse 4 clocks into a high half, with tx_high left asserted for 4 more
 Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1884.64n {vdd} 1884.94n 0 2076.96n 0
 + 2077.26n {vdd} 2173.12n {vdd} 2173.42n 0 2365.44n 0 2365.74n {vdd} 2557.76n {vdd}
-+ 2558.06n 0)
++ 2558.06n 0 2750.08n 0 2750.38n {vdd} 2942.4n {vdd} 2942.7n 0)
 Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 2076.96n {vdd}
-+ 2077.26n 0 2173.12n 0 2173.42n {vdd})
-Vrx in_rx 0 0
-Vrx_reset in_rx_reset 0 0
++ 2077.26n 0 2173.12n 0 2173.42n {vdd} 2750.08n {vdd} 2750.38n 0)
+Vrx in_rx 0 pwl(0n 0 2846.24n 0 2846.54n {vdd})
+Vrx_reset in_rx_reset 0 pwl(0n 0 2846.24n 0 2846.54n {vdd} 3038.56n {vdd} 3038.86n 0)
 Vrange_low in_range_low 0 0
 
 * real edges through a source resistance and a buffer
@@ -42,12 +43,12 @@ save v(out) v(vout) v(xdut.foot) v(vdd) v(vhv) v(xdut.enl)
 save v(xdut.g1) v(xdut.g1b) v(xdut.h1) v(xdut.rxh) v(xdut.rxhb) v(xdut.rxl)
 save v(xdut.vhalf) v(xdut.vhvl) v(xdut.vmid) v(xdut.vq) v(xdut.xdrv.g3) v(xdut.xdrv.gcn)
 save v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.gq) v(xdut.xdrv.xn2) v(xdut.xdrv.xn3)
-save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xlsg.inb) v(xdut.xlsh.down)
+save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xilk.sr) v(xdut.xlsg.inb) v(xdut.xlsh.down)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
 save v(i(vhv)) v(xdut.enh)
 save @m.xdut.xdrv.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.1n 2760.08n 0 4n
+tran 0.1n 3423.2n 0 4n
 write conflict.raw
 .endc
 

@@ -13,6 +13,7 @@ set start 1500e-9
 set both_from_high [expr {$start + 8 * $clock}]
 set reset [expr {$start + 28 * $clock}]
 set both_from_low [expr {$start + 36 * $clock}]
+set receive [expr {$start + 56 * $clock}]
 
 set netlist [list [file join $dir run.sp] [file join $dir cells.spice]]
 set devices [stress::devices $netlist xdut *g5v0d10v5*]
@@ -27,6 +28,11 @@ measure::figure conflict_both_from_low_v [measure::at $T $out [expr {$both_from_
 
 # a reset in mid-pulse turns the pulse into a clean falling edge
 measure::figure conflict_reset_fall_ns [expr {1e9 * [measure::edge $T $out [expr {0.1 * $level}] [expr {0.9 * $level}] fall $reset]}]
+
+# preamplifier input from rx rising in a high half to the end of the run
+set foot [measure::wave $waves xdut.foot]
+measure::figure conflict_in_min_v [measure::minimum $T $foot $receive [lindex $T end]]
+measure::figure conflict_in_max_v [measure::maximum $T $foot $receive [lindex $T end]]
 
 # supply current in the two windows with both inputs asserted, where a shoot-through would show
 set peaks {}
@@ -44,7 +50,6 @@ set pmos [lmap value $pmos {expr {abs($value)}}]
 set nmos [lmap value $nmos {expr {abs($value)}}]
 set h1 [measure::wave $waves xdut.h1]
 set g1 [measure::wave $waves xdut.g1]
-set foot [measure::wave $waves xdut.foot]
 set window [expr {2 * $clock}]
 
 proc turn_on {T current from window threshold} {

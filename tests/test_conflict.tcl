@@ -5,9 +5,10 @@ set cards [deck_cards [file join $root benches conflict.sp]]
 set high_ups [commands $cards Vtx_high rise]
 set high_downs [commands $cards Vtx_high fall]
 set low_ups [commands $cards Vtx_low rise]
+set receive [commands $cards Vrx rise]
 set stop [stop_time $cards]
-if {[llength $high_ups] != 3 || [llength $high_downs] != 3 || [llength $low_ups] != 2} {
-    error "conflict.sp no longer has three high commands and two low commands"
+if {[llength $high_ups] != 4 || [llength $high_downs] != 4 || [llength $low_ups] != 2 || [llength $receive] != 1} {
+    error "conflict.sp no longer has four high commands, two low commands and one rx"
 }
 set start [lindex $high_ups 0]
 set reset [lindex $high_downs 1]
@@ -31,8 +32,10 @@ foreach node [list out vhv i(vhv) xdut.h1 xdut.g1 xdut.foot $pmos_current $nmos_
 # supply current peaks at the start and end of each of them, the worst vgs on MP1 and vds on MN1,
 # and the non-overlap gaps of the two rises and then the two falls.
 set orders [dict create \
-    forward {ends {0.35 0.8} peaks {0.020 0.030 0.045 0.025} gate {-99e-9 5.1} drain 4.9 gaps {3.0 1.5 4.0 2.5}} \
-    reverse {ends {0.8 0.35} peaks {0.025 0.045 0.030 0.020} gate {888e-9 4.8} drain 5.2 gaps {2.5 4.0 1.5 3.0}}]
+    forward {ends {0.35 0.8} peaks {0.020 0.030 0.045 0.025} gate {-99e-9 5.1} drain 4.9 gaps {3.0 1.5 4.0 2.5}
+        inputs {-50e-9 -0.9 50e-9 -0.3 100e-9 1.2 150e-9 -0.45 200e-9 1.7}} \
+    reverse {ends {0.8 0.35} peaks {0.025 0.045 0.030 0.020} gate {888e-9 4.8} drain 5.2 gaps {2.5 4.0 1.5 3.0}
+        inputs {-50e-9 2.5 50e-9 -0.45 100e-9 1.7 150e-9 -0.3 200e-9 1.2}}]
 
 # Switching of the input devices, with 2 V of vsg on MP1 and 1 V of vgs on MN1 at 0.1 mA and a
 # bounce of the outgoing gate 10 ns ahead of each edge. foot_step lifts the foot (the source of
@@ -141,6 +144,15 @@ proc make_run {folder order args} {
         v(xdut.xdrv.pg) $pg]
     set drive [drive_waves {*}[lmap key {gaps foot_step weak_level bounce} {dict get $options $key}]]
     set waves [dict merge $waves $drive]
+
+    # input peaks after rx rises, and a larger one just before that the figures must leave out
+    global receive
+    set foot [lrange [dict get $waves v(xdut.foot)] 0 end-2]
+    foreach {offset value} $inputs {
+        lappend foot {*}[triangle [expr {$receive + $offset}] 1e-9 $value]
+    }
+    lappend foot $stop 0
+    dict set waves v(xdut.foot) [lsort -real -stride 2 -index 0 $foot]
     set names [list time {*}[dict keys $waves]]
     lassign [dict get $options rename] from to
     set names [lmap name $names {expr {$name eq $from ? $to : $name}}]
@@ -169,6 +181,8 @@ foreach order {forward reverse} volts {5.1 5.2} {
     output_has gaps_$order $result "*non-overlap ns, rises then falls: $gaps\n*"
     figure_near nonoverlap_$order $result nonoverlap_ns 1.5 1e-6
     figure_near nonoverlap_max_$order $result nonoverlap_max_ns 4.0 1e-6
+    figure_near input_low_$order $result conflict_in_min_v -0.45 1e-6
+    figure_near input_high_$order $result conflict_in_max_v 1.7 1e-6
 }
 
 # The foot steps to 0.5 V where MN1 turns on at the first fall and while g1 falls at the second

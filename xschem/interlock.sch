@@ -12,6 +12,9 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=ENH}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=ENL}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=RXL}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=MFG}
+C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=RXH}
+C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=H1}
+C {devices/iopin.sym} -400 -160 0 0 {name=p13 lab=VHV}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -400 -180 0 0 {name=p12 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSG L=0.5 W=1 nf=1 mult=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -20,7 +23,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {g1 on pulls sg low} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPG L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPG L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
@@ -46,66 +49,6 @@ C {devices/lab_pin.sym} 800 250 0 0 {name=l21 sig_type=std_logic lab=G1OFF}
 C {devices/lab_pin.sym} 760 220 0 0 {name=l22 sig_type=std_logic lab=G1ON}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 220 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MNY1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 190 0 0 {name=l25 sig_type=std_logic lab=ENH_1}
-C {devices/lab_pin.sym} 1020 220 0 0 {name=l26 sig_type=std_logic lab=ENH}
-C {devices/lab_pin.sym} 1060 250 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 220 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 220 0 0 {name=MPY1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 250 0 0 {name=l29 sig_type=std_logic lab=ENH_1}
-C {devices/lab_pin.sym} 1280 220 0 0 {name=l30 sig_type=std_logic lab=ENH}
-C {devices/lab_pin.sym} 1320 190 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 220 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 220 0 0 {name=MNY2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 190 0 0 {name=l33 sig_type=std_logic lab=ENH_2}
-C {devices/lab_pin.sym} 1540 220 0 0 {name=l34 sig_type=std_logic lab=ENH_1}
-C {devices/lab_pin.sym} 1580 250 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 220 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 220 0 0 {name=MPY2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 250 0 0 {name=l37 sig_type=std_logic lab=ENH_2}
-C {devices/lab_pin.sym} 1800 220 0 0 {name=l38 sig_type=std_logic lab=ENH_1}
-C {devices/lab_pin.sym} 1840 190 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1840 220 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MNY3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l41 sig_type=std_logic lab=ENH_3}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l42 sig_type=std_logic lab=ENH_2}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=MPY3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 470 0 0 {name=l45 sig_type=std_logic lab=ENH_3}
-C {devices/lab_pin.sym} 240 440 0 0 {name=l46 sig_type=std_logic lab=ENH_2}
-C {devices/lab_pin.sym} 280 410 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 440 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 440 0 0 {name=MNY4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 410 0 0 {name=l49 sig_type=std_logic lab=ENH_D}
-C {devices/lab_pin.sym} 500 440 0 0 {name=l50 sig_type=std_logic lab=ENH_3}
-C {devices/lab_pin.sym} 540 470 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 440 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 440 0 0 {name=MPY4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l53 sig_type=std_logic lab=ENH_D}
-C {devices/lab_pin.sym} 760 440 0 0 {name=l54 sig_type=std_logic lab=ENH_3}
-C {devices/lab_pin.sym} 800 410 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 440 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=MPH0 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 470 0 0 {name=l57 sig_type=std_logic lab=H1OFF_0}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l58 sig_type=std_logic lab=ENH}
-C {devices/lab_pin.sym} 1060 410 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 440 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 440 0 0 {name=MNH0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 410 0 0 {name=l61 sig_type=std_logic lab=H1OFF}
-C {devices/lab_pin.sym} 1280 440 0 0 {name=l62 sig_type=std_logic lab=ENH}
-C {devices/lab_pin.sym} 1320 470 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 440 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 440 0 0 {name=MPH1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 470 0 0 {name=l65 sig_type=std_logic lab=H1OFF}
-C {devices/lab_pin.sym} 1540 440 0 0 {name=l66 sig_type=std_logic lab=ENH_D}
-C {devices/lab_pin.sym} 1580 410 0 0 {name=l67 sig_type=std_logic lab=H1OFF_0}
-C {devices/lab_pin.sym} 1580 440 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 440 0 0 {name=MNH1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 410 0 0 {name=l69 sig_type=std_logic lab=H1OFF}
-C {devices/lab_pin.sym} 1800 440 0 0 {name=l70 sig_type=std_logic lab=ENH_D}
-C {devices/lab_pin.sym} 1840 470 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1840 440 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=MVD L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l73 sig_type=std_logic lab=LOWV}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l74 sig_type=std_logic lab=VDD}
@@ -267,26 +210,201 @@ C {devices/lab_pin.sym} 800 1570 0 0 {name=l197 sig_type=std_logic lab=ENH}
 C {devices/lab_pin.sym} 760 1540 0 0 {name=l198 sig_type=std_logic lab=ENH_B}
 C {devices/lab_pin.sym} 800 1510 0 0 {name=l199 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1540 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=MNR1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1510 0 0 {name=l201 sig_type=std_logic lab=RXL}
-C {devices/lab_pin.sym} 1020 1540 0 0 {name=l202 sig_type=std_logic lab=RX_B}
-C {devices/lab_pin.sym} 1060 1570 0 0 {name=l203 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 1540 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1540 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1570 0 0 {name=l205 sig_type=std_logic lab=RXL}
-C {devices/lab_pin.sym} 1280 1540 0 0 {name=l206 sig_type=std_logic lab=RX_B}
-C {devices/lab_pin.sym} 1320 1510 0 0 {name=l207 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 1540 0 0 {name=l208 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1540 0 0 {name=MNF1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1510 0 0 {name=l209 sig_type=std_logic lab=MFG}
-C {devices/lab_pin.sym} 1540 1540 0 0 {name=l210 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 1580 1570 0 0 {name=l211 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 1540 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1540 0 0 {name=MPF1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1570 0 0 {name=l213 sig_type=std_logic lab=MFG}
-C {devices/lab_pin.sym} 1800 1540 0 0 {name=l214 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 1840 1510 0 0 {name=l215 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1840 1540 0 0 {name=l216 sig_type=std_logic lab=VDD}
-T {long inverters, the fixed h1 off delay after enh falls} 1040 170 0 0 0.2 0.2 {}
 T {logic gates: series devices widened by their stack height} 0 830 0 0 0.2 0.2 {}
-T {drives the gate of the 100 um foot switch} 1560 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d16v0.sym} 1040 220 0 0 {name=MSH L=20 W=5 nf=1 mult=1 ad=0 as=1.4 pd=0 ps=10.56 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l201 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l202 sig_type=std_logic lab=H1}
+C {devices/lab_pin.sym} 1060 250 0 0 {name=l203 sig_type=std_logic lab=SHD}
+C {devices/lab_pin.sym} 1060 220 0 0 {name=l204 sig_type=std_logic lab=VHV}
+T {h1 sense, on with the pmos side, about 40 uA} 1070 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=MSHD L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 190 0 0 {name=l205 sig_type=std_logic lab=SHD}
+C {devices/lab_pin.sym} 1280 220 0 0 {name=l206 sig_type=std_logic lab=SHD}
+C {devices/lab_pin.sym} 1320 250 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 220 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 220 0 0 {name=MSHM L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 190 0 0 {name=l209 sig_type=std_logic lab=H1ONB}
+C {devices/lab_pin.sym} 1540 220 0 0 {name=l210 sig_type=std_logic lab=SHD}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l211 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 220 0 0 {name=l212 sig_type=std_logic lab=VSS}
+T {mirror against the pull-up, so h1off rises once mp1 is nearly off} 1590 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 220 0 0 {name=MSHP L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 190 0 0 {name=l213 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 220 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 250 0 0 {name=l215 sig_type=std_logic lab=H1ONB}
+C {devices/lab_pin.sym} 1840 220 0 0 {name=l216 sig_type=std_logic lab=VDD}
+T {weak pull-up} 1850 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=MNH2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 410 0 0 {name=l217 sig_type=std_logic lab=H1ON}
+C {devices/lab_pin.sym} 1020 440 0 0 {name=l218 sig_type=std_logic lab=H1ONB}
+C {devices/lab_pin.sym} 1060 470 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 440 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 440 0 0 {name=MPH2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 410 0 0 {name=l221 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 440 0 0 {name=l222 sig_type=std_logic lab=H1ONB}
+C {devices/lab_pin.sym} 1320 470 0 0 {name=l223 sig_type=std_logic lab=H1ON}
+C {devices/lab_pin.sym} 1320 440 0 0 {name=l224 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 440 0 0 {name=MNH3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 410 0 0 {name=l225 sig_type=std_logic lab=H1OFF}
+C {devices/lab_pin.sym} 1540 440 0 0 {name=l226 sig_type=std_logic lab=H1ON}
+C {devices/lab_pin.sym} 1580 470 0 0 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 440 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 440 0 0 {name=MPH3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 410 0 0 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 440 0 0 {name=l230 sig_type=std_logic lab=H1ON}
+C {devices/lab_pin.sym} 1840 470 0 0 {name=l231 sig_type=std_logic lab=H1OFF}
+C {devices/lab_pin.sym} 1840 440 0 0 {name=l232 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=MNR0 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1510 0 0 {name=l233 sig_type=std_logic lab=RXL_B_0}
+C {devices/lab_pin.sym} 1020 1540 0 0 {name=l234 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 1060 1570 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 1540 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1540 0 0 {name=MPR0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1510 0 0 {name=l237 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 1540 0 0 {name=l238 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 1320 1570 0 0 {name=l239 sig_type=std_logic lab=RXL_B}
+C {devices/lab_pin.sym} 1320 1540 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MNR1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=l241 sig_type=std_logic lab=RXL_B_1}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l242 sig_type=std_logic lab=H1OFF}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l243 sig_type=std_logic lab=RXL_B_0}
+C {devices/lab_pin.sym} 20 1760 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1730 0 0 {name=l245 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 1760 0 0 {name=l246 sig_type=std_logic lab=H1OFF}
+C {devices/lab_pin.sym} 280 1790 0 0 {name=l247 sig_type=std_logic lab=RXL_B}
+C {devices/lab_pin.sym} 280 1760 0 0 {name=l248 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1760 0 0 {name=MNR2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1730 0 0 {name=l249 sig_type=std_logic lab=RXL_B_2}
+C {devices/lab_pin.sym} 500 1760 0 0 {name=l250 sig_type=std_logic lab=VDDOK}
+C {devices/lab_pin.sym} 540 1790 0 0 {name=l251 sig_type=std_logic lab=RXL_B_1}
+C {devices/lab_pin.sym} 540 1760 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1760 0 0 {name=MPR2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1730 0 0 {name=l253 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 760 1760 0 0 {name=l254 sig_type=std_logic lab=VDDOK}
+C {devices/lab_pin.sym} 800 1790 0 0 {name=l255 sig_type=std_logic lab=RXL_B}
+C {devices/lab_pin.sym} 800 1760 0 0 {name=l256 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1760 0 0 {name=MNR3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1730 0 0 {name=l257 sig_type=std_logic lab=RXL}
+C {devices/lab_pin.sym} 1020 1760 0 0 {name=l258 sig_type=std_logic lab=RXL_B}
+C {devices/lab_pin.sym} 1060 1790 0 0 {name=l259 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 1760 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1760 0 0 {name=MPR3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1730 0 0 {name=l261 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 1760 0 0 {name=l262 sig_type=std_logic lab=RXL_B}
+C {devices/lab_pin.sym} 1320 1790 0 0 {name=l263 sig_type=std_logic lab=RXL}
+C {devices/lab_pin.sym} 1320 1760 0 0 {name=l264 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1760 0 0 {name=MSR L=0.5 W=1 nf=1 mult=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1730 0 0 {name=l265 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 1540 1760 0 0 {name=l266 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1580 1790 0 0 {name=l267 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 1760 0 0 {name=l268 sig_type=std_logic lab=VSS}
+T {rxh on pulls sr low} 1590 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1760 0 0 {name=MPRS L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1730 0 0 {name=l269 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 1760 0 0 {name=l270 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 1790 0 0 {name=l271 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 1840 1760 0 0 {name=l272 sig_type=std_logic lab=VDD}
+T {weak pull-up} 1850 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MNS1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1950 0 0 {name=l273 sig_type=std_logic lab=RXHON}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l274 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 20 2010 0 0 {name=l275 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1980 0 0 {name=l276 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MPS1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1950 0 0 {name=l277 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 1980 0 0 {name=l278 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 280 2010 0 0 {name=l279 sig_type=std_logic lab=RXHON}
+C {devices/lab_pin.sym} 280 1980 0 0 {name=l280 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1980 0 0 {name=MNF0 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1950 0 0 {name=l281 sig_type=std_logic lab=MFG_0}
+C {devices/lab_pin.sym} 500 1980 0 0 {name=l282 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 540 2010 0 0 {name=l283 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 1980 0 0 {name=l284 sig_type=std_logic lab=VSS}
+T {the foot switch opens only once g1 and rxh are up and the nmos stack holds out} 550 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1980 0 0 {name=MPF0 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1950 0 0 {name=l285 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 760 1980 0 0 {name=l286 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 800 2010 0 0 {name=l287 sig_type=std_logic lab=MFG}
+C {devices/lab_pin.sym} 800 1980 0 0 {name=l288 sig_type=std_logic lab=VDD}
+T {strong, drives the gate of the 100 um foot switch} 810 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1980 0 0 {name=MNF1 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1950 0 0 {name=l289 sig_type=std_logic lab=MFG_1}
+C {devices/lab_pin.sym} 1020 1980 0 0 {name=l290 sig_type=std_logic lab=G1ON}
+C {devices/lab_pin.sym} 1060 2010 0 0 {name=l291 sig_type=std_logic lab=MFG_0}
+C {devices/lab_pin.sym} 1060 1980 0 0 {name=l292 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1980 0 0 {name=MPF1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1950 0 0 {name=l293 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 1980 0 0 {name=l294 sig_type=std_logic lab=G1ON}
+C {devices/lab_pin.sym} 1320 2010 0 0 {name=l295 sig_type=std_logic lab=MFG}
+C {devices/lab_pin.sym} 1320 1980 0 0 {name=l296 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1980 0 0 {name=MNF2 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1950 0 0 {name=l297 sig_type=std_logic lab=MFG}
+C {devices/lab_pin.sym} 1540 1980 0 0 {name=l298 sig_type=std_logic lab=RXHON}
+C {devices/lab_pin.sym} 1580 2010 0 0 {name=l299 sig_type=std_logic lab=MFG_1}
+C {devices/lab_pin.sym} 1580 1980 0 0 {name=l300 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1980 0 0 {name=MPF2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1950 0 0 {name=l301 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 1980 0 0 {name=l302 sig_type=std_logic lab=RXHON}
+C {devices/lab_pin.sym} 1840 2010 0 0 {name=l303 sig_type=std_logic lab=MFG}
+C {devices/lab_pin.sym} 1840 1980 0 0 {name=l304 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MNR4 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l305 sig_type=std_logic lab=RXL_B}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l306 sig_type=std_logic lab=G1LONG}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l307 sig_type=std_logic lab=RXL_B_2}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {rxh and the foot switch wait until g1 has held out low for about 100 ns, so the cut pair and the preamplifier never see out high} 30 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2200 0 0 {name=MPR4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2170 0 0 {name=l309 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 2200 0 0 {name=l310 sig_type=std_logic lab=G1LONG}
+C {devices/lab_pin.sym} 280 2230 0 0 {name=l311 sig_type=std_logic lab=RXL_B}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l312 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2200 0 0 {name=MPD2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2170 0 0 {name=l313 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 2200 0 0 {name=l314 sig_type=std_logic lab=G1OFFD}
+C {devices/lab_pin.sym} 540 2230 0 0 {name=l315 sig_type=std_logic lab=G1SLOW}
+C {devices/lab_pin.sym} 540 2200 0 0 {name=l316 sig_type=std_logic lab=VDD}
+T {long, about 1 uA into mcd2} 550 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2200 0 0 {name=MND2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2170 0 0 {name=l317 sig_type=std_logic lab=G1SLOW}
+C {devices/lab_pin.sym} 760 2200 0 0 {name=l318 sig_type=std_logic lab=G1OFFD}
+C {devices/lab_pin.sym} 800 2230 0 0 {name=l319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 2200 0 0 {name=l320 sig_type=std_logic lab=VSS}
+T {clears g1slow at once when g1 falls} 810 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2200 0 0 {name=MCD2 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2170 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 2200 0 0 {name=l322 sig_type=std_logic lab=G1SLOW}
+C {devices/lab_pin.sym} 1060 2230 0 0 {name=l323 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 2200 0 0 {name=l324 sig_type=std_logic lab=VSS}
+T {mos capacitor} 1070 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2200 0 0 {name=MNL1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2170 0 0 {name=l325 sig_type=std_logic lab=G1SLOWB}
+C {devices/lab_pin.sym} 1280 2200 0 0 {name=l326 sig_type=std_logic lab=G1SLOW}
+C {devices/lab_pin.sym} 1320 2230 0 0 {name=l327 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 2200 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2200 0 0 {name=MPL1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2170 0 0 {name=l329 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1540 2200 0 0 {name=l330 sig_type=std_logic lab=G1SLOW}
+C {devices/lab_pin.sym} 1580 2230 0 0 {name=l331 sig_type=std_logic lab=G1SLOWB}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l332 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2200 0 0 {name=MNL2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 2170 0 0 {name=l333 sig_type=std_logic lab=G1LONG}
+C {devices/lab_pin.sym} 1800 2200 0 0 {name=l334 sig_type=std_logic lab=G1SLOWB}
+C {devices/lab_pin.sym} 1840 2230 0 0 {name=l335 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 2200 0 0 {name=l336 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2420 0 0 {name=MPL2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2390 0 0 {name=l337 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2420 0 0 {name=l338 sig_type=std_logic lab=G1SLOWB}
+C {devices/lab_pin.sym} 20 2450 0 0 {name=l339 sig_type=std_logic lab=G1LONG}
+C {devices/lab_pin.sym} 20 2420 0 0 {name=l340 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2420 0 0 {name=MNG3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2390 0 0 {name=l341 sig_type=std_logic lab=G1OFFD}
+C {devices/lab_pin.sym} 240 2420 0 0 {name=l342 sig_type=std_logic lab=G1ON}
+C {devices/lab_pin.sym} 280 2450 0 0 {name=l343 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 2420 0 0 {name=l344 sig_type=std_logic lab=VSS}
+T {own inverter, so the delay adds no load on the enh path} 290 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2420 0 0 {name=MPG3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2390 0 0 {name=l345 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 2420 0 0 {name=l346 sig_type=std_logic lab=G1ON}
+C {devices/lab_pin.sym} 540 2450 0 0 {name=l347 sig_type=std_logic lab=G1OFFD}
+C {devices/lab_pin.sym} 540 2420 0 0 {name=l348 sig_type=std_logic lab=VDD}

@@ -20,12 +20,12 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 0 0 0 {name=MN1 L=8 W=5 nf=1 mult=1 ad=0 as=3 pd=0 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 0 0 0 {name=MN1 L=4 W=5 nf=1 mult=1 ad=0 as=3 pd=0 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=DOWN}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {longer, a soft h1 fall and little current into vhvl} 550 40 0 0 0.2 0.2 {}
+T {long enough for a soft h1 fall, short enough that h1 follows enh within the non-overlap} 550 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DDN1 model=model__parasitic__diode_pd2nw area=3 perim=11.2 spiceprefix=X}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l14 sig_type=std_logic lab=DOWN}
@@ -64,12 +64,12 @@ C {devices/lab_pin.sym} 1060 220 0 0 {name=l36 sig_type=std_logic lab=VHV}
 C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNP3 model=model__parasitic__diode_ps2dn area=14.8 perim=15.4 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l38 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MP4 L=1 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 220 0 0 {name=MP4 L=0.5 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l39 sig_type=std_logic lab=SINK}
 C {devices/lab_pin.sym} 1540 220 0 0 {name=l40 sig_type=std_logic lab=DOWN}
 C {devices/lab_pin.sym} 1580 190 0 0 {name=l41 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l42 sig_type=std_logic lab=VHV}
-T {small and long, its current returns into vhvl and lifts the rail} 1590 260 0 0 0.2 0.2 {}
+T {small, its current returns into vhvl} 1590 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNP4 model=model__parasitic__diode_ps2dn area=9.2 perim=12.4 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l44 sig_type=std_logic lab=VHV}
@@ -82,12 +82,12 @@ T {isolated p-wells at vhvl, deep n-well at vhv} 30 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 260 440 0 0 {name=DNN3 model=model__parasitic__diode_ps2dn area=34 perim=28.4 spiceprefix=X}
 C {devices/lab_pin.sym} 260 470 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 410 0 0 {name=l50 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 440 0 0 {name=MN4 L=0.5 W=8 nf=2 mult=1 ad=2.4 as=4.8 pd=9.2 ps=18.4 nrd=0.0375 nrs=0.0375 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 440 0 0 {name=MN4 L=0.5 W=4 nf=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 410 0 0 {name=l51 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l52 sig_type=std_logic lab=SINK}
 C {devices/lab_pin.sym} 540 470 0 0 {name=l53 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 540 440 0 0 {name=l54 sig_type=std_logic lab=VHVL}
-T {sixteen times mn3, h stops at vhvl} 550 480 0 0 0.2 0.2 {}
+T {eight times mn3, h stops at vhvl} 550 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 780 440 0 0 {name=DNN4 model=model__parasitic__diode_ps2dn area=61 perim=35.4 spiceprefix=X}
 C {devices/lab_pin.sym} 780 470 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 410 0 0 {name=l56 sig_type=std_logic lab=VHV}

@@ -245,14 +245,16 @@ proc mos {name device x y align parameters args} {
 
 # deep n-well under the p-wells of one stack device, its n-well ring tapped on the right
 # and tied to the b bar, so the junction sees no more than the device's own drain to source
-proc isolate {x1 y1 x2 y2 ybar} {
-    rect dnwell [expr {$x1 - 3.0}] [expr {$y1 - 3.0}] [expr {$x2 + 3.0}] [expr {$y2 + 3.0}]
-    rect nwell [expr {$x1 - 3.4}] [expr {$y1 - 3.4}] [expr {$x2 + 3.4}] [expr {$y1 - 1.97}]
-    rect nwell [expr {$x1 - 3.4}] [expr {$y2 + 1.97}] [expr {$x2 + 3.4}] [expr {$y2 + 3.4}]
-    rect nwell [expr {$x1 - 3.4}] [expr {$y1 - 3.4}] [expr {$x1 - 1.97}] [expr {$y2 + 3.4}]
-    rect nwell [expr {$x2 + 1.97}] [expr {$y1 - 3.4}] [expr {$x2 + 3.4}] [expr {$y2 + 3.4}]
-    set xt [expr {$x2 + 2.685}]
-    tap mvn [expr {$xt - 0.21}] [expr {$y1 - 2.0}] [expr {$xt + 0.21}] [expr {$y2 + 2.0}]
+proc isolate {x1 y1 x2 y2 ybar inner} {
+    set edge [expr {$inner + 1.03}]
+    set outer [expr {$edge + 0.4}]
+    rect dnwell [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
+    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y1 - $inner}]
+    rect nwell [expr {$x1 - $outer}] [expr {$y2 + $inner}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x1 - $inner}] [expr {$y2 + $outer}]
+    rect nwell [expr {$x2 + $inner}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    set xt [expr {$x2 + $inner + 0.715}]
+    tap mvn [expr {$xt - 0.21}] [expr {$y1 - $inner}] [expr {$xt + 0.21}] [expr {$y2 + $inner}]
     rect m2 [expr {$x2 + 1.0}] [expr {$ybar - 0.15}] $xt [expr {$ybar + 0.15}]
     via via1 $xt $ybar
 }
@@ -324,22 +326,23 @@ set nmos_row {
 foreach {name device x parameters options} $nmos_row {
     set ring($name) [mos $name $device [expr {$x + 1.3}] -6 top $parameters {*}$options]
 }
-# isolated wells: devices, p-well net, deep n-well net, largest reverse bias in V
+# isolated wells: devices, p-well net, deep n-well net, largest reverse bias in V, and the distance
+# from the guard ring to the n-well ring, wider at the 16 V devices for the spacing of their drift n-wells
 set wells {
-    {MN1 MN4} FOOT XN2 4.75
-    MN2       XN2  XN3 4.75
-    MN3       XN3  OUT 4.75
-    MCN       OUT  LT  0.5
-    MNQ       GQ   GCN 4.75
-    MHQ       VQ   G3  6.0
-    MHP1      XP1  VHV 4.75
-    MHP2      XP2  VHV 8.6
+    {MN1 MN4} FOOT XN2 4.75 1.0
+    MN2       XN2  XN3 4.75 1.0
+    MN3       XN3  OUT 4.75 1.0
+    MCN       OUT  LT  0.5  1.0
+    MNQ       GQ   GCN 4.75 1.97
+    MHQ       VQ   G3  6.0  1.97
+    MHP1      XP1  VHV 4.75 1.97
+    MHP2      XP2  VHV 8.6  1.97
 }
-foreach {group pwell dnwell bias} $wells {
+foreach {group pwell dnwell bias inner} $wells {
     lassign [bounds [lmap name $group {lrange $ring($name) 0 3}]] x1 y1 x2 y2
-    isolate $x1 $y1 $x2 $y2 [lindex $ring([lindex $group 0]) 4]
-    set width [expr {$x2 - $x1 + 3.94}]
-    set height [expr {$y2 - $y1 + 3.94}]
+    isolate $x1 $y1 $x2 $y2 [lindex $ring([lindex $group 0]) 4] $inner
+    set width [expr {$x2 - $x1 + 2 * $inner}]
+    set height [expr {$y2 - $y1 + 2 * $inner}]
     lappend junctions [list $pwell $dnwell [expr {$width * $height}] [expr {2 * ($width + $height)}] $bias]
 }
 

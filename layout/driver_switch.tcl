@@ -346,12 +346,12 @@ foreach {group pwell dnwell bias inner} $wells {
     lappend junctions [list $pwell $dnwell [expr {$width * $height}] [expr {2 * ($width + $height)}] $bias]
 }
 
-# capacitors below the channel, and beside the ladder above it
-foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 30 240 0.34 CXP 22 275 0.5} {
+# capacitors below the channel, and above the short devices of the upper row
+foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 30 240 0.34} {
     mim $name $w $w $x -6 $top
 }
-foreach {name w x top} {CBH 28 274 0.5 CXPL 15 307 0.5 CLT 12 327 0.5} {
-    mim $name $w $w $x [expr {30.4 + $w}] $top
+foreach {name w x top} {CBH 28 60 0.46 CXP 22 92.5 0.09 CXPL 15 127 0.5 CLT 12 147 0.18} {
+    mim $name $w $w $x [expr {47.4 + $w}] $top
 }
 
 # the cut-pair gate capacitor sits beside its own switch, to keep GCN short

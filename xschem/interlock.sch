@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 760 1540 0 0 {name=l198 sig_type=std_logic lab=ENH_B}
 C {devices/lab_pin.sym} 800 1510 0 0 {name=l199 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 1540 0 0 {name=l200 sig_type=std_logic lab=VDD}
 T {logic gates: series devices widened by their stack height} 0 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d16v0.sym} 1040 220 0 0 {name=MSH L=20 W=5 nf=1 mult=1 ad=0 as=1.4 pd=0 ps=10.56 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d16v0.sym} 1040 220 0 0 {name=MSH L=20 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.56 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l201 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l202 sig_type=std_logic lab=H1}
 C {devices/lab_pin.sym} 1060 250 0 0 {name=l203 sig_type=std_logic lab=SHD}

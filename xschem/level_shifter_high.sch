@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 0 0 0 {name=MN1 L=4 W=5 nf=1 mult=1 ad=0 as=3 pd=0 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 0 0 0 {name=MN1 L=4 W=5 nf=1 mult=1 ad=1e-3 as=3 pd=1e-3 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=DOWN}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
@@ -29,8 +29,8 @@ T {long enough for a soft h1 fall, short enough that h1 follows enh within the n
 C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DDN1 model=model__parasitic__diode_pd2nw area=3 perim=11.2 spiceprefix=X}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l14 sig_type=std_logic lab=DOWN}
-T {ad=0, its drain junction is the diode beside it, because the kit diode inside stalls the transient} 810 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1040 0 0 0 {name=MN2 L=4 W=5 nf=1 mult=1 ad=0 as=3 pd=0 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+T {ad and pd of 1e-3, its drain junction is the diode beside it, because the kit diode inside stalls the transient at its drawn area} 810 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1040 0 0 0 {name=MN2 L=4 W=5 nf=1 mult=1 ad=1e-3 as=3 pd=1e-3 ps=11.2 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=VSS}

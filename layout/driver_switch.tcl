@@ -528,9 +528,9 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o driver_switch_magic.spice
 
-# The kit's generator draws the g5v0d16v0 gate at 1.055 um (rule denmos.1) while its model has bins at
-# L = 0.7 um only for these widths, so the drawn device is given the model's length. ad and pd stay 0 as
-# in the schematic, because the drain diodes inside these models stall the transient.
+# The kit's generator draws the g5v0d16v0 gate at 1.055 um (rule denmos.1) while its model is binned at
+# L = 0.7 and 2.2 um, so the drawn device is given the schematic's 0.7 um. ad and pd are 1e-3 as in the
+# schematic, because the drain diodes inside these models stall the transient at their drawn area.
 set file [open driver_switch_magic.spice]
 set text [regsub -all {\n\+} [read $file] { }]
 close $file
@@ -538,8 +538,8 @@ set lines {}
 foreach line [split $text \n] {
     if {[string match *nfet_g5v0d16v0* $line]} {
         if {![regsub {l=1\.0[56]\d*\M} $line {l=0.7} line]} { error "unexpected 16 V device: $line" }
-        regsub {ad=\S+} $line {ad=0} line
-        regsub {pd=\S+} $line {pd=0} line
+        regsub {ad=\S+} $line {ad=1e-3} line
+        regsub {pd=\S+} $line {pd=1e-3} line
     }
     if {[string match .ends* $line]} { break }
     regsub {^\.subckt driver_switch_flat } $line {.subckt driver_switch } line

@@ -81,7 +81,7 @@ Integration
 Layout
 ------
 
-**The 16 V devices leave the signoff flow.** Magic writes the PDK's own nfet_g5v0d16v0 cells to GDS without their extended-drain marker (EDID, 81/57), and reads such a GDS back as an nfet_g5v0d10v5 of L = 0.93 um with source and drain joined. Magic's rules on that GDS then saw the drift n-well as a plain n-well (nwell.1, diff/tap.9), and the match failed on every 16 V device. The layout script now adds the marker to the GDS over each drift region, and the GDS is clean and extracts these devices as nfet_g5v0d16v0. The match still fails on their length, because the generator refuses a gate under 1.055 um (rule denmos.1) while the PDK's model is binned at L = 0.7 and 2.2 um and the schematic uses 0.7. The project signs off on its own extraction of a flat copy of the .mag, in which each 16 V device is given the model's 0.7 um with ``ad`` and ``pd`` at 0 as in the schematic. The lvs item of driver_switch stays open with this reason.
+**The 16 V devices leave the signoff flow.** Magic writes the PDK's own nfet_g5v0d16v0 cells to GDS without their extended-drain marker (EDID, 81/57), and reads such a GDS back as an nfet_g5v0d10v5 of L = 0.93 um with source and drain joined. Magic's rules on that GDS then saw the drift n-well as a plain n-well (nwell.1, diff/tap.9), and the match failed on every 16 V device. The layout script now adds the marker to the GDS over each drift region, and the GDS is clean and extracts these devices as nfet_g5v0d16v0. The match still fails on their length, because the generator refuses a gate under 1.055 um (rule denmos.1) while the PDK's model is binned at L = 0.7 and 2.2 um and the schematic uses 0.7. The project signs off on its own extraction of a flat copy of the .mag, in which each 16 V device is given the schematic's 0.7 um, with ``ad`` and ``pd`` of 1e-3 as in the schematic. The lvs item of driver_switch stays open with this reason.
 
 **Substrate named after a port.** The first own extraction, taken from the hierarchical cell, joined the substrate to VQ and marked it floating, so every well and wire capacitance to the substrate landed on VQ (0.48 pF from G3 alone). The cell is now flattened before it is extracted, and the substrate is VSS.
 

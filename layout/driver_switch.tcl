@@ -67,7 +67,7 @@ proc shapes {def} {
     return $found
 }
 
-# the kit's generator draws the device in a cell of its own
+# the PDK's generator draws the device in a cell of its own
 proc generate {name device parameters} {
     box values 0 0 0 0
     if {[catch {magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters}] || [catch {instance list celldef $name} def]} {
@@ -528,7 +528,7 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o driver_switch_magic.spice
 
-# The kit's generator draws the g5v0d16v0 gate at 1.055 um (rule denmos.1) while its model is binned at
+# The PDK's generator draws the g5v0d16v0 gate at 1.055 um (rule denmos.1) while its model is binned at
 # L = 0.7 and 2.2 um, so the drawn device is given the schematic's 0.7 um. ad and pd are 1e-3 as in the
 # schematic, because the drain diodes inside these models stall the transient at their drawn area.
 set file [open driver_switch_magic.spice]

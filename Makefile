@@ -42,6 +42,7 @@ signoff: netlist cosim
 pace:
 	tclsh scripts/pace.tcl benches/burst.sp benches/burst_pace.spice
 	tclsh scripts/pace.tcl benches/conflict.sp benches/conflict_pace.spice
+	tclsh scripts/pace.tcl benches/dropout.sp benches/dropout_pace.spice
 
 # the README's results table, from the last whole run
 results:

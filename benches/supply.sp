@@ -55,13 +55,13 @@ save v(outa) v(xa.foot) v(vdda) v(vhva) v(xa.enl) v(xa.g1)
 save v(xa.g1b) v(xa.h1) v(xa.rxh) v(xa.rxhb) v(xa.rxl) v(xa.vhalf)
 save v(xa.vhvl) v(xa.vmid) v(xa.vq) v(xa.xdrv.g3) v(xa.xdrv.gcn) v(xa.xdrv.lt)
 save v(xa.xdrv.w1) v(xa.xdrv.w2) v(xa.xdrv.gq) v(xa.xdrv.xn2) v(xa.xdrv.xn3) v(xa.xdrv.xp1)
-save v(xa.xdrv.xp2) v(xa.xilk.lowv) v(xa.xilk.sg) v(xa.xilk.sr) v(xa.xlsg.inb) v(xa.xlsh.down) v(xa.xlsh.sink)
+save v(xa.xdrv.xp2) v(xa.xilk.lowv) v(xa.xilk.sg) v(xa.xilk.sr) v(xa.xilk.novdd) v(xa.xilk.novddb) v(xa.xilk.det) v(xa.xlsg.inb) v(xa.xlsh.down) v(xa.xlsh.sink)
 save v(xa.xlsh.up) v(xa.xlsr.inb) v(xa.xrails.r1) v(xa.xrails.r6) v(xa.xrails.r7) v(outb)
 save v(xb.foot) v(vddb) v(vhvb) v(xb.enl) v(xb.g1) v(xb.g1b)
 save v(xb.h1) v(xb.rxh) v(xb.rxhb) v(xb.rxl) v(xb.vhalf) v(xb.vhvl)
 save v(xb.vmid) v(xb.vq) v(xb.xdrv.g3) v(xb.xdrv.gcn) v(xb.xdrv.lt) v(xb.xdrv.w1)
 save v(xb.xdrv.w2) v(xb.xdrv.gq) v(xb.xdrv.xn2) v(xb.xdrv.xn3) v(xb.xdrv.xp1) v(xb.xdrv.xp2)
-save v(xb.xilk.lowv) v(xb.xilk.sg) v(xb.xilk.sr) v(xb.xlsg.inb) v(xb.xlsh.down) v(xb.xlsh.sink) v(xb.xlsh.up)
+save v(xb.xilk.lowv) v(xb.xilk.sg) v(xb.xilk.sr) v(xb.xilk.novdd) v(xb.xilk.novddb) v(xb.xilk.det) v(xb.xlsg.inb) v(xb.xlsh.down) v(xb.xlsh.sink) v(xb.xlsh.up)
 save v(xb.xlsr.inb) v(xb.xrails.r1) v(xb.xrails.r6) v(xb.xrails.r7)
 tran 0.2n 4000n 0 5n
 write supply.raw

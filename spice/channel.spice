@@ -4,7 +4,7 @@
 
 * pulser rails and drive
 xrails VHV VQ VMID VHALF VHVL VSS rails
-xilk tx_high tx_low rx G1 ENH ENL RXL MFG RXH H1 VHV VDD VSS interlock
+xilk tx_high tx_low rx G1 ENH ENL RXL MFG RXH H1 VHV VMID FOOT VDD VSS interlock
 xlsh ENH H1 VHVL VDD VHV VSS level_shifter_high
 xlsg ENL G1 G1B VDD VMID VSS level_shifter_low
 xlsr RXL RXH RXHB VDD VMID VSS level_shifter_low

@@ -15,6 +15,8 @@ C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=MFG}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=RXH}
 C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=H1}
 C {devices/iopin.sym} -400 -160 0 0 {name=p13 lab=VHV}
+C {devices/iopin.sym} -400 -140 0 0 {name=p14 lab=VMID}
+C {devices/iopin.sym} -400 -120 0 0 {name=p15 lab=FOOT}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -400 -180 0 0 {name=p12 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSG L=0.5 W=1 nf=1 mult=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -408,3 +410,54 @@ C {devices/lab_pin.sym} 540 2390 0 0 {name=l345 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 2420 0 0 {name=l346 sig_type=std_logic lab=G1ON}
 C {devices/lab_pin.sym} 540 2450 0 0 {name=l347 sig_type=std_logic lab=G1OFFD}
 C {devices/lab_pin.sym} 540 2420 0 0 {name=l348 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2640 0 0 {name=MDV L=0.5 W=1 nf=1 mult=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2610 0 0 {name=l349 sig_type=std_logic lab=NOVDD}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l350 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l351 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2640 0 0 {name=l352 sig_type=std_logic lab=VSS}
+T {vdd absent detector on vmid: vdd over its threshold pulls novdd low} 30 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 2640 0 0 {name=MDP L=8 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2610 0 0 {name=l353 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 240 2640 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 2670 0 0 {name=l355 sig_type=std_logic lab=NOVDD}
+C {devices/lab_pin.sym} 280 2640 0 0 {name=l356 sig_type=std_logic lab=VMID}
+T {weak, about 1 uA from vmid} 290 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2640 0 0 {name=MDN1 L=0.5 W=1 nf=1 mult=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 nrd=0.6 nrs=0.6 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2610 0 0 {name=l357 sig_type=std_logic lab=NOVDDB}
+C {devices/lab_pin.sym} 500 2640 0 0 {name=l358 sig_type=std_logic lab=NOVDD}
+C {devices/lab_pin.sym} 540 2670 0 0 {name=l359 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 2640 0 0 {name=l360 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 2640 0 0 {name=MDP1 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2610 0 0 {name=l361 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 760 2640 0 0 {name=l362 sig_type=std_logic lab=NOVDD}
+C {devices/lab_pin.sym} 800 2670 0 0 {name=l363 sig_type=std_logic lab=NOVDDB}
+C {devices/lab_pin.sym} 800 2640 0 0 {name=l364 sig_type=std_logic lab=VMID}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2640 0 0 {name=MDN2 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2610 0 0 {name=l365 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 1020 2640 0 0 {name=l366 sig_type=std_logic lab=NOVDDB}
+C {devices/lab_pin.sym} 1060 2670 0 0 {name=l367 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 2640 0 0 {name=l368 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 2640 0 0 {name=MDP2 L=0.5 W=4 nf=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2610 0 0 {name=l369 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1280 2640 0 0 {name=l370 sig_type=std_logic lab=NOVDDB}
+C {devices/lab_pin.sym} 1320 2670 0 0 {name=l371 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 1320 2640 0 0 {name=l372 sig_type=std_logic lab=VMID}
+T {drives the three clamps below} 1330 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 2640 0 0 {name=MKG L=0.5 W=4 nf=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2610 0 0 {name=l373 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1540 2640 0 0 {name=l374 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 1580 2670 0 0 {name=l375 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 2640 0 0 {name=l376 sig_type=std_logic lab=VSS}
+T {holds g1 at vss without vdd, overriding the low-side shifter} 1590 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 2640 0 0 {name=MKR L=0.5 W=4 nf=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 2610 0 0 {name=l377 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1800 2640 0 0 {name=l378 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 1840 2670 0 0 {name=l379 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 2640 0 0 {name=l380 sig_type=std_logic lab=VSS}
+T {same for rxh} 1850 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2860 0 0 {name=MKF L=0.5 W=4 nf=1 mult=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 nrd=0.15 nrs=0.15 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l381 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=l382 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 20 2890 0 0 {name=l383 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2860 0 0 {name=l384 sig_type=std_logic lab=VSS}
+T {clamps the foot in place of the foot switch, whose gate has no supply} 30 2900 0 0 0.2 0.2 {}

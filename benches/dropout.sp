@@ -1,0 +1,63 @@
+dropout: vdd lost in 20 ns in the middle of a low half (l) and late in a high half (h) of a burst
+
+.include spice/channel.spice
+.include benches/parts.spice
+
+VHV vhv 0 pwl(0 0 200n {vhv})
+VDDL vddl 0 pwl(0 0 200n {vdd} 1788.32n {vdd} 1808.32n 0)
+VDDH vddh 0 pwl(0 0 200n {vdd} 2052.92n {vdd} 2072.92n 0)
+
+xl outl voutl tx_highl tx_lowl rxl rx_resetl range_lowl vddl vhv 0 channel
+xloadl outl 0 transducer
+cloadl voutl 0 3p
+xh outh vouth tx_highh tx_lowh rxh rx_reseth range_lowh vddh vhv 0 channel
+xloadh outh 0 transducer
+cloadh vouth 0 3p
+
+* the first four cycles of a burst at the sequencer timing, the clock at 24.04 ns
+Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1692.32n {vdd} 1692.62n 0 1884.64n 0
++ 1884.94n {vdd} 2076.96n {vdd} 2077.26n 0 2269.28n 0 2269.58n {vdd} 2461.6n {vdd}
++ 2461.9n 0 2653.92n 0 2654.22n {vdd} 2846.24n {vdd} 2846.54n 0)
+Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 1884.64n {vdd}
++ 1884.94n 0 2076.96n 0 2077.26n {vdd} 2269.28n {vdd} 2269.58n 0 2461.6n 0
++ 2461.9n {vdd} 2653.92n {vdd} 2654.22n 0 2846.24n 0 2846.54n {vdd})
+Vlow in_low 0 0
+
+* each channel gets its commands through buffers on its own vdd, which fall with it
+Rs_tx_high in_tx_high drive_tx_high 100
+Rs_tx_low in_tx_low drive_tx_low 100
+Rs_low in_low drive_low 100
+xbuf_tx_highl drive_tx_high tx_highl vddl 0 logic_buffer
+xbuf_tx_lowl drive_tx_low tx_lowl vddl 0 logic_buffer
+xbuf_rxl drive_low rxl vddl 0 logic_buffer
+xbuf_rx_resetl drive_low rx_resetl vddl 0 logic_buffer
+xbuf_range_lowl drive_low range_lowl vddl 0 logic_buffer
+xbuf_tx_highh drive_tx_high tx_highh vddh 0 logic_buffer
+xbuf_tx_lowh drive_tx_low tx_lowh vddh 0 logic_buffer
+xbuf_rxh drive_low rxh vddh 0 logic_buffer
+xbuf_rx_reseth drive_low rx_reseth vddh 0 logic_buffer
+xbuf_range_lowh drive_low range_lowh vddh 0 logic_buffer
+
+* breakpoints every 0.2 ns for 12 ns after each command, so the start of every edge is resolved
+.include benches/dropout_pace.spice
+
+.control
+set num_threads=1
+save v(outl) v(vddl) v(xl.enl) v(xl.foot) v(xl.g1) v(xl.g1b)
+save v(xl.h1) v(xl.rxh) v(xl.rxhb) v(xl.rxl) v(xl.vhalf) v(xl.vhvl)
+save v(xl.vmid) v(xl.vq) v(xl.xdrv.g3) v(xl.xdrv.gcn) v(xl.xdrv.gq) v(xl.xdrv.lt)
+save v(xl.xdrv.w1) v(xl.xdrv.w2) v(xl.xdrv.xn2) v(xl.xdrv.xn3) v(xl.xdrv.xp1) v(xl.xdrv.xp2)
+save v(xl.xilk.lowv) v(xl.xilk.sg) v(xl.xilk.sr) v(xl.xilk.novdd) v(xl.xilk.novddb) v(xl.xilk.det) v(xl.xlsg.inb) v(xl.xlsh.down) v(xl.xlsh.sink)
+save v(xl.xlsh.up) v(xl.xlsr.inb) v(xl.xrails.r1) v(xl.xrails.r6) v(xl.xrails.r7) v(xl.mfg)
+save v(outh) v(vddh) v(xh.enl) v(xh.foot) v(xh.g1) v(xh.g1b)
+save v(xh.h1) v(xh.rxh) v(xh.rxhb) v(xh.rxl) v(xh.vhalf) v(xh.vhvl)
+save v(xh.vmid) v(xh.vq) v(xh.xdrv.g3) v(xh.xdrv.gcn) v(xh.xdrv.gq) v(xh.xdrv.lt)
+save v(xh.xdrv.w1) v(xh.xdrv.w2) v(xh.xdrv.xn2) v(xh.xdrv.xn3) v(xh.xdrv.xp1) v(xh.xdrv.xp2)
+save v(xh.xilk.lowv) v(xh.xilk.sg) v(xh.xilk.sr) v(xh.xilk.novdd) v(xh.xilk.novddb) v(xh.xilk.det) v(xh.xlsg.inb) v(xh.xlsh.down) v(xh.xlsh.sink)
+save v(xh.xlsh.up) v(xh.xlsr.inb) v(xh.xrails.r1) v(xh.xrails.r6) v(xh.xrails.r7) v(xh.mfg)
+save v(vhv)
+tran 0.1n 3500n 0 4n
+write dropout.raw
+.endc
+
+.end

@@ -81,7 +81,7 @@ T {receive partner of mn1 for a low switch resistance} 1590 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNN4 model=model__parasitic__diode_ps2dn area=380.8 perim=87.6 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l44 sig_type=std_logic lab=XN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CXN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CXN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l45 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {same for xn2} 30 480 0 0 0.2 0.2 {}

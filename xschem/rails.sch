@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=VHALF}
 C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNR4 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l30 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=1 W=8 nf=4 mult=1 ad=2.4 as=3.6 pd=10.4 ps=15.6 nrd=0.075 nrs=0.075 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 220 0 0 {name=MR3 L=2 W=48 nf=4 mult=1 ad=14.4 as=21.6 pd=50.4 ps=75.6 nrd=0.0125 nrs=0.0125 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l31 sig_type=std_logic lab=VQ}
-C {devices/lab_pin.sym} 500 220 0 0 {name=l32 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 500 220 0 0 {name=l32 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 540 220 0 0 {name=l34 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 540 220 0 0 {name=l34 sig_type=std_logic lab=VMID}
 C {sky130_fd_pr/diode.sym} 780 220 0 0 {name=DNR3 model=model__parasitic__diode_ps2dn area=54 perim=31.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 190 0 0 {name=l36 sig_type=std_logic lab=VMID}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1060 250 0 0 {name=l37 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l38 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l39 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l40 sig_type=std_logic lab=VQ}
-T {an nfet diode, so vmid sits only about 1.1 V over vq} 550 260 0 0 0.2 0.2 {}
+T {wide, so vmid sits only about 1.25 V over vq, and long for little flicker noise on vq, which reaches out through g3 in receive} 550 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1300 220 0 0 {name=DNR2 model=model__parasitic__diode_ps2dn area=29.2 perim=27 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l42 sig_type=std_logic lab=VQ}

@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 780 470 0 0 {name=l56 sig_type=std_logic lab=VHALF}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CB4 model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 410 0 0 {name=l57 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1040 470 0 0 {name=l58 sig_type=std_logic lab=VMID}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=CB3 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=CB3 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 410 0 0 {name=l59 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1300 470 0 0 {name=l60 sig_type=std_logic lab=VQ}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 440 0 0 {name=CB2 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 440 0 0 {name=CB2 model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 410 0 0 {name=l61 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1560 470 0 0 {name=l62 sig_type=std_logic lab=R1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 440 0 0 {name=CB1 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 440 0 0 {name=CB1 model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 410 0 0 {name=l63 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1820 470 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CMH model=cap_mim_m3_1 W=61 L=61 MF=1 spiceprefix=X}

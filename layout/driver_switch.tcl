@@ -347,7 +347,7 @@ foreach {group pwell dnwell bias inner} $wells {
 }
 
 # capacitors below the channel, and above the short devices of the upper row
-foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 30 240 0.34} {
+foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 22 240 0.34} {
     mim $name $w $w $x -6 $top
 }
 foreach {name w x top} {CBH 28 60 0.46 CXP 22 92.5 0.09 CXPL 15 127 0.5 CLT 12 147 0.18} {

@@ -37,7 +37,7 @@ Cload vout 0 3p
 .control
 set num_threads=1
 save v(vout) v(xdut.foot) i(vdd) i(vhv)
-save @m.xdut.xrails.xmr3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrails.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xrails.xmr3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrails.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 2n 14u 0 10n uic
 
 * supply power over the last 2 us, with the buffers idle
@@ -51,9 +51,9 @@ print rx_mw offset_mv vout_quiescent input_quiescent
 * pulser supply between bursts, and what the vq tap gives the driver: the current into vq from above less the current on down the ladder
 meas tran vhv_current avg i(vhv) from=12u to=14u
 let vhv_idle_mw = -vhv_current * 1e3 * vhv_value
-meas tran vq_in avg @m.xdut.xrails.xmr3.msky130_fd_pr__nfet_g5v0d10v5[id] from=12u to=14u
+meas tran vq_in avg @m.xdut.xrails.xmr3.msky130_fd_pr__pfet_g5v0d10v5[id] from=12u to=14u
 meas tran vq_on avg @m.xdut.xrails.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id] from=12u to=14u
-let vq_receive_ua = 1e6 * (vq_in - abs(vq_on))
+let vq_receive_ua = 1e6 * (abs(vq_in) - abs(vq_on))
 print vhv_idle_mw vq_receive_ua
 .endc
 

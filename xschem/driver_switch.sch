@@ -250,3 +250,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2200 0 0 {name=CXPL model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 520 2170 0 0 {name=l218 sig_type=std_logic lab=XP1}
 C {devices/lab_pin.sym} 520 2230 0 0 {name=l219 sig_type=std_logic lab=VSS}
 T {cxp split against vss as xp1 rests near 0.68 vhv, so a vhv ramp leaves no charge on xp1 to leak through the off stack into out} 550 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2200 0 0 {name=CXP2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2170 0 0 {name=l220 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1040 2230 0 0 {name=l221 sig_type=std_logic lab=XP2}
+T {xp2 divided between vhv and its junctions near 0.3 vhv, so a vhv ramp leaves it near g3 rather than under it} 1070 2240 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VMID}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VHALF}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VHVL}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=11 nf=4 mult=1 ad=3.3 as=4.95 pd=13.4 ps=20.1 nrd=0.05455 nrs=0.05455 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR8 L=1 W=8.5 nf=4 mult=1 ad=2.55 as=3.825 pd=10.9 ps=16.35 nrd=0.07059 nrs=0.07059 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VHV}
@@ -19,7 +19,7 @@ T {about 80 uA at tt, so the shifter current into vhvl moves the taps by little}
 C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNR8 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l6 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=11 nf=4 mult=1 ad=3.3 as=4.95 pd=13.4 ps=20.1 nrd=0.05455 nrs=0.05455 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MR7 L=1 W=8.5 nf=4 mult=1 ad=2.55 as=3.825 pd=10.9 ps=16.35 nrd=0.07059 nrs=0.07059 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=R7}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 540 0 0 0 {name=l10 sig_type=std_logic lab=R7}
 C {sky130_fd_pr/diode.sym} 780 0 0 0 {name=DNR7 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=R7}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=11 nf=4 mult=1 ad=3.3 as=4.95 pd=13.4 ps=20.1 nrd=0.05455 nrs=0.05455 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MR6 L=1 W=8.5 nf=4 mult=1 ad=2.55 as=3.825 pd=10.9 ps=16.35 nrd=0.07059 nrs=0.07059 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l13 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=R6}
@@ -76,20 +76,20 @@ C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 sig_type=std_logic lab=R1}
 C {sky130_fd_pr/diode.sym} 1820 220 0 0 {name=DNR1 model=model__parasitic__diode_ps2dn area=29.2 perim=27 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l48 sig_type=std_logic lab=R1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CB8 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CB8 model=cap_mim_m3_1 W=69 L=69 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l49 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l50 sig_type=std_logic lab=R7}
 T {bridges of about 10 pF, sized inversely to each element drop so that the division holds at power-up} 30 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=CB7 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 440 0 0 {name=CB7 model=cap_mim_m3_1 W=69 L=69 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 410 0 0 {name=l51 sig_type=std_logic lab=R7}
 C {devices/lab_pin.sym} 260 470 0 0 {name=l52 sig_type=std_logic lab=R6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=CB6 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=CB6 model=cap_mim_m3_1 W=69 L=69 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 410 0 0 {name=l53 sig_type=std_logic lab=R6}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l54 sig_type=std_logic lab=VHVL}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=CB5 model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 410 0 0 {name=l55 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 780 470 0 0 {name=l56 sig_type=std_logic lab=VHALF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CB4 model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CB4 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 410 0 0 {name=l57 sig_type=std_logic lab=VHALF}
 C {devices/lab_pin.sym} 1040 470 0 0 {name=l58 sig_type=std_logic lab=VMID}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=CB3 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
@@ -101,16 +101,16 @@ C {devices/lab_pin.sym} 1560 470 0 0 {name=l62 sig_type=std_logic lab=R1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 440 0 0 {name=CB1 model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 410 0 0 {name=l63 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1820 470 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CMH model=cap_mim_m3_1 W=61 L=61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CMH model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l300 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l301 sig_type=std_logic lab=VMID}
 T {split decoupling, each tap divided between vhv and vss in its own ladder ratio so that it follows the ladder while vhv ramps} 30 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 660 0 0 {name=CML model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l302 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 260 690 0 0 {name=l303 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 660 0 0 {name=CDH model=cap_mim_m3_1 W=81 L=81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 660 0 0 {name=CDH model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l304 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 520 690 0 0 {name=l305 sig_type=std_logic lab=VHVL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 660 0 0 {name=CDL model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 660 0 0 {name=CDL model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 630 0 0 {name=l306 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 780 690 0 0 {name=l307 sig_type=std_logic lab=VSS}

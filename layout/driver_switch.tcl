@@ -347,7 +347,7 @@ foreach {group pwell dnwell bias inner} $wells {
 }
 
 # capacitors below the channel, and above the short devices of the upper row
-foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 22 240 0.34} {
+foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 22 240 0.34 CXP2 12 269 0.5} {
     mim $name $w $w $x -6 $top
 }
 foreach {name w x top} {CBH 28 60 0.46 CXP 22 92.5 0.09 CXPL 15 127 0.5 CLT 12 147 0.18} {
@@ -360,11 +360,11 @@ mim CGC 10 10 115 41
 # routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop;
 # the cut-pair gate GCN gets empty tracks beside it, since every femtofarad on it slows its recovery
 set nets {
-    VHV   {MP1.a CXP.top MHP1.b MHP2.b CBH.top}
+    VHV   {MP1.a CXP.top MHP1.b MHP2.b CBH.top CXP2.top}
     H1    {MP1.g}
     XP1   {MP1.b MP2.a CXP.bot MHP1.a CXPL.top}
     VHVL  {MP2.g MHP1.g}
-    XP2   {MP2.b MP3.a MHP2.a}
+    XP2   {MP2.b MP3.a MHP2.a CXP2.bot}
     OUT   {MP3.b MCP.b MN3.b MCN.a CLT.top CTOP.top}
     G3    {MP3.g MCP.g MN3.g MHQ.b MHP2.g MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
            CTOP.bot CBOT.top CGC.top CBH.bot}

@@ -107,4 +107,4 @@ Layout
 
 **Ladder wells joined to their elements.** In the first drawing the source bars of the ladder devices ran past the ring into the neighbouring dummy, which joined W1 to G3 and W2 to VHALF. The extraction showed it at once, and a bar now ends at its own ring.
 
-**Wiring on GCN raised the cut-pair stress.** With CGC at the far end of the capacitor row, the GCN track ran about 245 um and GCN carried about 70 fF, and MCN reached 6.48 V of Vgs at the first edge after receive (burst bench at tt and vhv 12.6 V, extracted stack), against 4.97 V on the schematic. CGC was moved beside the cut pair, then MGC, and the GCN track got an empty track on each side. The GCN hold through GQ added since puts MNQ's isolated p-well on GCN through its deep n-well, about 50 fF of junction, and GCN now carries about 117 fF. The extracted stack gives 5.40 V (MCN) at tt and vhv 12.6 V against 5.24 V (MP2) on the schematic, so the stress row stays pending.
+**Wiring on GCN raised the cut-pair stress.** With CGC at the far end of the capacitor row, the GCN track ran about 245 um and GCN carried about 70 fF, and MCN reached 6.48 V of Vgs at the first edge after receive (burst bench at tt and vhv 12.6 V, extracted stack), against 4.97 V on the schematic. CGC was moved beside the cut pair, then MGC, and the GCN track got an empty track on each side. The GCN hold through GQ added since puts MNQ's isolated p-well on GCN through its deep n-well, about 50 fF of junction, and GCN now carries about 117 fF. The extracted stack gives 5.47 V (MCN) at tt and vhv 12.6 V against 5.18 V (MP2) on the schematic, so the stress row stays pending.

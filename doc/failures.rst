@@ -36,17 +36,17 @@ Pulser
 
 **Supply order.** A 200 ns vhv ramp gave MP2 7.6 V in the supply-order bench, and a 2 us ramp still gives 5.68 V. During the ramp the taps follow the capacitive division of the rails' MOS decoupling (VMID to VSS, VHVL to VHV) rather than the resistive one, so VHVL leads while VQ and G3 lag, and MP2 holds VHVL less G3. Not fixed yet: the decoupling of each tap is to be split between VHV and VSS in the ratio of the ladder.
 
-**Inner PMOS nodes float off the burst.** With H1 at VHV for hours, nothing but MP1's GIDL resupplied XP1 against the n-well leakage of MP2 and MP3, and the hold bench's operating point put 6.75 V across MP1 at ss_hot. MHP1 and MHP2, small nfet_g5v0d16v0 followers from VHV with gates on VHVL and G3, now hold XP1 and XP2, and ss_hot gives 4.72 V. At -40 C only femtoamperes flow, so the followers hold XP1 about 0.55 V under VHVL and MP1 sees 5.19 V (ss_cold) and 5.08 V (ff_cold). A gate 0.3 V over VHVL from a poly resistor in the ladder gave only 5.12 V at ss_cold, because the ladder current and so the step are smallest there, and it was removed. The row stays pending.
+**Inner PMOS nodes float off the burst.** With H1 at VHV for hours, nothing but MP1's GIDL resupplied XP1 against the n-well leakage of MP2 and MP3, and the hold bench's operating point put 6.75 V across MP1 at ss_hot. MHP1 and MHP2, small nfet_g5v0d16v0 followers from VHV with gates on VHVL and G3, now hold XP1 and XP2, and ss_hot gives 4.72 V. At -40 C only femtoamperes flow, so the followers hold XP1 about 0.55 V under VHVL and MP1 sees 5.26 V (ss_cold) and 5.17 V (ff_cold). A gate 0.3 V over VHVL from a poly resistor in the ladder gave only 5.12 V at ss_cold, because the ladder current and so the step are smallest there, and it was removed. The row stays pending.
 
 **GCN pulled from VQ in receive.** The G3-to-GCN element carried current from VQ into GCN whenever MGC held GCN at VSS. The element is replaced by MNQ (gate G1) in series with MPQ (gate RXH), which bring GCN to VQ in transmit before the first edge after receive and open in receive. MCN dropped out of the worst devices of the second burst, and VQ absorbs 1.2 uA in receive at tt instead of giving current.
 
 **Taps drift under the high-side shifter.** The ladder carried 37 uA at tt, not the 200 uA written beside it, and the high-side shifter returned about 15 uA into VHVL while H1 was low, which lifted every tap by about 0.3 V during a burst. The ladder now carries about 80 uA and VHVL sits at 0.65 VHV. The drift is 0.15 V. First attempt at the stress row: 5.04 V at tt and 12.6 V. MR3 was made an nfet diode for a smaller step from VQ to VMID, but its flicker noise on VQ reached OUT through MHQ and G3 (915 against 851 fA/rtHz at tt), and it is a wide, long pfet again.
 
-**Tap balance moves the stress around.** Raising VQ or lowering VMID against VHVL (second attempt) moved the largest stress between MP2 at the start of a rising edge, MN2 at the start of a falling edge and the low-side shifter on VMID, and all three stay between 4.9 and 5.05 V at tt and 12.6 V. Larger CXP and CXN (third attempt) gained 35 mV, and the larger CXN added 0.8 pF to the preamplifier's input in receive, so it was undone. MP2 holds the onset of its own conduction (VHVL plus its threshold) less the rest level of XP2, and XP2 rests at G3 plus whatever leakage leaves it. XP2 higher means MP3 conducting into OUT, which the receive offset does not allow. With CXPL (below) XP2 rests near G3 before the first burst after power-up, and MP2 reaches 5.42 V at tt and 5.65 V at ss_cold, and 6.22 V over 30 mismatch samples at ss_cold. The stress rows stay pending.
+**Tap balance moves the stress around.** Raising VQ or lowering VMID against VHVL (second attempt) moved the largest stress between MP2 at the start of a rising edge, MN2 at the start of a falling edge and the low-side shifter on VMID, and all three stay between 4.9 and 5.05 V at tt and 12.6 V. Larger CXP and CXN (third attempt) gained 35 mV, and the larger CXN added 0.8 pF to the preamplifier's input in receive, so it was undone. MP2 holds the point where it starts to conduct (VHVL plus its threshold) less the rest level of XP2, and XP2 rests wherever the last edge or a VHV ramp left it, since only leakage moves it. With CXPL (below) and no partner on XP2, XP2 rested near G3 before the first burst after power-up, and MP2 reached 5.65 V at ss_cold (6.22 V over 30 mismatch samples). CXP2 from XP2 to VHV, in XP2's ratio, and VHVL lowered to about 0.64 VHV (fourth attempt) give 5.18 V at tt, 5.24 V at ss_hot, 5.11 V at ss_cold and 5.14 V at ff_cold, all at 12.6 V, and 5.27 V over 30 mismatch samples at ss_hot. A higher XP2 rest level would need MP3 to conduct into OUT, which the receive offset does not allow. The stress rows stay pending.
 
 **Charge from the VHV ramp leaks into OUT.** CXP alone (XP1 to VHV) left XP1 high after the power bench's VHV ramp, and XP1 then fed 10 nA through MP2 and MP3 into OUT for tens of microseconds, which raised the receive offset to 1.6 mV. CXPL from XP1 to VSS, in the ratio of XP1's rest level, brought it to 0.3 mV.
 
-**Taps lag a supply ramp.** The supply bench's MP2 saw 5.85 V because VHVL was decoupled to VHV and VMID to VSS, and G3 followed OUT and VSS through the bridge. Each tap is now decoupled to both rails in its ladder ratio, the bridges are sized to each element's drop, and part of CBOT (CBH) returns to VHV. Supply stress is 4.94 V at worst.
+**Taps lag a supply ramp.** The supply bench's MP2 saw 5.85 V because VHVL was decoupled to VHV and VMID to VSS, and G3 followed OUT and VSS through the bridge. Each tap is now decoupled to both rails in its ladder ratio, the bridges are sized to each element's drop, and part of CBOT (CBH) returns to VHV. Supply stress is 4.87 V at worst.
 
 **Slow sensed H1.** A narrow diode under the H1 sense sat at 1.44 V and released slowly, so the falling-edge gap reached 5 ns at ss_hot. A wider diode fixed that. The rising-edge gap (8.2 ns at ss_hot) came from the high-side shifter's input device at L 8 um and from the weak G1 sense pull-up. With L 4 um and a stronger pull-up the gap is 1.86 to 4.84 ns over the corners.
 

@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim channel test test-measure signoff results crossings clean
+.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings clean
 
 all: channel
 
@@ -19,12 +19,26 @@ netlist: $(NETLISTS)
 
 cosim: build/cosim/sequencer.vvp
 
+layout: build/layout/driver_switch.gds
+
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $<
 	@test -s $@
+
+build/layout/driver_switch.gds: layout/driver_switch.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout.log 2>&1 \
+		|| (tail -20 build/layout.log; exit 1)
+	@test -s $@
+
+# the committed picture of the layout, made with netpbm's pnmtopng
+layout-plot: build/layout/driver_switch.gds
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/plot.tcl < /dev/null > build/plot.log 2>&1 \
+		|| (tail -20 build/plot.log; exit 1)
 
 build/cosim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/cosim
@@ -35,13 +49,19 @@ channel: netlist cosim
 	signoff sim signoff/channel.toml channel --corner tt
 	tclsh benches/plot_channel.tcl $(CHANNEL_RUN)/channel.raw build/channel.png
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# breakpoint sources of the burst and conflict benches, committed beside their decks
+pace:
+	tclsh scripts/pace.tcl benches/burst.sp benches/burst_pace.spice
+	tclsh scripts/pace.tcl benches/conflict.sp benches/conflict_pace.spice
+	tclsh scripts/pace.tcl benches/dropout.sp benches/dropout_pace.spice
 
 # the README's results table, from the last whole run
 results:

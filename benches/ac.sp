@@ -37,6 +37,7 @@ Btemperature temperature 0 V = temper
 Rtemperature temperature 0 1k
 
 .csparam vdd_value = {vdd}
+.csparam xhigh_sheet = {sw_sky130_fd_pr__res_xhigh_po_rs}
 
 .control
 set num_threads=1
@@ -58,7 +59,8 @@ let op_error_mv = 1e3 * abs(v(vout) - $vout_settled_value)
 print op_error_mv
 
 * high range
-let scale = 1 - 2.47e-3 * (v(temperature) - 25) + 2.7e-6 * (v(temperature) - 25)^2
+let tc1 = -1.47e-3 - 5e-7 * xhigh_sheet
+let scale = 1 + tc1 * (v(temperature) - 25) + 2.7e-6 * (v(temperature) - 25)^2
 set scale_value = $&scale
 ac dec 40 100 200meg
 let zt = db(v(vout))
@@ -73,7 +75,8 @@ set rf_model_value = $&rf_model
 print zt_high_dbohm bw_high_mhz
 
 * rf at its true value
-* two trial lengths give the resistance per micron, then rf is scaled by the kit's coefficient
+* ngspice drops the coefficient of the res_xhigh_po body alone, and the body grows with its effective
+* length (0.0592 um under the drawn one), so two trial lengths give the drawn length and the true one
 alterparam preamp rf_length = 10
 reset
 op
@@ -85,7 +88,8 @@ reset
 op
 ac lin 1 100 100
 let per_micron = (mag(v(vout)) - $rf_short_value) / 10
-let length_true = 10 + ($scale_value * $rf_model_value - $rf_short_value) / per_micron
+let length_model = 10 + ($rf_model_value - $rf_short_value) / per_micron
+let length_true = length_model + ($scale_value - 1) * (length_model - 0.0592)
 set length_true_value = $&length_true
 alterparam preamp rf_length = $length_true_value
 reset
@@ -103,17 +107,20 @@ let rf_true_kohm = rf_true / 1e3
 let rf_model_kohm = $rf_model_value / 1e3
 print zt_true_dbohm bw_true_mhz rf_model_kohm rf_true_kohm
 
-* low range, from a transient of its own
+* low range, from a transient of its own, with its operating point checked as well
 * an operating point reached from the high range can land on a false state of the range resistor
 shell sh -c "sed -e /^.control/,/^.endc/d -e s/range_level=0/range_level=vdd/ run.sp | grep -v -x -e .end > receive_low.sp"
 source receive_low.sp
 tran 2n 8u 0 10n uic
 meas tran vout_low_settled find v(vout) at=8u
 meas tran foot_low_settled find v(xdut.foot) at=8u
+set vout_low_value = $&vout_low_settled
 wrnodev receive_low.ic
 shell sh -c "sed -e s/^.ic/.nodeset/ receive_low.ic | cat receive_low.sp - > receive_low_op.sp"
 source receive_low_op.sp
 op
+let op_error_mv = 1e3 * abs(v(vout) - $vout_low_value)
+print op_error_mv
 ac dec 40 100 200meg
 let zt = db(v(vout))
 meas ac zt_low_dbohm find zt at=2.6meg

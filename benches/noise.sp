@@ -33,16 +33,19 @@ Iecho 0 out dc 0 ac 1
 
 * noise of rf and of the receive switch channel, added from the operating point
 * the kit's res_xhigh_po body is a behavioural source with no noise, so only its heads show up as rf_kit_fa
+* its source sits across the body alone, and reaches the input through the series part of rf
 * a fully on nfet_g5v0d10v5 gives negative channel noise, which is taken out of the total
 * each source passes 1 mS times the open-circuit noise of its resistor, so a resistor of 1 / (1 uS * R) gives 4kT/R
 Rrf_noise rf_noise 0 1meg
-Grf_noise xdut.foot vout rf_noise 0 1m
+Grf_noise xdut.foot xdut.xpre.rfm rf_noise 0 1m
 Rswitch_noise switch_noise 0 1meg
 Gswitch_noise out xdut.foot switch_noise 0 1m
 
 * temperature for the kit's resistor coefficient
 Btemperature temperature 0 V = temper
 Rtemperature temperature 0 1k
+
+.csparam xhigh_sheet = {sw_sky130_fd_pr__res_xhigh_po_rs}
 
 .options sparse
 
@@ -66,7 +69,8 @@ let op_error_mv = 1e3 * abs(v(vout) - $vout_settled_value)
 print op_error_mv
 
 * values set by the operating point
-let scale = 1 - 2.47e-3 * (v(temperature) - 25) + 2.7e-6 * (v(temperature) - 25)^2
+let tc1 = -1.47e-3 - 5e-7 * xhigh_sheet
+let scale = 1 + tc1 * (v(temperature) - 25) + 2.7e-6 * (v(temperature) - 25)^2
 set scale_value = $&scale
 let kelvin = v(temperature) + 273.15
 set kelvin_value = $&kelvin
@@ -76,24 +80,8 @@ ac lin 1 100 100
 let rf_model = mag(v(vout))
 set rf_model_value = $&rf_model
 
-* high range, rf as ngspice has it
-alter rrf_noise = 1e6 / $rf_model_value
-alter rswitch_noise = 1e6 / $channel_value
-noise v(vout) iecho lin 1 2.6meg 2.6meg 1
-let kit_switch = onoise.m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn2.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn4.msky130_fd_pr__nfet_g5v0d10v5.id
-let gain_squared = onoise_spectrum / inoise_spectrum
-let noise_fa = 1e15 * sqrt((onoise_spectrum - kit_switch) / gain_squared)
-let rf_fa = 1e15 * sqrt(onoise_rrf_noise / gain_squared)
-let rf_kit_fa = 1e15 * sqrt((onoise_r.xdut.xpre.xrf.x0.rend1 + onoise_r.xdut.xpre.xrf.x0.rend2) / gain_squared)
-let rf_expected_fa = 1e15 * sqrt(4 * 1.380649e-23 * $kelvin_value / $rf_model_value)
-let switch_fa = 1e15 * sqrt(onoise_rswitch_noise / gain_squared)
-let switch_kit_fa = 1e15 * kit_switch / abs(kit_switch) * sqrt(abs(kit_switch) / gain_squared)
-let amplifier_fa = 1e15 * sqrt((onoise.m.xdut.xpre.xmn.msky130_fd_pr__nfet_01v8_lvt + onoise.m.xdut.xpre.xmsource.msky130_fd_pr__pfet_01v8_lvt + onoise.m.xdut.xpre.xmp.msky130_fd_pr__pfet_01v8_lvt) / gain_squared)
-let switch_ohm = $channel_value
-let rf_kohm = $rf_model_value / 1e3
-print noise_fa rf_fa rf_expected_fa rf_kit_fa switch_fa switch_kit_fa switch_ohm amplifier_fa rf_kohm
-
-* rf at its true value, from two trial lengths as in the ac bench
+* the silent res_xhigh_po body of rf, from two trial lengths as in the ac bench
+* its effective length is 0.0592 um under the drawn one
 alterparam preamp rf_length = 10
 reset
 op
@@ -105,15 +93,44 @@ reset
 op
 ac lin 1 100 100
 let per_micron = (mag(v(vout)) - $rf_short_value) / 10
-let length_true = 10 + ($scale_value * $rf_model_value - $rf_short_value) / per_micron
+let length_model = 10 + ($rf_model_value - $rf_short_value) / per_micron
+let body_model = per_micron * (length_model - 0.0592)
+let length_true = length_model + ($scale_value - 1) * (length_model - 0.0592)
+set length_model_value = $&length_model
+set body_model_value = $&body_model
 set length_true_value = $&length_true
+
+* high range, rf as ngspice has it
+alterparam preamp rf_length = $length_model_value
+reset
+op
+alter rrf_noise = 1e6 / $body_model_value
+alter rswitch_noise = 1e6 / $channel_value
+noise v(vout) iecho lin 1 2.6meg 2.6meg 1
+let kit_switch = onoise.m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn2.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn4.msky130_fd_pr__nfet_g5v0d10v5.id
+let gain_squared = onoise_spectrum / inoise_spectrum
+let noise_fa = 1e15 * sqrt((onoise_spectrum - kit_switch) / gain_squared)
+let rf_fa = 1e15 * sqrt(onoise_rrf_noise / gain_squared)
+let rf_expected_fa = 1e15 * sqrt(4 * 1.380649e-23 * $kelvin_value / $body_model_value) * $body_model_value / $rf_model_value
+let rf_kit_fa = 1e15 * sqrt((onoise_r.xdut.xpre.xrf.x0.rend1 + onoise_r.xdut.xpre.xrf.x0.rend2) / gain_squared)
+let rf_series_fa = 1e15 * sqrt((onoise_r.xdut.xpre.xrfh.x0.rbody + onoise_r.xdut.xpre.xrfh.x0.rhead) / gain_squared)
+let switch_fa = 1e15 * sqrt(onoise_rswitch_noise / gain_squared)
+let switch_kit_fa = 1e15 * kit_switch / abs(kit_switch) * sqrt(abs(kit_switch) / gain_squared)
+let amplifier_fa = 1e15 * sqrt((onoise.m.xdut.xpre.xmn.msky130_fd_pr__nfet_01v8_lvt + onoise.m.xdut.xpre.xmsource.msky130_fd_pr__pfet_01v8_lvt + onoise.m.xdut.xpre.xmp.msky130_fd_pr__pfet_01v8_lvt) / gain_squared)
+let switch_ohm = $channel_value
+let rf_kohm = $rf_model_value / 1e3
+let rf_body_kohm = $body_model_value / 1e3
+print noise_fa rf_fa rf_expected_fa rf_kit_fa rf_series_fa switch_fa switch_kit_fa switch_ohm amplifier_fa rf_kohm rf_body_kohm
+print all > noise_contributions.txt
+
+* rf at its true value
 alterparam preamp rf_length = $length_true_value
 reset
 op
 ac lin 1 100 100
 let rf_true = mag(v(vout))
 set rf_true_value = $&rf_true
-alter rrf_noise = 1e6 / $rf_true_value
+alter rrf_noise = 1e6 / ($scale_value * $body_model_value)
 alter rswitch_noise = 1e6 / $channel_value
 noise v(vout) iecho lin 1 2.6meg 2.6meg 1
 let kit_switch = onoise.m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn2.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn4.msky130_fd_pr__nfet_g5v0d10v5.id

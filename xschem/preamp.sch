@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=RANGE_LOW}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=IBP}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=VSS}
-C {devices/code_shown.sym} -400 -420 0 0 {name=RF_LENGTH only_toplevel=false value=".param rf_length=16.1"}
+C {devices/code_shown.sym} -400 -420 0 0 {name=RF_LENGTH only_toplevel=false value=".param rf_length=34"}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBP}
@@ -62,12 +62,12 @@ T {near weak inversion, about 9 mS at tt} 770 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=MCASCODE L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l33 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 1100 250 0 0 {name=l34 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1100 250 0 0 {name=l34 sig_type=std_logic lab=VCND}
 C {devices/lab_pin.sym} 1100 220 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {10 uA for the cascode gate} 1130 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 220 0 0 {name=MCASCODEDIODE L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1460 190 0 0 {name=l36 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 1420 220 0 0 {name=l37 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1460 190 0 0 {name=l36 sig_type=std_logic lab=VCND}
+C {devices/lab_pin.sym} 1420 220 0 0 {name=l37 sig_type=std_logic lab=VCND}
 C {devices/lab_pin.sym} 1460 250 0 0 {name=l38 sig_type=std_logic lab=CASCODE_SOURCE}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {mnc at 1/40 of its width, so the same current density} 1490 260 0 0 0.2 0.2 {}
@@ -82,11 +82,11 @@ C {devices/lab_pin.sym} 340 440 0 0 {name=l44 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 380 470 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {about 10 pF, lvt so it stays inverted at ss_cold} 410 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 440 0 0 {name=RF L='rf_length' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 440 0 0 {name=RF L='rf_length' model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 410 0 0 {name=l47 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 720 470 0 0 {name=l48 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 720 470 0 0 {name=l48 sig_type=std_logic lab=RFM}
 C {devices/lab_pin.sym} 700 440 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {about 118 kohm, centred on the true value over corners} 770 480 0 0 0.2 0.2 {}
+T {about 50 kohm, the part of rf whose coefficient ngspice drops, wide and long to keep its false high-voltage state far off} 770 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 440 0 0 {name=CF W=9.5 L=9.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 410 0 0 {name=l50 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1080 470 0 0 {name=l51 sig_type=std_logic lab=VOUT}
@@ -120,3 +120,19 @@ C {devices/capa.sym} 1440 660 0 0 {name=CWIREOUT value=20f m=1 device="estimated
 C {devices/lab_pin.sym} 1440 630 0 0 {name=l67 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1440 690 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {estimated wire load to the output pin} 1490 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 880 0 0 {name=MZCAP L=20 W=2400 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l70 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 880 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {about 400 pF, so msource and its gate noise go to ground at 2.6 MHz and mp adds its gm} 50 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 880 0 0 {name=RVCN L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 850 0 0 {name=l73 sig_type=std_logic lab=VCND}
+C {devices/lab_pin.sym} 360 910 0 0 {name=l74 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 340 880 0 0 {name=l75 sig_type=std_logic lab=VSS}
+T {about 190 kohm, with mcascodecap a 2 us filter on the cascode gate} 410 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 880 0 0 {name=RFH L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 850 0 0 {name=l76 sig_type=std_logic lab=RFM}
+C {devices/lab_pin.sym} 720 910 0 0 {name=l77 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 700 880 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {about 74 kohm of positive coefficient in series with rf, so the sum drifts less over temperature} 770 920 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim channel test test-measure signoff results clean
+.PHONY: all netlist cosim channel test test-measure signoff results noise-table clean
 
 all: channel
 
@@ -41,6 +41,12 @@ signoff: netlist cosim
 # the README's results table, from the last whole run
 results:
 	tclsh scripts/results_table.tcl signoff/channel.toml signoff/channel.limits.toml build/signoff/channel
+
+# input-referred noise at 2.6 MHz, device by device, at one corner (make noise-table CORNER=ss_hot)
+CORNER ?= tt
+noise-table: netlist
+	signoff sim signoff/channel.toml noise --corner $(CORNER) --samples 0
+	tclsh scripts/noise_table.tcl build/signoff/channel.sim.noise/spec/noise/$(CORNER)/noise_contributions.txt
 
 test-measure:
 	tclsh tests/run.tcl

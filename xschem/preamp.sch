@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=RANGE_LOW}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=IBP}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=VSS}
-C {devices/code_shown.sym} -400 -420 0 0 {name=RF_LENGTH only_toplevel=false value=".param rf_length=34"}
+C {devices/code_shown.sym} -400 -420 0 0 {name=RF_LENGTH only_toplevel=false value=".param rf_length=33"}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBP}
@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
 T {45 times md, about 420 uA, saturated at ss_hot} 1130 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP L=0.35 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l16 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l18 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-T {wide for a low source voltage at ss_cold} 1490 40 0 0 0.2 0.2 {}
+T {wide for a low source voltage at ss_cold, and for its gm now that z is held} 1490 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MPC L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l20 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=VSS}
@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 340 220 0 0 {name=l25 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l26 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {cascode, longer than mn for an open-loop gain over 46 dB} 410 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=MN L=0.15 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=MN L=0.15 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l28 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l29 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 220 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {near weak inversion, about 9 mS at tt} 770 260 0 0 0.2 0.2 {}
+T {wide, so near weak inversion for the most gm at its current} 770 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=MCASCODE L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l33 sig_type=std_logic lab=GP}
@@ -86,11 +86,11 @@ C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 440 0 0 {name=RF L='rf_length' model=
 C {devices/lab_pin.sym} 720 410 0 0 {name=l47 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l48 sig_type=std_logic lab=RFM}
 C {devices/lab_pin.sym} 700 440 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {about 50 kohm, the part of rf whose coefficient ngspice drops, wide and long to keep its false high-voltage state far off} 770 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 440 0 0 {name=CF W=9.5 L=9.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 48 kohm, the part of rf whose coefficient ngspice drops, wide and long to keep its false high-voltage state far off} 770 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 440 0 0 {name=CF W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 410 0 0 {name=l50 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1080 470 0 0 {name=l51 sig_type=std_logic lab=VOUT}
-T {about 0.18 pF, sets the high range bandwidth} 1130 480 0 0 0.2 0.2 {}
+T {about 0.1 pF, sets the high range bandwidth} 1130 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=MRESET L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 410 0 0 {name=l52 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1420 440 0 0 {name=l53 sig_type=std_logic lab=RST}
@@ -126,11 +126,11 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=l70 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 20 910 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {about 400 pF, so msource and its gate noise go to ground at 2.6 MHz and mp adds its gm} 50 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 880 0 0 {name=RVCN L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 880 0 0 {name=RVCN L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 850 0 0 {name=l73 sig_type=std_logic lab=VCND}
 C {devices/lab_pin.sym} 360 910 0 0 {name=l74 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 340 880 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {about 190 kohm, with mcascodecap a 2 us filter on the cascode gate} 410 920 0 0 0.2 0.2 {}
+T {about 57 kohm, with mcascodecap a 0.6 us filter on the cascode gate, short enough to settle before the offset is read} 410 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 880 0 0 {name=RFH L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 850 0 0 {name=l76 sig_type=std_logic lab=RFM}
 C {devices/lab_pin.sym} 720 910 0 0 {name=l77 sig_type=std_logic lab=VOUT}

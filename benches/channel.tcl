@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts settling.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
     error "channel: SIGNOFF_DIR is not set"
@@ -44,6 +45,13 @@ set quiescent [measure::average $time $vout $quiet_start $end]
 # recovery 2 us into receive
 set recovery [expr {1000 * abs([measure::at $time $vout [expr {$rx_rise + 2e-6}]] - $quiescent)}]
 
+# blind time, from the switch to receive until vout stays within 50 mV, up to the echo's start
+set echo_start [lindex [measure::crossings $time $echo 0.01 rise $rx_rise $end] 0]
+if {$echo_start eq ""} {
+    error "channel: no echo after the switch to receive"
+}
+set blind [expr {[measure::settling $time $vout $quiescent 0.05 $rx_rise $echo_start] - $rx_rise}]
+
 # echo cycles at full amplitude, less the first two while the transducer settles
 set starts [measure::crossings $time $echo 0 rise $rx_rise $end]
 set peak [measure::maximum $time $echo $rx_rise $end]
@@ -66,3 +74,4 @@ set response [measure::amplitude $time $vout $frequency $window_start $window_st
 measure::figure pulses $pulses
 measure::figure echo_dbohm [expr {20 * log10($response / $current)}]
 measure::figure recovery_mv $recovery
+measure::figure blind_us [expr {1e6 * $blind}]

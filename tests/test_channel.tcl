@@ -56,6 +56,7 @@ set good [run_post channel $scratch/good]
 figure_near pulses_short_third $good pulses 3 0
 figure_near echo_known $good echo_dbohm 100.0 0.05
 figure_near recovery_known $good recovery_mv 20.0 0.2
+figure_near blind_known $good blind_us [expr {2 * log(4) / log(10)}] 0.01
 make_run $scratch/last {12 12 11.5 11.3}
 figure_near pulses_short_last [run_post channel $scratch/last] pulses 3 0
 make_run $scratch/full {12 11.45 12 12}

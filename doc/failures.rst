@@ -67,6 +67,20 @@ Receive
 
 **Start-up bench hang.** At ss_cold with VHV ahead of VDD the start-up bench hung. Both supplies now ramp, and the transient uses ``uic``.
 
+**Current-source noise at ss_hot.** The noise at ss_hot was 940 fA/rtHz (968 with RF at its true value). MSOURCE's channel noise and the noise on its gate (RFILTER, MD and the bias cell) all reached the output through MP, since nothing held Z at 2.6 MHz, and the cascode gate carried MCASCODE's and RCASCODE's noise. Z now has about 400 pF of MOS capacitance to VSS (MZCAP), which returns that noise to ground and lets MP add its gm, and RVCN filters the cascode gate. With the wider input pair the noise at ss_hot is 817 fA/rtHz (827 with RF true) and 696 at tt.
+
+**RF noise source across the whole feedback path.** With RF split into its res_xhigh_po body and a series res_high_po, the noise bench's 4kT/R source for the silent body still sat from FOOT to VOUT, and RF's share read 725 fA/rtHz at ss_hot. A Norton source across both resistors overstates the body's noise by the ratio of the whole to the body. The source now sits across the body alone (FOOT to RFM), and rf_expected_fa carries the same ratio.
+
+**Decoupled Z slowed the loop.** With Z held, the high-range bandwidth at tt fell from 6.9 to 4.9 MHz and the transimpedance at 2.6 MHz from 101.1 to 99.5 dBohm, with 85 degrees of phase margin. CF was reduced from about 0.18 to 0.1 pF, which gives 6.5 MHz and 70 degrees at tt.
+
+**Offset read while the cascode gate settled.** A 2 us filter on the cascode gate (RVCN of 190 kohm) left Vm drifting at 12 us, and the current that this drift drew through RF read as 1.36 mV of offset at tt. RVCN is now about 57 kohm (0.6 us), and the offset is 0.91 mV.
+
+**Short res_xhigh_po body in a false state.** A 6.9 um res_xhigh_po_0p35 body in series with the res_high_po settled in the low range's operating point at ss_cold with 216 V across it. The body is now res_xhigh_po_1p41 at 33 um, about as far from its false state as the earlier 16 um body. The same state still appears, see below.
+
+**Operating points never converge by Newton.** Every operating point of the ac, noise and stability benches fails its first Newton iteration with NaN and is found by gmin stepping, which ignores the nodesets from the settled transient. The NaN comes from level_shifter_high and driver_switch, whose g5v0d16v0 devices have ``ad=0`` and ``pd=0`` on the PDK's drain diodes. With RF split, gmin stepping lands on a false state of RF in the low range at ss_cold (zt_low of -9 dBohm, and no loop gain in the stability bench) and in the true-RF run of the noise bench at ff_cold. With a small non-zero ``ad`` and ``pd`` (1e-3) on those devices, every operating point converges from the nodesets (ss_cold zt_low 89.0 dBohm, ff_cold noise_true 604 fA/rtHz). The ac bench now checks the low-range operating point against its transient as well (op_error_mv). Not fixed in the receive cells: the 16 V devices belong to the pulser.
+
+**RF's coefficient at the corners.** RF was res_xhigh_po alone, whose coefficient ngspice drops, and its true value ran from 82 kohm at ss_hot to 159 kohm at ss_cold, so transimpedance_true reached 102.7 dBohm. RF is now about 48 kohm of res_xhigh_po in series with about 74 kohm of res_high_po, whose positive coefficient ngspice keeps. The true value runs from 98 to 145 kohm, and transimpedance_true from 97.9 to 102.2 dBohm. The ac and noise benches scale the res_xhigh_po body alone by its coefficient, taken from the corner's sheet resistance.
+
 Integration
 -----------
 

@@ -21,7 +21,8 @@ Xrx rx_drive rx vdd 0 logic_buffer
 Vrx_reset rx_reset_source 0 dc 0 pwl(0 0 1.54u 0 1.5403u {vdd} 1.732u {vdd} 1.7323u 0)
 Rrx_reset rx_reset_source rx_reset_drive 100
 Xrx_reset rx_reset_drive rx_reset vdd 0 logic_buffer
-Vrange range_source 0 0
+Vrange range_source 0 {range_level}
+.param range_level=0
 Rrange range_source range_drive 100
 Xrange range_drive range_low vdd 0 logic_buffer
 
@@ -32,7 +33,8 @@ Cload vout 0 3p
 
 .csparam vdd_value = {vdd}
 
-* stability.tcl reruns this deck with a probe between the amplifier output and the feedback network
+* stability.tcl reruns this deck with a probe between the amplifier output and the feedback network,
+* once for each range from that range's own settled transient
 .control
 set num_threads=1
 
@@ -50,6 +52,14 @@ source receive_op.sp
 op
 let op_error_mv = 1e3 * abs(v(vout) - $vout_settled_value)
 print op_error_mv
+
+* low range, from a transient of its own
+shell sh -c "sed -e /^.control/,/^.endc/d -e s/range_level=0/range_level=vdd/ run.sp | grep -v -x -e .end > receive_low.sp"
+source receive_low.sp
+tran 2n 8u 0 10n uic
+meas tran vout_low_settled find v(vout) at=8u
+wrnodev receive_low.ic
+shell sh -c "sed -e s/^.ic/.nodeset/ receive_low.ic > receive_low_nodeset.spice"
 .endc
 
 .end

@@ -45,7 +45,7 @@ set control {
 .control
 set num_threads=1
 op
-foreach range 0 1
+foreach range @RANGE@
   let level = $range * vdd_value
   alter vrange dc = $&level
   alter v.xdut.xpre.vloop acmag = 1
@@ -91,33 +91,43 @@ foreach line [split [slurp [file join $dir run.sp]] \n] {
         set skip 0
     }
 }
-if {![file exists [file join $dir receive_nodeset.spice]]} {
-    fail "no operating point from the deck's transient"
-}
-lappend deck ".include receive_nodeset.spice"
-set channel [open [file join $dir loop.sp] w]
-puts $channel [join $deck \n]
-puts $channel $control
-close $channel
-
+# each range from the nodesets of its own settled transient
+set log {}
 cd $dir
-if {[catch {exec ngspice -b loop.sp 2>@1} log]} {
-    if {![string match *margin* $log]} {
-        fail "ngspice failed on loop.sp"
+foreach {range nodesets level} {0 receive_nodeset.spice 0 1 receive_low_nodeset.spice vdd} {
+    if {![file exists $nodesets]} {
+        fail "no operating point from the deck's transient for range $range"
+    }
+    set lines {}
+    foreach line $deck {
+        regsub -nocase {^(\.param\s+range_level\s*=\s*)0\s*$} $line "\\1$level" line
+        lappend lines $line
+    }
+    lappend lines ".include $nodesets"
+    set channel [open loop_$range.sp w]
+    puts $channel [join $lines \n]
+    puts $channel [string map [list @RANGE@ $range] $control]
+    close $channel
+
+    if {[catch {exec ngspice -b loop_$range.sp 2>@1} output]} {
+        if {![string match *margin* $output]} {
+            fail "ngspice failed on loop_$range.sp"
+        }
+    }
+    append log $output \n
+    if {![regexp "loop $range margin (\\S+) unity (\\S+)" $output -> margin($range) unity($range)]} {
+        fail "no loop gain for range $range"
     }
 }
-set channel [open [file join $dir loop.log] w]
+set channel [open loop.log w]
 puts $channel $log
 close $channel
 
 # one margin for each range, or the run fails
 foreach {range name} {0 high 1 low} {
-    if {![regexp "loop $range margin (\\S+) unity (\\S+)" $log -> margin unity]} {
-        fail "no loop gain for range $range"
-    }
     if {[catch {
-        measure::figure pm_${name}_deg $margin
-        measure::figure unity_${name}_mhz $unity
+        measure::figure pm_${name}_deg $margin($range)
+        measure::figure unity_${name}_mhz $unity($range)
     } message]} {
         fail "range $range: $message"
     }

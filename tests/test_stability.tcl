@@ -66,9 +66,11 @@ Rrst RST VSS 1meg
 .ends preamp"
     close $channel
 
-    set channel [open [file join $folder receive_nodeset.spice] w]
-    puts $channel ".nodeset v(vout) = 0"
-    close $channel
+    foreach name {receive_nodeset.spice receive_low_nodeset.spice} {
+        set channel [open [file join $folder $name] w]
+        puts $channel ".nodeset v(vout) = 0"
+        close $channel
+    }
 }
 
 # ngspice stand-in that prints a canned log
@@ -111,7 +113,10 @@ write_run $scratch/one_drain low Y
 post_fails one_drain [run_post stability $scratch/one_drain] "*found 1 of the two*"
 write_run $scratch/no_nodeset low
 file delete $scratch/no_nodeset/receive_nodeset.spice
-post_fails nodeset_missing [run_post stability $scratch/no_nodeset] "*no operating point*"
+post_fails nodeset_missing [run_post stability $scratch/no_nodeset] "*no operating point*range 0*"
+write_run $scratch/no_low_nodeset low
+file delete $scratch/no_low_nodeset/receive_low_nodeset.spice
+post_fails low_nodeset_missing [run_post stability $scratch/no_low_nodeset] "*no operating point*range 1*"
 
 # a loop that never reaches unity gain leaves ngspice without a margin
 write_run $scratch/no_unity low

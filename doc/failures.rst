@@ -77,7 +77,7 @@ Receive
 
 **Short res_xhigh_po body in a false state.** A 6.9 um res_xhigh_po_0p35 body in series with the res_high_po settled in the low range's operating point at ss_cold with 216 V across it. The body is now res_xhigh_po_1p41 at 33 um, about as far from its false state as the earlier 16 um body. The same state still appears, see below.
 
-**Operating points never converge by Newton.** Every operating point of the ac, noise and stability benches fails its first Newton iteration with NaN and is found by gmin stepping, which ignores the nodesets from the settled transient. The NaN comes from level_shifter_high and driver_switch, whose g5v0d16v0 devices have ``ad=0`` and ``pd=0`` on the PDK's drain diodes. With RF split, gmin stepping lands on a false state of RF in the low range at ss_cold (zt_low of -9 dBohm, and no loop gain in the stability bench) and in the true-RF run of the noise bench at ff_cold. With a small non-zero ``ad`` and ``pd`` (1e-3) on those devices, every operating point converges from the nodesets (ss_cold zt_low 89.0 dBohm, ff_cold noise_true 604 fA/rtHz). The ac bench now checks the low-range operating point against its transient as well (op_error_mv). The fix belongs to the pulser's cells, where those devices take ``ad`` and ``pd`` of 1e-3.
+**Operating points never converge by Newton.** Every operating point of the ac, noise and stability benches fails its first Newton iteration with NaN and is found by gmin stepping, which ignores the nodesets from the settled transient. The NaN comes from level_shifter_high and driver_switch, whose g5v0d16v0 devices have ``ad=0`` and ``pd=0`` on the PDK's drain diodes. With RF split, gmin stepping lands on a false state of RF in the low range at ss_cold (zt_low of -9 dBohm, and no loop gain in the stability bench) and in the true-RF run of the noise bench at ff_cold. With a small non-zero ``ad`` and ``pd`` (1e-3) on those devices, every operating point converges from the nodesets (ss_cold zt_low 89.0 dBohm, ff_cold noise_true 604 fA/rtHz). The ac bench now checks the low-range operating point against its transient as well (op_error_mv), and the stability bench takes each range from the nodesets of its own settled transient. The fix belongs to the pulser's cells, where those devices take ``ad`` and ``pd`` of 1e-3.
 
 **RF's coefficient at the corners.** RF was res_xhigh_po alone, whose coefficient ngspice drops, and its true value ran from 82 kohm at ss_hot to 159 kohm at ss_cold, so transimpedance_true reached 102.7 dBohm. RF is now about 48 kohm of res_xhigh_po in series with about 74 kohm of res_high_po, whose positive coefficient ngspice keeps. The true value runs from 98 to 145 kohm, and transimpedance_true from 97.9 to 102.2 dBohm. The ac and noise benches scale the res_xhigh_po body alone by its coefficient, taken from the corner's sheet resistance.
 

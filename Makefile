@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings clean
+.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings noise-table clean
 
 all: channel
 
@@ -70,6 +70,12 @@ results:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlist cosim
 	tclsh scripts/crossings.tcl doc/crossings.rst
+
+# input-referred noise at 2.6 MHz, device by device, at one corner (make noise-table CORNER=ss_hot)
+CORNER ?= tt
+noise-table: netlist
+	signoff sim signoff/channel.toml noise --corner $(CORNER) --samples 0
+	tclsh scripts/noise_table.tcl build/signoff/channel.sim.noise/spec/noise/$(CORNER)/noise_contributions.txt
 
 test-measure:
 	tclsh tests/run.tcl

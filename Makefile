@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $<
 	@test -s $@
 
-build/layout/driver_switch.gds: layout/driver_switch.tcl
+build/layout/driver_switch.gds: layout/driver_switch.tcl build/xschem/driver_switch.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout.log 2>&1 \
 		|| (tail -20 build/layout.log; exit 1)

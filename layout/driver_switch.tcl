@@ -546,6 +546,70 @@ foreach line [split $text \n] {
     lappend lines $line
 }
 
+# fingers merged into the schematic's devices, so the benches reach each device by its schematic name
+proc mos_key {model gate bulk ends length} {
+    return [list $model $gate $bulk [lsort $ends] [format %.3f $length]]
+}
+
+proc joined {path} {
+    set file [open $path]
+    set text [regsub -all {\n\+} [read $file] { }]
+    close $file
+    return [split $text \n]
+}
+
+set schematic [dict create]
+set byname [dict create]
+foreach line [joined ../xschem/driver_switch.spice] {
+    if {![regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\S+) (.*)$} $line -> name drain gate source bulk model parameters]} { continue }
+    regexp {\mL=(\S+)} $parameters -> length
+    set key [mos_key $model $gate $bulk [list $drain $source] $length]
+    if {[dict exists $schematic $key]} { error "schematic devices [dict get $schematic $key name] and $name are alike" }
+    dict set schematic $key [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model length $length]
+    dict set byname $name [dict get $schematic $key]
+}
+
+set merged [dict create]
+set kept {}
+foreach line $lines {
+    if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\S+) (.*)$} $line -> drain gate source bulk model parameters]} {
+        lappend kept $line
+        continue
+    }
+    # shorted dummies stay as drawn
+    if {$drain eq $gate && $gate eq $source && $source eq $bulk} {
+        lappend kept $line
+        continue
+    }
+    foreach field {ad as pd ps w l} { regexp "\\m${field}=(\\S+)" $parameters -> value($field) }
+    set key [mos_key $model $gate $bulk [list $drain $source] $value(l)]
+    if {![dict exists $schematic $key]} { error "extracted device matches no schematic device: $line" }
+    set device [dict get $schematic $key]
+    if {$drain ne [dict get $device drain]} {
+        lassign [list $value(as) $value(ad) $value(ps) $value(pd)] value(ad) value(as) value(pd) value(ps)
+    }
+    set name [dict get $device name]
+    if {![dict exists $merged $name]} {
+        dict set merged $name [dict create ad 0 as 0 pd 0 ps 0 w 0 nf 0]
+        lappend kept "@$name"
+    }
+    foreach field {ad as pd ps w} { dict set merged $name $field [expr {[dict get $merged $name $field] + $value($field)}] }
+    dict set merged $name nf [expr {[dict get $merged $name nf] + 1}]
+}
+set lines {}
+foreach line $kept {
+    if {[string index $line 0] ne "@"} {
+        lappend lines $line
+        continue
+    }
+    set name [string range $line 1 end]
+    set device [dict get $byname $name]
+    set sums [dict get $merged $name]
+    lappend lines [format "%s %s %s %s %s %s ad=%.6g as=%.6g pd=%.6g ps=%.6g w=%.6g l=%s nf=%d" $name \
+        [dict get $device drain] [dict get $device gate] [dict get $device source] [dict get $device bulk] [dict get $device model] \
+        [dict get $sums ad] [dict get $sums as] [dict get $sums pd] [dict get $sums ps] [dict get $sums w] [dict get $device length] [dict get $sums nf]]
+}
+
 # p-well to deep n-well junctions, carried as capacitors at the charge-average of the PDK's pw2dn diode
 # from 0 V to the largest reverse bias, less the 0.12 fF/um2 that Magic already extracts on the area
 set cj 0.38945; set mj 0.33982; set pb 0.58758

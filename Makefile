@@ -45,7 +45,7 @@ build/cosim/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # whole channel at typical, with a plot of OUT and VOUT
-channel: netlist cosim
+channel: netlist cosim layout
 	signoff sim signoff/channel.toml channel --corner tt
 	tclsh benches/plot_channel.tcl $(CHANNEL_RUN)/channel.raw build/channel.png
 
@@ -68,12 +68,12 @@ results:
 	tclsh scripts/results_table.tcl signoff/channel.toml signoff/channel.limits.toml build/signoff/channel
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlist cosim
+crossings: netlist cosim layout
 	tclsh scripts/crossings.tcl doc/crossings.rst
 
 # input-referred noise at 2.6 MHz, device by device, at one corner (make noise-table CORNER=ss_hot)
 CORNER ?= tt
-noise-table: netlist
+noise-table: netlist layout
 	signoff sim signoff/channel.toml noise --corner $(CORNER) --samples 0
 	tclsh scripts/noise_table.tcl build/signoff/channel.sim.noise/spec/noise/$(CORNER)/noise_contributions.txt
 

@@ -28,10 +28,14 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $<
 	@test -s $@
 
+# magic exits 0 after a Tcl error, so the outputs are removed first and checked after
 build/layout/driver_switch.gds: layout/driver_switch.tcl build/xschem/driver_switch.spice
 	@mkdir -p build/layout
+	@rm -f build/layout/driver_switch.gds build/layout/driver_switch.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout.log 2>&1 \
 		|| (tail -20 build/layout.log; exit 1)
+	@if grep -q "^Error parsing" build/layout.log || ! test -s build/layout/driver_switch.spice; then \
+		tail -20 build/layout.log; rm -f $@; exit 1; fi
 	@test -s $@
 
 # the committed picture of the layout, made with netpbm's pnmtopng

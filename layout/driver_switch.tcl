@@ -198,7 +198,7 @@ proc mos {name device x y align parameters args} {
             rect mcon [expr {[lindex $bottom 0] + 0.05}] [lindex $bottom 1] [expr {[lindex $bottom 2] - 0.05}] [lindex $bottom 3]
         }
     } else {
-        rect m2 [expr {$rx1 - 0.7}] [expr {$abar - 0.15}] [expr {$rx2 + 0.5}] [expr {$abar + 0.15}]
+        rect m2 [expr {$xa - 1.0}] [expr {$abar - 0.15}] [expr {$rx2 + 0.5}] [expr {$abar + 0.15}]
         if {[dict get $options tie]} {
             lassign $right x1 y1 x2 y2
             rect mcon $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
@@ -289,8 +289,8 @@ set pmos_row {
     MP2  pfet_g5v0d10v5 17.1 {w 33.335 l 0.5 nf 12} {}
     MP3  pfet_g5v0d10v5 37.1 {w 33.335 l 0.5 nf 12} {}
     MCP  pfet_g5v0d10v5 57.1 {w 2 l 0.5 nf 1}       {}
-    MHP1 nfet_g5v0d16v0 68   {w 10 l 1.055 nf 1}    {aside 1}
-    MHP2 nfet_g5v0d16v0 89   {w 10 l 1.055 nf 1}    {aside 1}
+    MHP1 nfet_g5v0d16v0 68   {w 10 l 1.06 nf 1}    {aside 1}
+    MHP2 nfet_g5v0d16v0 89   {w 10 l 1.06 nf 1}    {aside 1}
     MPQ  pfet_g5v0d10v5 107  {w 2 l 0.5 nf 1}       {}
 }
 foreach {name device x parameters options} $pmos_row {
@@ -319,9 +319,9 @@ set nmos_row {
     MN2 nfet_g5v0d10v5 60   {w 25 l 0.5 nf 8}     {}
     MN3 nfet_g5v0d10v5 81   {w 25 l 0.5 nf 8}     {}
     MCN nfet_g5v0d10v5 102  {w 2 l 0.5 nf 1}      {}
-    MGC nfet_g5v0d16v0 117.5 {w 5 l 1.055 nf 1}    {aside 1}
-    MNQ nfet_g5v0d16v0 132  {w 5 l 1.055 nf 1}    {aside 1}
-    MHQ nfet_g5v0d16v0 153.5 {w 50 l 1.055 nf 1}   {aside 1}
+    MGC nfet_g5v0d16v0 117.5 {w 5 l 1.06 nf 1}    {aside 1}
+    MNQ nfet_g5v0d16v0 132  {w 5 l 1.06 nf 1}    {aside 1}
+    MHQ nfet_g5v0d16v0 153.5 {w 50 l 1.06 nf 1}   {aside 1}
 }
 foreach {name device x parameters options} $nmos_row {
     set ring($name) [mos $name $device [expr {$x + 1.3}] -6 top $parameters {*}$options]
@@ -405,6 +405,13 @@ foreach {net members} $nets {
     rect m3 $x1 [expr {$track - 0.25}] $x2 [expr {$track + 0.25}]
     set trackof($net) $track
     set track [expr {$track + 1.1}]
+}
+
+# each ladder well joins its two well switches on metal3, so neither reaches the other only through the well
+foreach row {1 2} {
+    lassign [dict get $pins MS$row.a] x1 y
+    lassign [dict get $pins MT$row.a] x2
+    rect m3 [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
 }
 
 # a drop that crosses a pin or drop of another net would short on metal4, and one of its own
@@ -528,16 +535,14 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o driver_switch_magic.spice
 
-# The PDK's generator draws the g5v0d16v0 gate at 1.055 um (rule denmos.1) while its model is binned at
-# L = 0.7 and 2.2 um, so the drawn device is given the schematic's 0.7 um. ad and pd are 1e-3 as in the
-# schematic, because the drain diodes inside these models stall the transient at their drawn area.
+# ad and pd of the g5v0d16v0 devices are 1e-3 as in the schematic, because the drain diodes inside
+# these models stall the transient at their drawn area
 set file [open driver_switch_magic.spice]
 set text [regsub -all {\n\+} [read $file] { }]
 close $file
 set lines {}
 foreach line [split $text \n] {
     if {[string match *nfet_g5v0d16v0* $line]} {
-        if {![regsub {l=1\.0[56]\d*\M} $line {l=0.7} line]} { error "unexpected 16 V device: $line" }
         regsub {ad=\S+} $line {ad=1e-3} line
         regsub {pd=\S+} $line {pd=1e-3} line
     }
@@ -583,7 +588,11 @@ foreach line $lines {
     }
     foreach field {ad as pd ps w l} { regexp "\\m${field}=(\\S+)" $parameters -> value($field) }
     set key [mos_key $model $gate $bulk [list $drain $source] $value(l)]
-    if {![dict exists $schematic $key]} { error "extracted device matches no schematic device: $line" }
+    # a device that matches none is left as drawn, for the match of this netlist to find
+    if {![dict exists $schematic $key]} {
+        lappend kept $line
+        continue
+    }
     set device [dict get $schematic $key]
     if {$drain ne [dict get $device drain]} {
         lassign [list $value(as) $value(ad) $value(ps) $value(pd)] value(ad) value(as) value(pd) value(ps)

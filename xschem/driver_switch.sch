@@ -136,15 +136,15 @@ T {bridge, larger than cbot by the gate load of g3} 30 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1320 0 0 {name=CBOT model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1290 0 0 {name=l107 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 260 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=0.7 W=50 nf=1 mult=1 ad=1e-3 as=14 pd=1e-3 ps=100.6 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1320 0 0 {name=MHQ L=1.06 W=50 nf=1 mult=1 ad=1e-3 as=14 pd=1e-3 ps=100.6 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1290 0 0 {name=l109 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 500 1320 0 0 {name=l110 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 540 1350 0 0 {name=l111 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 540 1320 0 0 {name=l112 sig_type=std_logic lab=VQ}
 T {holds g3 at vq whenever g1 is on, wide so that g3 stays quiet in receive} 550 1360 0 0 0.2 0.2 {}
 T {ad and pd of 1e-3 on the g5v0d16v0 devices: the kit's drain diodes inside them stall the transient at their drawn area, and at zero area the operating point starts from nan.
-mgc's drain junction is drawn as dgc. mhq's is left out, since a kit junction diode with its anode off ground (here vq) stalls it too} 550 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=0.7 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+mgc's drain junction is drawn as dgc. mhq's is left out, since a kit junction diode with its anode off ground (here vq) stalls it too L is 1.06 um, just over the shortest extended-drain gate that can be drawn (denmos.1, 1.05 um).} 550 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 780 1320 0 0 {name=MGC L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1290 0 0 {name=l113 sig_type=std_logic lab=GCN}
 C {devices/lab_pin.sym} 760 1320 0 0 {name=l114 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l115 sig_type=std_logic lab=VSS}
@@ -154,13 +154,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=10
 T {large against the gate and junction load of gcn, so gcn stays within a volt of g3 through the high half} 550 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 1510 0 0 {name=l137 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=l138 sig_type=std_logic lab=GCN}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 0 1980 0 0 {name=MHP1 L=0.7 W=10 nf=1 mult=1 ad=1e-3 as=2.8 pd=1e-3 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 0 1980 0 0 {name=MHP1 L=1.06 W=10 nf=1 mult=1 ad=1e-3 as=2.8 pd=1e-3 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l200 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} -20 1980 0 0 {name=l201 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 20 2010 0 0 {name=l202 sig_type=std_logic lab=XP1}
 C {devices/lab_pin.sym} 20 1980 0 0 {name=l203 sig_type=std_logic lab=XP1}
 T {keeps xp1 from sagging below vhvl on well leakage while the pmos side is off, 20 nA at 0.45 V of vgs and 105 C} 30 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1980 0 0 {name=MHP2 L=0.7 W=10 nf=1 mult=1 ad=1e-3 as=2.8 pd=1e-3 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 520 1980 0 0 {name=MHP2 L=1.06 W=10 nf=1 mult=1 ad=1e-3 as=2.8 pd=1e-3 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1950 0 0 {name=l204 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 500 1980 0 0 {name=l205 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 540 2010 0 0 {name=l206 sig_type=std_logic lab=XP2}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 1020 1980 0 0 {name=l209 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 1060 2010 0 0 {name=l210 sig_type=std_logic lab=GQ}
 C {devices/lab_pin.sym} 1060 1980 0 0 {name=l211 sig_type=std_logic lab=VQ}
 T {opens the gcn hold in receive} 1070 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1560 1980 0 0 {name=MNQ L=0.7 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1560 1980 0 0 {name=MNQ L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1950 0 0 {name=l212 sig_type=std_logic lab=GCN}
 C {devices/lab_pin.sym} 1540 1980 0 0 {name=l213 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1580 2010 0 0 {name=l214 sig_type=std_logic lab=GQ}

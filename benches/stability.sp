@@ -46,7 +46,9 @@ tran 2n 8u 0 10n uic
 meas tran vout_settled find v(vout) at=8u
 set vout_settled_value = $&vout_settled
 wrnodev receive.ic
-shell sh -c "sed -e s/^.ic/.nodeset/ receive.ic > receive_nodeset.spice"
+* at -40 c the stack's floating nodes carry femtoamperes and newton stalls from the nodesets,
+* so the nodeset files carry a junction gmin of 1e-10 s; op_error_mv holds the op to the transient
+shell sh -c "(sed -e s/^.ic/.nodeset/ receive.ic; echo .options gmin=1e-10 itl1=500) > receive_nodeset.spice"
 shell sh -c "sed -e /^.control/,/^.endc/d run.sp | grep -v -x -e .end | cat - receive_nodeset.spice > receive_op.sp"
 source receive_op.sp
 op
@@ -59,7 +61,7 @@ source receive_low.sp
 tran 2n 8u 0 10n uic
 meas tran vout_low_settled find v(vout) at=8u
 wrnodev receive_low.ic
-shell sh -c "sed -e s/^.ic/.nodeset/ receive_low.ic > receive_low_nodeset.spice"
+shell sh -c "(sed -e s/^.ic/.nodeset/ receive_low.ic; echo .options gmin=1e-10 itl1=500) > receive_low_nodeset.spice"
 .endc
 
 .end

@@ -101,6 +101,8 @@ Receive
 
 **RF's coefficient at the corners.** RF was res_xhigh_po alone, whose coefficient ngspice drops, and its true value ran from 82 kohm at ss_hot to 159 kohm at ss_cold, so transimpedance_true reached 102.7 dBohm. RF is now about 48 kohm of res_xhigh_po in series with about 74 kohm of res_high_po, whose positive coefficient ngspice keeps. The true value runs from 98 to 145 kohm, and transimpedance_true from 97.9 to 102.2 dBohm. The ac and noise benches scale the res_xhigh_po body alone by its coefficient, taken from the corner's sheet resistance.
 
+**Operating points at -40 C stall.** At ff_cold the ac, noise and stability benches' operating point from the settled transient failed by Newton, gmin and source stepping, and the transient operating point that followed ran for over 10 minutes. The stack's floating nodes (XP1, XP2 and the ladder wells) carry femtoamperes at -40 C, so the Jacobian there is nearly singular. The nodeset files now carry ``.options gmin=1e-10 itl1=500``, a junction conductance of 100 pS. The op_error_mv figure holds the result to the settled transient (0.67 mV at ff_cold).
+
 Integration
 -----------
 
@@ -115,10 +117,16 @@ Integration
 Layout
 ------
 
-**The 16 V devices leave the signoff flow.** Magic writes the PDK's own nfet_g5v0d16v0 cells to GDS without their extended-drain marker (EDID, 81/57), and reads such a GDS back as an nfet_g5v0d10v5 of L = 0.93 um with source and drain joined. Magic's rules on that GDS then saw the drift n-well as a plain n-well (nwell.1, diff/tap.9), and the match failed on every 16 V device. The layout script now adds the marker to the GDS over each drift region, and the GDS is clean and extracts these devices as nfet_g5v0d16v0. The match still fails on their length, because the generator refuses a gate under 1.055 um (rule denmos.1) while the PDK's model is binned at L = 0.7 and 2.2 um and the schematic uses 0.7. The project signs off on its own extraction of a flat copy of the .mag, in which each 16 V device is given the schematic's 0.7 um, with ``ad`` and ``pd`` of 1e-3 as in the schematic. The lvs item of driver_switch stays open with this reason.
+**The 16 V devices leave the signoff flow.** Magic writes the PDK's own nfet_g5v0d16v0 cells to GDS without their extended-drain marker (EDID, 81/57), and reads such a GDS back as an nfet_g5v0d10v5 of L = 0.93 um with source and drain joined. Magic's rules on that GDS then saw the drift n-well as a plain n-well (nwell.1, diff/tap.9), and the match failed on every 16 V device. The layout script now adds the marker to the GDS over each drift region, and the GDS is clean and extracts these devices as nfet_g5v0d16v0.
+
+**16 V gates drawn longer than the schematic's.** The schematic's g5v0d16v0 devices were at L = 0.7 um, which rule denmos.1 (1.05 um) does not allow, so the generator drew them longer and the match failed on their length. A first own extraction restated the drawn gate as 0.7 um, which hid the difference. The five devices of the stack are now L = 1.06 um in the schematic and in the layout, inside the range of the PDK's continuous model, and the own extraction carries the drawn length.
 
 **Substrate named after a port.** The first own extraction, taken from the hierarchical cell, joined the substrate to VQ and marked it floating, so every well and wire capacitance to the substrate landed on VQ (0.48 pF from G3 alone). The cell is now flattened before it is extracted, and the substrate is VSS.
 
 **Ladder wells joined to their elements.** In the first drawing the source bars of the ladder devices ran past the ring into the neighbouring dummy, which joined W1 to G3 and W2 to VHALF. The extraction showed it at once, and a bar now ends at its own ring.
 
 **Wiring on GCN raised the cut-pair stress.** With CGC at the far end of the capacitor row, the GCN track ran about 245 um and GCN carried about 70 fF, and MCN reached 6.48 V of Vgs at the first edge after receive (burst bench at tt and vhv 12.6 V, extracted stack), against 4.97 V on the schematic. CGC was moved beside the cut pair, then MGC, and the GCN track got an empty track on each side. The GCN hold through GQ added since puts MNQ's isolated p-well on GCN through its deep n-well, about 50 fF of junction, and GCN now carries about 117 fF. The extracted stack gives 5.47 V (MCN) at tt and vhv 12.6 V against 5.18 V (MP2) on the schematic, so the stress row stays pending.
+
+**Foot switch source bar left open.** The foot switch's source bar (metal2) ended 0.7 um short of the via stack of its pin, so its sources reached VSS only through the substrate tap of its ring. Netgen matched the netlists, and the signoff match refused the device. The bar now runs under the pin.
+
+**Ladder well switches joined only through the well.** Each ladder well (W1, W2) had no track, so its two well switches reached each other only through the n-well. A metal3 strap now joins them.

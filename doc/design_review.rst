@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who saw only the specification and the plan. Each finding below is a concrete failing case, worked by hand from the PDK's model cards. The plan was then corrected, and every finding is held by a row of the signoff configuration (``signoff/channel.toml`` and its locked limits). A second reading of the corrected plan found five more cases (S1 to S5), entered the same way.
+The architecture was reviewed before design work began, by reviewers who saw only the specification and the plan. Each finding below is a concrete failing case, worked by hand from the PDK's model cards. The plan was then corrected, and every finding is held by a row of the signoff configuration (``signoff/channel.toml`` and its locked limits). A second reading of the corrected plan found five more cases (S1 to S5), entered the same way. The first whole circuit was then read as a design review (C1 to C12), and its departures from the plan were reviewed on their own (D1 to D4).
 
 First review
 ------------
@@ -109,10 +109,116 @@ Second review
      - G1 is held at VSS until VDD passes about 1.1 V, so the foot switch is fully on first. OUT rises only to about 0.6 V within 1 us of vhv alone, because the ladder is slow.
      - project rows ``supply_input_low``, ``supply_input_high`` and ``supply_stress`` (supply bench, both orders)
 
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The first rising edge of the burst after receive gave MCN 5.18 V of Vgs at ss_cold, because GCN recharged from G3 through an L = 4 um element and still lagged.
+     - high
+     - The G3-to-GCN element is replaced by MNQ (gate G1) in series with MPQ (gate RXH), which bring GCN to VQ whenever G1 is on outside receive, so GCN is at its transmit level before the first edge.
+     - rows ``stress`` and ``stress_mismatch`` (the burst bench's second burst)
+   * - C2
+     - Every stack device sat within 0.15 V of 5.0 V at tt and vhv = 12.6 V, and 56 of 120 mismatch samples missed.
+     - high
+     - Four attempts moved the rails, the bridges, CXP and CXN and the tap levels (Design failures, "Tap balance moves the stress around"). The limit is now MP2 at the start of a rising edge, against the rest level of XP2. The nominal corners are not at 4.75 V, and the rows stay pending with their best figures.
+     - rows ``stress`` and ``stress_mismatch``, pending
+   * - C3
+     - Noise at ss_hot was 940 fA/rtHz (968 with RF at its true value), with the bias path and the G3 hold among the larger terms.
+     - high
+     - The preamplifier's current-source drain is decoupled by a 400 pF lvt MOS capacitor, so the source and its gate path go to ground and the PMOS half adds its gm. The cascode gate is filtered, the input pair is wider and Cf is smaller. ``make noise-table CORNER=ss_hot`` prints the contributions device by device.
+     - rows ``noise``, ``noise_true`` and ``noise_typical`` (stretch), ``make noise-table``
+   * - C4
+     - transimpedance_true reached 102.7 dBohm at ss_cold, 0.3 dB inside the row, and RF fell to 82 kohm at 105 C.
+     - medium
+     - RF is a res_xhigh_po body (about 48 kohm) in series with a res_high_po (about 74 kohm), whose smaller coefficient narrows the spread of the true value. The ac and noise benches scale only the xhigh body to its true value.
+     - project rows ``transimpedance_true`` and ``noise_true``
+   * - C5
+     - The supply-order stress was 5.85 V, because the taps followed the capacitive division of the rails' decoupling during the vhv ramp.
+     - high
+     - Each tap is decoupled to both VHV and VSS in its ladder ratio with MIM capacitors, the bridges are sized to each element's drop, and part of CBOT (CBH) returns to VHV. The 2 us ramp is kept.
+     - project row ``supply_stress``
+   * - C6
+     - The rails drew about 200 uA from vhv in every mode.
+     - medium
+     - The power bench prints the vhv idle power (``power.vhv_idle_mw``). The ladder was measured at 37 uA at tt, not 200 uA, and now runs at about 80 uA, because the taps drifted 0.3 V under the high-side shifter at the lower current.
+     - printed figure ``power.vhv_idle_mw``
+   * - C7
+     - VOUT sat at the low rail for about 0.8 us after rx_reset ended.
+     - medium
+     - The channel bench prints the blind time (``channel.blind_us``) at every corner. It was not shortened, because the cheap fixes (a longer rx_reset, or OUT brought to the input level during the guard) change the sequencer or the driver.
+     - printed figure ``channel.blind_us``
+   * - C8
+     - The interlock's non-overlap reached 6.7 ns at ss_hot, and a sensed H1 had upset the low-range operating point.
+     - medium
+     - H1 is sensed through a pfet_g5v0d16v0 and a mirror. The small-signal benches take each range's operating point from its own settled transient, and the 16 V devices' drain diodes carry a small area so the operating point no longer starts from nan.
+     - project rows ``nonoverlap_least``, ``nonoverlap_most`` and ``operating_point``
+   * - C9
+     - The p-well to deep n-well junctions of the stack were left out.
+     - low
+     - The stack is drawn. Magic extracts the p-well to deep n-well, deep n-well to substrate and n-well to substrate junctions as area capacitance (0.12 fF/um2). The own extraction adds the rest of each p-well to deep n-well junction, area and sidewall at its largest reverse bias, as a capacitor.
+     - ``signoff/driver_switch.toml`` (pex), every row of the channel on the extracted stack
+   * - C10
+     - IBH and IBL of the bias cell ended in diode loads, 20 uA that nothing used.
+     - low
+     - The legs and their loads are removed.
+     - row ``power``
+   * - C11
+     - Two extraction logs were committed, the burst bench carried a 500-line breakpoint source, and the leaf schematics were grids of devices with net labels.
+     - low
+     - The logs are removed, and ``scripts/pace.tcl`` writes the breakpoint sources (``make pace``). The driver_switch schematic is still a grid with net labels, and a drawing with wires is left open.
+     - review
+   * - C12
+     - ``make`` stopped on a fresh machine at its plot, because nothing installed gnuplot.
+     - medium
+     - ``bash .ci/setup && make`` installs what the main job uses and runs it. CI calls the same set-up. A run with an empty HOME keeps its own under build/.
+     - ``make`` in a fresh clone with an empty HOME
+
+Review of the as-built architecture
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - In receive and idle XP1 and XP2 had no DC hold, and the receive operating point gave MP1 6.75 V of Vds at ss_hot.
+     - high
+     - MHP1 and MHP2, nfet_g5v0d16v0 followers from VHV with gates on VHVL and G3, hold XP1 and XP2 whenever the PMOS side is off. At -40 C they pass only femtoamperes, and MP1 still holds 5.26 V at ss_cold, so the row is pending.
+     - project row ``hold_stress`` (hold bench, operating point in idle and in receive at every corner)
+   * - D2
+     - rx rising during tx_high opened the foot switch while both sides conducted, and FOOT rose to about 3.8 V.
+     - medium
+     - rx is interlocked as tx_low is: RXL only after H1 is sensed off and G1 has held OUT low for about 100 ns, and the foot switch opens only once G1 and RXH are up. With no guard before this receive the input still falls to about -0.5 V, and that row is pending.
+     - project rows ``conflict_stress``, ``conflict_input_low`` and ``conflict_input_high`` (conflict bench)
+   * - D3
+     - VDD lost in mid-burst left G1 at VMID with the foot switch open, or OUT floating.
+     - medium
+     - A detector powered from VMID holds G1 and RXH at VSS and clamps FOOT whenever VDD is absent.
+     - project rows ``dropout_stress``, ``dropout_input_low`` and ``dropout_input_high`` (dropout bench, VDD stepped to 0 in 20 ns in a low half and late in a high half)
+   * - D4
+     - In receive the G3-to-GCN element carried about 17 uA from VQ into GCN.
+     - low
+     - The element is gone. MPQ (gate RXH) opens the GCN hold in receive, and the power bench prints the VQ tap current in receive (``power.vq_receive_ua``).
+     - printed figure ``power.vq_receive_ua``, project rows ``offset`` and ``noise``
+
 Departures from the plan
 ------------------------
 
-The first circuit departs from the plan where simulation showed the plan's form to fail or not to run. These changes have not been through a review of their own yet.
+The circuit departs from the plan where simulation showed the plan's form to fail or not to run. The departures below were reviewed as D1 to D4.
 
 .. list-table::
    :header-rows: 1
@@ -127,15 +233,12 @@ The first circuit departs from the plan where simulation showed the plan's form 
    * - G2 and H2 follow OUT with a small slope.
      - G2 sits on VMID and H2 on VHVL.
      - A slope of 0.1 moved the stress onto MN1 and MP1 (5.40 V), see the second review's S3.
-   * - The rail ladder draws 10 to 20 uA from vhv.
-     - The ladder draws about 200 uA, with MOS decoupling on VMID and VHVL.
-     - At 8 to 12 uA the taps moved by 0.5 to 1.5 V under the gate charge of MN2 and MP2, and the edges took 50 ns.
+   * - The rail ladder draws 10 to 20 uA from vhv, with a VMID follower.
+     - The ladder draws about 80 uA at tt, with MIM decoupling from each tap to both VHV and VSS, and no follower.
+     - At 8 to 12 uA the taps moved by 0.5 to 1.5 V under the gate charge of MN2 and MP2, and the edges took 50 ns. At 37 uA they drifted 0.3 V under the high-side shifter's return current.
    * - The edge current is set by replica-biased drive from the bias cell.
-     - MN1 (W 10 um) and MP1 (W 24 um) are sized to set about 5 mA, and IBH and IBL end in diode loads.
-     - Time. The edges meet their rows at every corner (27.6 ns and 33.4 ns at ss_hot).
-   * - The interlock enables each side only after the other side's shifter output shows its off level.
-     - G1's off level is sensed. H1's off level is taken as a fixed delay after the high-side enable falls.
-     - A sensed H1 was built, with the non-overlap within 1.5 to 6.2 ns over corners, but with it the low-range operating point of the receive benches fell into a false state at tt. It is left for the next issue.
-   * - Isolated p-well to deep n-well diodes drawn with their areas.
-     - Not drawn.
-     - The PDK's model stalls ngspice's transient with its anode off ground (see Design failures).
+     - MN1 (W 10 um) and MP1 (W 30 um) are sized to set the edge current, and the bias cell has no IBH or IBL.
+     - The edges meet their rows at every corner, with little room at ss_hot.
+   * - Isolated p-well to deep n-well diodes drawn with their areas in the schematic.
+     - The wells are drawn in the layout, and the junctions are capacitors of the extracted stack.
+     - The PDK's diode model stalls ngspice's transient with its anode off ground (see Design failures).

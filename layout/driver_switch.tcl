@@ -633,6 +633,26 @@ foreach junction $junctions {
     incr index
 }
 lappend lines ".ends"
+
+# Magic lists the parasitics in no fixed order, and the order moves ngspice's timestep at marginal
+# points, so each capacitor gets its nets in name order and the list is sorted
+set header {}; set devices {}; set parasitics {}
+foreach line $lines {
+    if {[regexp {^C\S* (\S+) (\S+) (\S+)} $line -> one two farads]} {
+        lappend parasitics [list {*}[lsort [list $one $two]] $farads]
+    } elseif {[regexp {^X} $line]} {
+        lappend devices $line
+    } elseif {$line ne ".ends"} {
+        lappend header $line
+    }
+}
+set lines [concat $header [lsort -dictionary $devices]]
+set index 0
+foreach parasitic [lsort -dictionary $parasitics] {
+    lappend lines "C$index [join $parasitic { }]"
+    incr index
+}
+lappend lines ".ends"
 set file [open driver_switch.spice w]
 puts $file [join $lines \n]
 close $file

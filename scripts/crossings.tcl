@@ -56,7 +56,10 @@ foreach bench $benches {
         set rows 0
         foreach line [split $output \n] {
             if {[regexp {^row ([a-z_]+), ([^:]+): (\S+) (.*)$} $line -> row verdict value rest]} {
-                regexp {^(.*?)\s*\((.*)\) at (.*)$} $rest -> unit limit where
+                if {![regexp {^(.*?)\s*\((.*)\) at (.*)$} $rest -> unit limit where]} {
+                    lassign {- - -} unit limit where
+                    set value $rest
+                }
                 lappend results [list $bench $name $row $value $unit $limit $verdict]
                 incr rows
             }

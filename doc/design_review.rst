@@ -96,7 +96,7 @@ Second review
    * - S3
      - G2 and H2 cannot come from the OUT to VHALF ladder within 5 V, because G2 must stay under 5.0 V with OUT low and under about 5.9 V with OUT high.
      - high
-     - G2 and H2 sit on VMID and VHVL in the first cut. Dividers from OUT with a slope of about 0.1 are the planned fix, since MP2 holds the last of the stress margin.
+     - G2 and H2 sit on VMID and VHVL. Dividers from OUT with a slope of about 0.1 were built and raised the stress to 5.40 V (Design failures, "Slope on G2 and H2 raised the stress"), so they were not kept, and the stress rows stay pending.
      - rows ``stress`` and ``stress_mismatch``, pending
    * - S4
      - A low range that never switches in passes every binding row, because the transimpedance, echo and noise rows use the high range alone and the low-range bandwidth row is a stretch row.

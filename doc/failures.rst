@@ -130,3 +130,5 @@ Layout
 **Foot switch source bar left open.** The foot switch's source bar (metal2) ended 0.7 um short of the via stack of its pin, so its sources reached VSS only through the substrate tap of its ring. Netgen matched the netlists, and the signoff match refused the device. The bar now runs under the pin.
 
 **Ladder well switches joined only through the well.** Each ladder well (W1, W2) had no track, so its two well switches reached each other only through the n-well. A metal3 strap now joins them.
+
+**Results moved between two builds of the same layout.** Two whole runs of the same commit gave the conflict bench 17.1 V and 5.60 V at ff_cold, because Magic lists the extracted capacitors in a different order from one build to the next, and the order moves ngspice's timestep at marginal points. The own extraction now writes its devices and capacitors in a fixed order, so a build is repeatable. The high readings are not explained yet and stand in signoff/pending.

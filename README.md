@@ -21,54 +21,19 @@ clk, rst_n, fire -> sequencer (SystemVerilog) -> tx_high tx_low rx rx_reset
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, with junction areas and estimated wire loads, no layout extracted), simulated by `signoff run signoff/channel.toml` as CI runs it, on the design at commit 1fc746c. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of the four corners tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. The table is printed by `make results` from the run's `spec/values.csv` and `spec/table.md`.
+The figures below come from `signoff run signoff/channel.toml` as CI runs it (`bash .ci/run` in a fresh clone, on the design at the commit of this README). Every row of the channel runs with driver_switch extracted from its layout (the project's own extraction, with the p-well to deep n-well junctions added as capacitors) and the other six leaf cells from their schematics, with junction areas and estimated wire loads. signoff labels each status "on the schematic" because six of the seven cells are schematics. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. `make results` prints the table from the run's `spec/values.csv` and `spec/table.md`.
 
-| row | limit | tt | worst | where | unit | status |
-|---|---|---|---|---|---|---|
-| amplitude | at least 95 | 97.45 | 96.17 | ss_hot | % of vhv | met on the schematic |
-| rise | at most 40 | 23.01 | 27.56 | ss_hot | ns | met on the schematic |
-| fall | at most 40 | 26.63 | 33.38 | ss_hot | ns | met on the schematic |
-| stress | at most 5 | 4.963 | 5.183 | ss_cold vhv=12.6 | V | missed on the schematic |
-| stress_mismatch | at most 5 | - | 5.211 | ss_cold vhv=12.6 sample 19 | V | missed on the schematic |
-| input_low | at least -0.3 | -0.004501 | -0.00573 | ss_hot | V | met on the schematic |
-| input_high | at most 2.1 | 0.8361 | 0.8731 | ff_cold | V | met on the schematic |
-| recovery | at most 50 | 3.15 | 3.15 | tt | mV | met on the schematic |
-| noise | at most 900 | 851.4 | 940 | ss_hot | fA/rtHz | missed on the schematic |
-| transimpedance | at least 97, at most 103 | 100.8 | 101.8 | ss_cold | dBohm | met on the schematic |
-| bandwidth | at least 4 | 7.144 | 5.723 | ss_cold | MHz | met on the schematic |
-| power | at most 1 | 0.8947 | 0.8947 | tt | mW | met on the schematic |
-| pulses_typical | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic |
-| echo_typical | at least 97, at most 103 | 100.8 | 100.8 | tt | dBohm | met on the schematic |
-| pulses | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic |
-| echo | at least 97, at most 103 | 100.8 | 101.8 | ss_cold | dBohm | met on the schematic |
-| stability_high | at least 45 | 60.12 | 54.3 | ss_hot | deg | met on the schematic |
-| stability_low | at least 45 | 63.91 | 57.85 | ss_hot | deg | met on the schematic |
-| startup | at most 10 | 5.46 | 5.714 | ss_cold | us | met on the schematic |
-| model | at most 0.5 | - |  |  | dB | not measured |
-| logic_bench | at most 0 | - |  |  |  | not measured |
-| logic_reset | at most 0 | - |  |  |  | not measured |
-| flow_violations | at most 0 | - |  |  |  | not measured |
-| flow_setup | at least 0 | - |  |  | ns | not measured |
-| flow_hold | at least 0 | - |  |  | ns | not measured |
-| noise_typical | at most 700 | 851.4 | 851.4 | tt | fA/rtHz | missed on the schematic (stretch) |
-| bandwidth_low | at least 12 | 13.66 | 10.72 | ss_cold | MHz | missed on the schematic (stretch) |
-| conflict_stress | at most 5 | 4.963 | 4.995 | ss_cold vhv=12.6 | V | met on the schematic |
-| supply_stress | at most 5 | 5.668 | 5.853 | ss_hot vhv=12.6 | V | missed on the schematic |
-| supply_input_low | at least -0.3 | -0.0006106 | -0.001028 | ss_hot | V | met on the schematic |
-| supply_input_high | at most 2.1 | 0.5432 | 0.5824 | ff_cold | V | met on the schematic |
-| transimpedance_true | at least 97, at most 103 | 100.8 | 102.7 | ss_cold | dBohm | met on the schematic |
-| noise_true | at most 900 | 851.9 | 968.3 | ss_hot | fA/rtHz | missed on the schematic |
-| transimpedance_low | at least 85, at most 91 | 87.81 | 86.4 | ff_cold | dBohm | met on the schematic |
-| offset | at most 1.2 | 0.9646 | 0.9646 | tt | mV | met on the schematic |
-| operating_point | at most 5 | 1.812 | 1.812 | tt | mV | met on the schematic |
-| nonoverlap_least | at least 1 | 1.675 | 1.366 | ff_cold | ns | met on the schematic |
-| nonoverlap_most | at most 5 | 4.055 | 6.667 | ss_hot | ns | missed on the schematic |
+@TABLE@
 
-The whole channel works at typical: four pulses above 95% of vhv at OUT (the burst bench gives 97.45% for the smallest at tt), the switch to receive, and the amplified echo at VOUT (100.8 dBohm against a 1 uA echo). The figure below is from `make` (bench channel at tt, schematic).
+The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model, and gives @DRIVER@. The cell is 39057 um2 against the 15000 um2 stretch row, which gates nothing.
+
+![driver_switch as drawn by layout/driver_switch.tcl](doc/plots/driver_switch.png)
+
+The whole channel works at typical: four pulses above 95% of vhv at OUT, the switch to receive, and the amplified echo at VOUT against a 1 uA echo. The figure below is from `make` (bench channel at tt, with the extracted stack).
 
 ![OUT and VOUT over the whole-channel run at tt](doc/plots/channel_tt.png)
 
-Rows still missed, and parts not built yet, stand in `signoff/pending` with their best figure. The stress is met at tt and ss_hot with a few tens of millivolts to spare, and missed at ss_cold (5.18 V, MCN just after receive) and over mismatch. The noise is met at tt (851 fA/rtHz) and missed at ss_hot (940 fA/rtHz). The supply-order stress (vhv first with VDD absent) is 5.85 V, and the non-overlap of the interlock reaches 6.7 ns at ss_hot.
+Rows still missed, and parts not built yet, stand in `signoff/pending` with their best figure. The stack's stress stays over 5.0 V: 5.18 V at tt on the schematic after four recorded attempts, and more on the extracted stack, whose cut-pair gate carries about 117 fF of wiring and well. The noise rows are met at every corner (worst at ss_hot). The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst, and the rows that miss there are listed in signoff/pending.
 
 ## Ports
 
@@ -92,11 +57,12 @@ The sequencer (`rtl/sequencer.sv`) runs from a 41.6 MHz clock. A fire starts a 4
 | xschem/ | leaf cells: driver_switch, rails, interlock, level_shifter_high, level_shifter_low, preamp, bias |
 | spice/ | channel.spice, the level above the leaf cells |
 | rtl/ | sequencer.sv |
-| benches/ | ngspice testbenches and their Tcl post scripts |
-| scripts/ | Tcl measurement procedures shared by the benches |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code (cases in tests/cases/) |
-| doc/ | design review and design failures |
+| benches/ | ngspice testbenches, their Tcl post scripts and the generated breakpoint sources |
+| scripts/ | Tcl measurement procedures shared by the benches, and the crossings, noise-table and breakpoint generators |
+| layout/ | driver_switch.tcl, the Magic script that draws the output stack, and plot.tcl for its picture |
+| signoff/ | the signoff configurations (channel of kind models, driver_switch of kind analog), the locked limits and the pending list |
+| tests/ | tests of the measurement code (cases in tests/cases/) and the planted faults (tests/faults/) |
+| doc/ | design review, design failures, crossings and plots |
 
 ## Use
 
@@ -105,6 +71,6 @@ bash .ci/setup && make
 bash .ci/run
 ```
 
-The first command installs the Debian packages that the project uses (make, tclsh with tcllib, rsync, patch and gnuplot), checks the tools of the machine image, then netlists the schematics, runs the whole channel at the typical corner (burst, switch to receive and a 1 uA echo) and writes `build/channel.png`. The second is the test command that CI runs: it builds everything from source, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending and runs the tests of the measurement code (`make test`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
+The first command installs the Debian packages that the project uses (make, tclsh with tcllib, rsync, patch and gnuplot), checks the tools of the machine image, then netlists the schematics, draws and extracts the output stack, runs the whole channel at the typical corner (burst, switch to receive and a 1 uA echo) and writes `build/channel.png`. The second is the test command that CI runs: it builds everything from source, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending and runs the tests of the measurement code (`make test`). `make noise-table CORNER=ss_hot` prints the noise contributions device by device. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
 
-The project needs the `signoff` command of this machine, which judges every row of the specification over corners and mismatch, and xschem, ngspice 45 (with its ivlng.so for d_cosim), Icarus Verilog and tclsh 8.6 with tcllib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, with its reason.
+The project needs the `signoff` command of this machine, which judges every row of the specification over corners and mismatch, and xschem, ngspice 45 (with its ivlng.so for d_cosim), Icarus Verilog, Magic, Netgen, KLayout and tclsh 8.6 with tcllib. `make layout-plot` remakes the picture of the layout with netpbm, which CI does not need. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, with its reason.

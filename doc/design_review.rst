@@ -106,7 +106,7 @@ Second review
    * - S5
      - With VHV present and VDD absent, the ladder at its transmit setting connects OUT to VHALF, and the charge on OUT is dumped into FOOT when VDD comes up and turns the NMOS stack on.
      - medium
-     - G1 is held at VSS until VDD passes about 1.1 V, so the foot switch is fully on first. OUT rises only to about 0.6 V within 1 us of vhv alone, because the ladder is slow.
+     - G1 is held at VSS until VDD passes about 1.1 V, so the foot switch is fully on first, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT while VDD is absent. The supply rows are met at the four signoff corners. At ff, 105 C and 1.62 V the supply bench misses them (doc/crossings.rst), which is listed as pending.
      - project rows ``supply_input_low``, ``supply_input_high`` and ``supply_stress`` (supply bench, both orders)
 
 Review of the first circuit

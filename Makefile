@@ -69,7 +69,7 @@ pace:
 
 # the README's results table, from the last whole run
 results:
-	tclsh scripts/results_table.tcl signoff/channel.toml signoff/channel.limits.toml build/signoff/channel
+	tclsh scripts/results_table.tcl signoff/channel.toml signoff/channel.limits.toml build/signoff/channel "stack extracted"
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlist cosim layout

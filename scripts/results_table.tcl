@@ -15,11 +15,11 @@ proc slurp {path} {
     return $text
 }
 
-if {$argc != 3} {
-    puts stderr "usage: tclsh scripts/results_table.tcl CONFIG LIMITS RUN_FOLDER"
+if {$argc != 3 && $argc != 4} {
+    puts stderr "usage: tclsh scripts/results_table.tcl CONFIG LIMITS RUN_FOLDER ?VIEW?"
     exit 2
 }
-lassign $argv config limits run
+lassign $argv config limits run view
 
 # spec rows in the order signoff lists them: the locked limits, then the project's own
 set rows {}
@@ -60,13 +60,24 @@ foreach line [lrange $lines 1 end] {
     }
 }
 
-puts "| row | limit | tt | worst | where | unit | status |"
-puts "|---|---|---|---|---|---|---|"
+# signoff words a run with any schematic cell as on the schematic, so the view is given apart
+if {$view eq ""} {
+    puts "| row | limit | tt | worst | where | unit | status |"
+    puts "|---|---|---|---|---|---|---|"
+} else {
+    puts "| row | limit | tt | worst | where | unit | status | view |"
+    puts "|---|---|---|---|---|---|---|---|"
+}
 foreach name $rows fields $table {
     lassign [lmap field $fields {string trim $field}] about limit worst unit where least greatest status
     set typical [expr {[dict exists $values $name] ? [format %.4g [dict get $values $name]] : "-"}]
     if {$worst ne ""} {
         set worst [format %.4g $worst]
     }
-    puts "| $name | $limit | $typical | $worst | $where | $unit | $status |"
+    if {$view eq ""} {
+        puts "| $name | $limit | $typical | $worst | $where | $unit | $status |"
+    } else {
+        set shown [expr {$status eq "not measured" ? "-" : $view}]
+        puts "| $name | $limit | $typical | $worst | $where | $unit | $status | $shown |"
+    }
 }

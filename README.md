@@ -21,54 +21,54 @@ clk, rst_n, fire -> sequencer (SystemVerilog) -> tx_high tx_low rx rx_reset
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` as CI runs it (`bash .ci/run` in a fresh clone with an empty HOME, 6 minutes on 8 cores, on the design at commit a8a697a). Every row of the channel runs with driver_switch extracted from its layout (the project's own extraction, with the p-well to deep n-well junctions added as capacitors) and the other six leaf cells from their schematics, with junction areas and estimated wire loads. signoff labels each status "on the schematic" because six of the seven cells are schematics. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. `make results` prints the table from the run's `spec/values.csv` and `spec/table.md`.
+The figures below come from `signoff run signoff/channel.toml` as CI runs it (`bash .ci/run` in a fresh clone with an empty HOME, 6 minutes on 8 cores, on the design at commit a8a697a). Every row of the channel runs with driver_switch extracted from its layout (the project's own extraction, with the p-well to deep n-well junctions added as capacitors) and the other six leaf cells from their schematics, with junction areas and estimated wire loads. signoff words each status "on the schematic" because six of the seven cells are schematics, so the view column says that the stack was extracted. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. `make results` prints the table from the run's `spec/values.csv` and `spec/table.md`.
 
-| row | limit | tt | worst | where | unit | status |
-|---|---|---|---|---|---|---|
-| amplitude | at least 95 | 98.03 | 96.75 | ss_hot | % of vhv | met on the schematic |
-| rise | at most 40 | 18.96 | 23.94 | ss_hot | ns | met on the schematic |
-| fall | at most 40 | 27.03 | 33.48 | ss_hot | ns | met on the schematic |
-| stress | at most 5 | 5.475 | 5.714 | ff_cold vhv=12.6 | V | missed on the schematic |
-| stress_mismatch | at most 5 | - | 16.41 | ss_hot vhv=12.6 sample 25 | V | missed on the schematic |
-| input_low | at least -0.3 | -0.003908 | -0.005218 | ss_hot | V | met on the schematic |
-| input_high | at most 2.1 | 0.8598 | 0.8974 | ff_cold | V | met on the schematic |
-| recovery | at most 50 | 11.01 | 11.25 | ss_hot | mV | met on the schematic |
-| noise | at most 900 | 682 | 798.6 | ss_hot | fA/rtHz | met on the schematic |
-| transimpedance | at least 97, at most 103 | 100.1 | 101.7 | ss_cold | dBohm | met on the schematic |
-| bandwidth | at least 4 | 6.357 | 5.923 | ss_hot | MHz | met on the schematic |
-| power | at most 1 | 0.9082 | 0.9082 | tt | mW | met on the schematic |
-| pulses_typical | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic |
-| echo_typical | at least 97, at most 103 | 100 | 100 | tt | dBohm | met on the schematic |
-| pulses | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic |
-| echo | at least 97, at most 103 | 100 | 98.23 | ss_hot | dBohm | met on the schematic |
-| stability_high | at least 45 | 73.07 | 58.43 | ss_cold | deg | met on the schematic |
-| stability_low | at least 45 | 75.69 | 66.76 | ss_cold | deg | met on the schematic |
-| startup | at most 10 | 6.779 | 6.779 | tt | us | met on the schematic |
-| model | at most 0.5 | - |  |  | dB | not measured |
-| logic_bench | at most 0 | - |  |  |  | not measured |
-| logic_reset | at most 0 | - |  |  |  | not measured |
-| flow_violations | at most 0 | - |  |  |  | not measured |
-| flow_setup | at least 0 | - |  |  | ns | not measured |
-| flow_hold | at least 0 | - |  |  | ns | not measured |
-| noise_typical | at most 700 | 682 | 682 | tt | fA/rtHz | met on the schematic (stretch) |
-| bandwidth_low | at least 12 | 13.27 | 12.13 | ss_cold | MHz | met on the schematic (stretch) |
-| conflict_stress | at most 5 | 5.367 | 5.596 | ff_cold vhv=12.6 | V | missed on the schematic |
-| hold_stress | at most 5 | 4.745 | 4.786 | ss_cold vhv=12.6 | V | met on the schematic |
-| conflict_input_low | at least -0.3 | -0.4686 | -0.5275 | ss_hot | V | missed on the schematic |
-| conflict_input_high | at most 2.1 | 1.674 | 1.685 | ss_cold | V | met on the schematic |
-| supply_stress | at most 5 | 4.828 | 4.831 | ss_hot vhv=12.6 | V | met on the schematic |
-| supply_input_low | at least -0.3 | -0.0008697 | -0.001579 | ss_cold | V | met on the schematic |
-| supply_input_high | at most 2.1 | 0.0747 | 0.08956 | ss_cold | V | met on the schematic |
-| dropout_stress | at most 5 | 5.482 | 5.676 | ss_hot vhv=12.6 | V | missed on the schematic |
-| dropout_input_low | at least -0.3 | -0.004671 | -0.007023 | ss_hot | V | met on the schematic |
-| dropout_input_high | at most 2.1 | 0.03928 | 0.07229 | ss_hot | V | met on the schematic |
-| transimpedance_true | at least 97, at most 103 | 100.1 | 102.2 | ss_cold | dBohm | met on the schematic |
-| noise_true | at most 900 | 682.2 | 808.4 | ss_hot | fA/rtHz | met on the schematic |
-| transimpedance_low | at least 85, at most 91 | 87.66 | 86.27 | ss_hot | dBohm | met on the schematic |
-| offset | at most 1.2 | 0.8002 | 0.8002 | tt | mV | met on the schematic |
-| operating_point | at most 5 | 0.34 | 1.317 | ss_hot | mV | met on the schematic |
-| nonoverlap_least | at least 1 | 2.832 | 1.787 | ff_cold | ns | met on the schematic |
-| nonoverlap_most | at most 5 | 3.508 | 5.072 | ss_hot | ns | missed on the schematic |
+| row | limit | tt | worst | where | unit | status | view |
+|---|---|---|---|---|---|---|---|
+| amplitude | at least 95 | 98.03 | 96.75 | ss_hot | % of vhv | met on the schematic | stack extracted |
+| rise | at most 40 | 18.96 | 23.94 | ss_hot | ns | met on the schematic | stack extracted |
+| fall | at most 40 | 27.03 | 33.48 | ss_hot | ns | met on the schematic | stack extracted |
+| stress | at most 5 | 5.475 | 5.714 | ff_cold vhv=12.6 | V | missed on the schematic | stack extracted |
+| stress_mismatch | at most 5 | - | 16.41 | ss_hot vhv=12.6 sample 25 | V | missed on the schematic | stack extracted |
+| input_low | at least -0.3 | -0.003908 | -0.005218 | ss_hot | V | met on the schematic | stack extracted |
+| input_high | at most 2.1 | 0.8598 | 0.8974 | ff_cold | V | met on the schematic | stack extracted |
+| recovery | at most 50 | 11.01 | 11.25 | ss_hot | mV | met on the schematic | stack extracted |
+| noise | at most 900 | 682 | 798.6 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
+| transimpedance | at least 97, at most 103 | 100.1 | 101.7 | ss_cold | dBohm | met on the schematic | stack extracted |
+| bandwidth | at least 4 | 6.357 | 5.923 | ss_hot | MHz | met on the schematic | stack extracted |
+| power | at most 1 | 0.9082 | 0.9082 | tt | mW | met on the schematic | stack extracted |
+| pulses_typical | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic | stack extracted |
+| echo_typical | at least 97, at most 103 | 100 | 100 | tt | dBohm | met on the schematic | stack extracted |
+| pulses | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic | stack extracted |
+| echo | at least 97, at most 103 | 100 | 98.23 | ss_hot | dBohm | met on the schematic | stack extracted |
+| stability_high | at least 45 | 73.07 | 58.43 | ss_cold | deg | met on the schematic | stack extracted |
+| stability_low | at least 45 | 75.69 | 66.76 | ss_cold | deg | met on the schematic | stack extracted |
+| startup | at most 10 | 6.779 | 6.779 | tt | us | met on the schematic | stack extracted |
+| model | at most 0.5 | - |  |  | dB | not measured | - |
+| logic_bench | at most 0 | - |  |  |  | not measured | - |
+| logic_reset | at most 0 | - |  |  |  | not measured | - |
+| flow_violations | at most 0 | - |  |  |  | not measured | - |
+| flow_setup | at least 0 | - |  |  | ns | not measured | - |
+| flow_hold | at least 0 | - |  |  | ns | not measured | - |
+| noise_typical | at most 700 | 682 | 682 | tt | fA/rtHz | met on the schematic (stretch) | stack extracted |
+| bandwidth_low | at least 12 | 13.27 | 12.13 | ss_cold | MHz | met on the schematic (stretch) | stack extracted |
+| conflict_stress | at most 5 | 5.367 | 5.596 | ff_cold vhv=12.6 | V | missed on the schematic | stack extracted |
+| hold_stress | at most 5 | 4.745 | 4.786 | ss_cold vhv=12.6 | V | met on the schematic | stack extracted |
+| conflict_input_low | at least -0.3 | -0.4686 | -0.5275 | ss_hot | V | missed on the schematic | stack extracted |
+| conflict_input_high | at most 2.1 | 1.674 | 1.685 | ss_cold | V | met on the schematic | stack extracted |
+| supply_stress | at most 5 | 4.828 | 4.831 | ss_hot vhv=12.6 | V | met on the schematic | stack extracted |
+| supply_input_low | at least -0.3 | -0.0008697 | -0.001579 | ss_cold | V | met on the schematic | stack extracted |
+| supply_input_high | at most 2.1 | 0.0747 | 0.08956 | ss_cold | V | met on the schematic | stack extracted |
+| dropout_stress | at most 5 | 5.482 | 5.676 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
+| dropout_input_low | at least -0.3 | -0.004671 | -0.007023 | ss_hot | V | met on the schematic | stack extracted |
+| dropout_input_high | at most 2.1 | 0.03928 | 0.07229 | ss_hot | V | met on the schematic | stack extracted |
+| transimpedance_true | at least 97, at most 103 | 100.1 | 102.2 | ss_cold | dBohm | met on the schematic | stack extracted |
+| noise_true | at most 900 | 682.2 | 808.4 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
+| transimpedance_low | at least 85, at most 91 | 87.66 | 86.27 | ss_hot | dBohm | met on the schematic | stack extracted |
+| offset | at most 1.2 | 0.8002 | 0.8002 | tt | mV | met on the schematic | stack extracted |
+| operating_point | at most 5 | 0.34 | 1.317 | ss_hot | mV | met on the schematic | stack extracted |
+| nonoverlap_least | at least 1 | 2.832 | 1.787 | ff_cold | ns | met on the schematic | stack extracted |
+| nonoverlap_most | at most 5 | 3.508 | 5.072 | ss_hot | ns | missed on the schematic | stack extracted |
 
 The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model, and gives an amplitude of 98.03% of vhv at tt and 96.74% at worst (ss_hot), over the four corners on the extracted stack. The cell is 39057 um2 against the 15000 um2 stretch row, which gates nothing.
 

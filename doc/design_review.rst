@@ -139,7 +139,7 @@ Review of the first circuit
    * - C4
      - transimpedance_true reached 102.7 dBohm at ss_cold, 0.3 dB inside the row, and RF fell to 82 kohm at 105 C.
      - medium
-     - RF is a res_xhigh_po body (about 48 kohm) in series with a res_high_po (about 74 kohm), whose smaller coefficient narrows the spread of the true value. The ac and noise benches scale only the xhigh body to its true value.
+     - RF is a res_xhigh_po body (about 48 kohm) in series with a res_high_po (about 74 kohm), whose positive coefficient (tc1 of 0.514e-3 in the PDK's model) offsets part of the xhigh body's negative one. The ac and noise benches scale only the xhigh body to its true value.
      - project rows ``transimpedance_true`` and ``noise_true``
    * - C5
      - The supply-order stress was 5.85 V, because the taps followed the capacitive division of the rails' decoupling during the vhv ramp.

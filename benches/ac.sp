@@ -108,6 +108,7 @@ meas ac rf_true find zt_ohm at=100
 let rf_true_kohm = rf_true / 1e3
 let rf_model_kohm = $rf_model_value / 1e3
 print zt_true_dbohm bw_true_mhz rf_model_kohm rf_true_kohm
+wrdata zt_high_true.txt zt
 
 * low range, from a transient of its own, with its operating point checked as well
 * an operating point reached from the high range can land on a false state of the range resistor
@@ -131,6 +132,7 @@ let zt_cut = zt_flat - 3
 meas ac bw_low when zt=zt_cut cross=last
 let bw_low_mhz = bw_low / 1e6
 print zt_low_dbohm bw_low_mhz
+wrdata zt_low.txt zt
 .endc
 
 .end

@@ -140,6 +140,17 @@ let gain_squared = onoise_spectrum / inoise_spectrum
 let noise_true_fa = 1e15 * sqrt((onoise_spectrum - kit_switch) / gain_squared)
 let rf_true_kohm = $rf_true_value / 1e3
 print noise_true_fa rf_true_kohm
+
+* spectrum with rf at its true value, for the datasheet's plot
+* one point at a time, because a swept .noise keeps no device terms to take the switch out
+shell rm -f noise_spectrum.txt
+foreach frequency 1e5 2e5 5e5 1e6 1.5e6 2e6 2.6e6 3.5e6 5e6 7e6 1e7 1.4e7 2e7
+noise v(vout) iecho lin 1 $frequency $frequency 1
+let kit_switch = onoise.m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn2.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5.id + onoise.m.xdut.xdrv.xmn4.msky130_fd_pr__nfet_g5v0d10v5.id
+let gain_squared = onoise_spectrum / inoise_spectrum
+let point_fa = 1e15 * sqrt((onoise_spectrum - kit_switch) / gain_squared)
+echo $frequency $&point_fa >> noise_spectrum.txt
+end
 .endc
 
 .end

@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings noise-table datasheet-plots clean
+.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings noise-table datasheet clean
 
 all: channel
 
@@ -81,10 +81,11 @@ noise-table: netlist layout
 	signoff sim signoff/channel.toml noise --corner $(CORNER) --samples 0
 	tclsh scripts/noise_table.tcl build/signoff/channel.sim.noise/spec/noise/$(CORNER)/noise_contributions.txt
 
-# the datasheet's curves, from the run folder of a whole signoff run (make datasheet-plots RUN=...)
-RUN ?= build/signoff/channel
-datasheet-plots:
-	tclsh scripts/plot_datasheet.tcl $(RUN) doc/plots
+# the datasheet's curves and tables, from the run folders of whole signoff runs (make datasheet RUNS=...)
+RUNS ?= build/signoff
+datasheet:
+	tclsh scripts/plot_datasheet.tcl $(RUNS)/channel doc/plots
+	tclsh scripts/datasheet_tables.tcl $(RUNS)/channel $(RUNS)/driver_switch doc/datasheet_figures.rst
 
 test-measure:
 	tclsh tests/run.tcl

@@ -1,0 +1,124 @@
+rail-echo ultrasonic transceiver channel
+========================================
+
+rail-echo is a single-channel ultrasonic transceiver front end on SKY130. A pulser of stacked g5v0d10v5 devices drives a capacitive micromachined transducer with four-cycle 12 V bursts at 2.6 MHz. In receive, the NMOS side of the pulser becomes the series switch from the transducer to an inverter-type transimpedance preamplifier, so the channel needs no high-voltage blocking switch of its own. A SystemVerilog sequencer sets the burst, guard and receive timing from a 41.6 MHz clock.
+
+Every figure in this datasheet comes from a named run of the project's own benches under the ``signoff`` command. Unless a table says otherwise, a figure was simulated on the whole channel in ngspice with the output stack (driver_switch) extracted from its layout and the other six leaf cells from their schematics, with junction areas and estimated wire loads. Model figures come from the Verilog-A receive-path model, fitted at the same corner.
+
+Block diagram
+-------------
+
+::
+
+          VHV 11.4-12.6 V                                      VDD 1.62-1.98 V
+            |                                                      |
+     +------+------+  VQ VMID VHALF VHVL  +-----------------------+------------+
+     | rails       |--------------------->| driver_switch                      |
+     +-------------+                      |  MP1-MP3 g5v0d10v5, gate ladder    |--- OUT
+  tx_high -+                              |  MN1-MN3 g5v0d10v5, isolated wells |   (transducer)
+  tx_low  -+-> interlock -> level_shifter_high -> H1 --->|                     |
+  rx      -+             -> level_shifter_low  -> G1 --->|  foot switch MF     |
+                         -> level_shifter_low  -> RXH -->|                     |
+                                          +------------------------+----------+
+                                                                   | FOOT
+  rx_reset, range_low --------------------------------> preamp (TIA) ---> VOUT (3 pF)
+                                                bias (beta multiplier) --^
+  clk, rst_n, fire -> sequencer -> tx_high tx_low rx rx_reset
+
+Pins
+----
+
+=========  =========  ===========  ==========================================================
+Pin        Direction  Domain       Function
+=========  =========  ===========  ==========================================================
+OUT        inout      0 to VHV     transducer terminal
+VOUT       output     VDD          preamplifier output, rated for 3 pF
+tx_high    input      1.8 V logic  PMOS side of the pulser on
+tx_low     input      1.8 V logic  NMOS side on; with both tx inputs asserted the NMOS side stays on
+rx         input      1.8 V logic  receive: foot switch off, NMOS stack as the receive switch
+rx_reset   input      1.8 V logic  closes the preamplifier's reset switch across RF
+range_low  input      1.8 V logic  1 selects the 88 dBohm range, 0 the 100 dBohm range
+VDD        supply                  receiver and logic supply
+VHV        supply                  pulser supply
+VSS        supply                  ground
+=========  =========  ===========  ==========================================================
+
+The sequencer's pins are clk (41.6 MHz), rst_n (asserted low), fire (a rising edge starts a burst) and the four channel inputs above as outputs.
+
+Operating conditions
+--------------------
+
+=====================================  ==========  ==========  ======
+Parameter                              Min         Max         Unit
+=====================================  ==========  ==========  ======
+VDD                                    1.62        1.98        V
+VHV                                    11.4        12.6        V
+Junction temperature                   -40         105         C
+Transducer (series R, L, C; parallel)  6 kohm, 0.75 mH, 5 pF; 10 pF
+VOUT load                                          3           pF
+Sequencer clock                        41.6                    MHz
+VHV ramp from 0 to its value           2                       us
+=====================================  ==========  ==========  ======
+
+The supplies may come up in either order. The supply bench ramps VHV over 2 us with VDD absent and with VDD present, and that is the fastest ramp that it proves. A 200 ns ramp put 7.4 V on MP2 before the taps had settled, so a faster ramp is not allowed. While VDD is absent every high-voltage latch rests in its safe state, OUT floats near VSS with both stacks off, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT.
+
+Operation
+---------
+
+Transmit. tx_high turns the PMOS side on and tx_low the NMOS side. The interlock in the 1.8 V domain enables each side only after the other side's level-shifter output shows its off level, which gives a non-overlap of a few nanoseconds at OUT, and it keeps tx_high blocked while rx is asserted. The gate of each inner device is held by a bridged MOS-resistor ladder from OUT to VHALF, so every g5v0d10v5 device shares the 12 V swing. Each NMOS sits in its own isolated p-well over deep n-well, tied to its source.
+
+Receive. rx opens the foot switch, lifts G1 to VMID, cuts the ladder from OUT and holds the outer gates from VQ, so the NMOS stack becomes a switch of a few tens of ohms from OUT to FOOT, the preamplifier's input. rx_reset closes the preamplifier loop to unity gain for the first 8 clocks of receive, which brings OUT and the transducer to the preamplifier's input level. range_low switches a second resistor and capacitor across RF for the 88 dBohm range.
+
+Sequencer timing
+----------------
+
+.. include:: datasheet_sequencer.rst
+
+Electrical characteristics
+--------------------------
+
+The tables below are generated from the run folders of one whole run of ``signoff run signoff/channel.toml`` and ``signoff run signoff/driver_switch.toml`` (``make datasheet``). Min and Max are the least and greatest value over the four corners of the configuration (tt, ss_hot, ss_cold and ff_cold, each named beside its value), and over 30 mismatch samples at each corner where the row says so. Typ is the value at tt (27 C, 1.8 V, VHV 12 V). Rows about device stress run at VHV 12.6 V at every corner. Run names the configuration and the row or the bench and figure that made the value.
+
+========  =======  ====  =====  =================
+Corner    Process  VDD   Temp   VHV, res and cap
+========  =======  ====  =====  =================
+tt        tt       1.8   27     12.0, typical
+ss_hot    ss       1.62  105    11.4, low
+ss_cold   ss       1.62  -40    11.4, high
+ff_cold   ff       1.98  -40    12.6, low
+========  =======  ====  =====  =================
+
+.. include:: datasheet_figures.rst
+
+The noise contributions are those of the noise bench at ss_hot, input-referred at 2.6 MHz, for every source above 20 fA/rtHz. The kit gives a fully on nfet_g5v0d10v5 negative thermal noise, so the stack devices MN1 to MN4 appear with negative terms. The noise bench takes these out and adds the switch's channel noise as 4kT times its on-resistance from the operating point (switch_noise above), and the RF source stands in for the res_xhigh_po body, which makes no noise in ``.noise``. The bench's total (the noise row) is the figure that the specification holds.
+
+Receive-path model
+------------------
+
+.. include:: datasheet_model.rst
+
+Typical curves
+--------------
+
+Transimpedance against frequency on both ranges at the four corners (ac bench, high range with RF at its true value), from the CI run of the tables above:
+
+.. image:: plots/transimpedance.png
+
+Input-referred noise against frequency on the high range with RF at its true value (noise bench, one ``.noise`` point at each frequency):
+
+.. image:: plots/noise.png
+
+The burst at OUT and the switch to receive with the echo at VOUT, whole channel with its sequencer at tt (channel bench, 1 uA echo at 8 us):
+
+.. image:: plots/burst.png
+
+.. image:: plots/receive.png
+
+The output stack as drawn by layout/driver_switch.tcl:
+
+.. image:: plots/driver_switch.png
+
+Limitations
+-----------
+
+The rows that this design does not meet are listed in signoff/pending of the project, each with its best figure. On the extracted stack the device stress during a burst at VHV 12.6 V is above the 5.0 V limit. The blind time after the switch to receive is printed but not shortened. The crossings of the operating ranges outside the four corners are recorded in the project's crossings table, where the preamplifier loses its loop gain at ff, 105 C.

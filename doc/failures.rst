@@ -103,6 +103,8 @@ Receive
 
 **Operating points at -40 C stall.** At ff_cold the ac, noise and stability benches' operating point from the settled transient failed by Newton, gmin and source stepping, and the transient operating point that followed ran for over 10 minutes. The stack's floating nodes (XP1, XP2 and the ladder wells) carry femtoamperes at -40 C, so the Jacobian there is nearly singular. The nodeset files now carry ``.options gmin=1e-10 itl1=500``, a junction conductance of 100 pS. The op_error_mv figure holds the result to the settled transient (0.67 mV at ff_cold).
 
+**Loop gain lost at ff and 105 C.** At the crossings ff, 105 C, 1.62 V and ff, 105 C, 1.8 V with res and cap high, the high range gave 93.1 and 93.5 dBohm with 1.3 to 1.4 MHz of bandwidth. The lvt devices' thresholds fall to about 0.25 V there, and VOUT (0.44 V) sits above MPC's gate on VSS by more than its threshold, so MPC ran in triode and starved MP of drain voltage (MP 0.17 V of Vds, intrinsic gain under 2). A regular-threshold MPC (first attempt) put Y at 1.16 V through its body effect and left MP with 40 mV. A larger CF for more phase margin (second attempt) sent the ff_cold high-range transient into the false state of RF (VOUT at 3.1 V) and lost bandwidth at ff, 105 C, so it was undone. MP and MPC at L = 0.5 um, MPC twice as wide and X lowered to about 0.17 V by a shorter RCASCODE (third attempt) give 98.2 dBohm with 4.0 MHz and 99.3 dBohm with 3.8 MHz at the two crossings (ac bench, schematic receive path). The extra loop gain raised the transimpedance at ss_cold, so RFH is about 4 kohm shorter. The high-range phase margin at ss_cold fell from 58 to 50 degrees. The bandwidth at ff, 105 C with res and cap high still misses 4 MHz, because the transducer's series branch at resonance takes the echo current where the loop gain is low, and the pending list carries it.
+
 Integration
 -----------
 

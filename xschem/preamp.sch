@@ -35,18 +35,18 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
 T {45 times md, about 420 uA, saturated at ss_hot} 1130 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP L=0.35 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP L=0.5 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l16 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l18 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-T {wide for a low source voltage at ss_cold, and for its gm now that z is held} 1490 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MPC L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide for a low source voltage at ss_cold, long for its output resistance at ff and 105 C} 1490 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MPC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l20 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l22 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {narrow, so its gate on vss holds y about 0.25 V over vout} 50 260 0 0 0.2 0.2 {}
+T {long and wide, so it keeps some cascode gain where vout sits above its threshold (ff, 105 C)} 50 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 220 0 0 {name=MNC L=0.25 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l24 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l25 sig_type=std_logic lab=VCN}
@@ -71,11 +71,11 @@ C {devices/lab_pin.sym} 1420 220 0 0 {name=l37 sig_type=std_logic lab=VCND}
 C {devices/lab_pin.sym} 1460 250 0 0 {name=l38 sig_type=std_logic lab=CASCODE_SOURCE}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {mnc at 1/40 of its width, so the same current density} 1490 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 440 0 0 {name=RCASCODE L=26 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 440 0 0 {name=RCASCODE L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l40 sig_type=std_logic lab=CASCODE_SOURCE}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {about 25 kohm, holds x about 0.25 V over vss} 50 480 0 0 0.2 0.2 {}
+T {about 15 kohm, holds x about 0.17 V over vss, which leaves mnc room at ff and 105 C} 50 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 440 0 0 {name=MCASCODECAP L=20 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 410 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 440 0 0 {name=l44 sig_type=std_logic lab=VCN}
@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 360 850 0 0 {name=l73 sig_type=std_logic lab=VCND}
 C {devices/lab_pin.sym} 360 910 0 0 {name=l74 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 340 880 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {about 57 kohm, with mcascodecap a 0.6 us filter on the cascode gate, short enough to settle before the offset is read} 410 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 880 0 0 {name=RFH L=73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 880 0 0 {name=RFH L=69 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 850 0 0 {name=l76 sig_type=std_logic lab=RFM}
 C {devices/lab_pin.sym} 720 910 0 0 {name=l77 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 700 880 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {about 74 kohm of positive coefficient in series with rf, so the sum drifts less over temperature} 770 920 0 0 0.2 0.2 {}
+T {about 70 kohm of positive coefficient in series with rf, so the sum drifts less over temperature} 770 920 0 0 0.2 0.2 {}

@@ -1,0 +1,26 @@
+model bench: the receive-path model at one range, with the transducer and load of the ac bench
+
+.include @ROOT@/benches/parts.spice
+.include model_cards.spice
+.temp @TEMP@
+
+Nmodel out vout receive_path_@RANGE@
+Xtransducer out 0 transducer
+Cload vout 0 3p
+Iecho 0 out dc 0 ac 1
+
+.control
+pre_osdi receive_path.osdi
+set num_threads=1
+op
+ac lin 1 2.6meg 2.6meg
+let zt_dbohm = db(v(vout))
+print zt_dbohm
+ac dec 40 100 200meg
+let zt = db(v(vout))
+meas ac zt_flat find zt at=1k
+let zt_cut = zt_flat - 3
+meas ac bandwidth when zt=zt_cut cross=last
+.endc
+
+.end

@@ -52,21 +52,98 @@ if {[catch {model::probe_preamp [slurp $env(SIGNOFF_NETLIST)]} cells]} {
 spill [file join $dir cells_probed.spice] $cells
 spill [file join $dir header.spice] [slurp $env(SIGNOFF_HEADER)]
 
-# each range from its own settled transient
+# the settled transient runs on the plain cells, as the ac bench's does, because the probes
+# change the matrix enough to send the transient at ff_cold into a false state
+set settle {
+.control
+set num_threads=1
+save v(vout) v(xdut.foot)
+tran 2n 8u 0 10n uic
+meas tran vout_settled find v(vout) at=8u
+wrnodev settled.ic
+.endc
+}
+set sweep {
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+op
+let vout_quiescent = v(vout)
+let foot_quiescent = v(xdut.foot)
+print vout_quiescent foot_quiescent
+
+* echo into the transducer node, then the test current into vout
+ac dec 10 1k 100meg
+wrdata echo_sweep.txt @VECTORS@
+alter iecho acmag = 0
+alter itest acmag = 1
+ac dec 10 1k 100meg
+wrdata test_sweep.txt @VECTORS@
+alter iecho acmag = 1
+alter itest acmag = 0
+ac lin 1 2.6meg 2.6meg
+let zt_dbohm = db(v(vout))
+print zt_dbohm
+.endc
+}
+set vectors {v(out) v(xdut.foot) v(vout) i(vprobe_transducer)}
+foreach probe {in feedback return gate amp out} {
+    lappend vectors i(v.xdut.xpre.vprobe_$probe)
+}
+set sweep [string map [list @VECTORS@ $vectors] $sweep]
+
+# each range from its own settled transient, with its nodesets and a junction gmin of 1e-10 s for -40 c
 set template [slurp [file join $root benches model_transistors.sp]]
 cd $dir
 foreach {range level} {high 0 low vdd} {
+    set deck settle_$range.sp
+    spill $deck [string map [list @ROOT@ $root @RANGE_LEVEL@ $level @CELLS@ cells.spice \
+        @TRANSDUCER@ "Xtransducer out 0 transducer" @CONTROL@ $settle] $template]
+    set text [simulate $deck settle_$range.log]
+    set settled [printed $text vout_settled settle_$range.log]
+    set nodesets [list ".options gmin=1e-10 itl1=500"]
+    set levels {}
+    foreach line [split [slurp settled.ic] \n] {
+        if {[regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)} $line -> node volts]} {
+            lappend nodesets ".nodeset v($node) = $volts"
+            dict set levels $node $volts
+        }
+    }
+    foreach node {xdut.foot vout out} {
+        if {![dict exists $levels $node]} {
+            fail "no $node in settled.ic of the $range range"
+        }
+    }
+
+    # the probes' own nodes start where their partners settled, or newton stalls at ff_cold
+    foreach {node partner} {
+        xdut.xpre.in xdut.foot xdut.xpre.feedback_in xdut.foot xdut.xpre.gate_in xdut.foot
+        xdut.xpre.vout vout xdut.xpre.amplifier_out vout xdut.xpre.feedback_out vout transducer out
+    } {
+        lappend nodesets ".nodeset v($node) = [dict get $levels $partner]"
+    }
+    spill nodeset_$range.spice [join $nodesets \n]
+
     set deck transistors_$range.sp
-    spill $deck [string map [list @ROOT@ $root @RANGE_LEVEL@ $level @DECK@ $deck] $template]
+    set probed "Vprobe_transducer out transducer 0\nXtransducer transducer 0 transducer\nItest 0 vout dc 0 ac 0\n.include nodeset_$range.spice"
+    spill $deck [string map [list @ROOT@ $root @RANGE_LEVEL@ $level @CELLS@ cells_probed.spice \
+        @TRANSDUCER@ $probed @CONTROL@ $sweep] $template]
     set text [simulate $deck transistors_$range.log]
+    if {[string match "*Transient op started*" $text]} {
+        fail "the $range range's operating point did not converge from its nodesets, see transistors_$range.log"
+    }
     set transistors($range) [printed $text zt_dbohm transistors_$range.log]
+    set quiescent_out [printed $text vout_quiescent transistors_$range.log]
+    set op_error($range) [expr {1e3 * abs($quiescent_out - $settled)}]
     if {$range eq "high"} {
         dict set quiescent v_foot [printed $text foot_quiescent transistors_$range.log]
-        dict set quiescent v_out [printed $text vout_quiescent transistors_$range.log]
+        dict set quiescent v_out $quiescent_out
     }
     file mkdir $range
-    foreach sweep {echo test} {
-        file rename -force ${sweep}_sweep.txt [file join $range ${sweep}_sweep.txt]
+    foreach name {echo test} {
+        file rename -force ${name}_sweep.txt [file join $range ${name}_sweep.txt]
     }
     if {[catch {model::parameters [model::read_sweep [file join $range echo_sweep.txt]] \
             [model::read_sweep [file join $range test_sweep.txt]]} parameters($range)]} {
@@ -96,6 +173,7 @@ set load [expr {[dict get $high c_out] + 3e-12}]
 set figures [list \
     zt_error_db [model::error_db $model(high) $transistors(high)] \
     zt_error_low_db [model::error_db $model(low) $transistors(low)] \
+    op_error_mv [expr {max($op_error(high), $op_error(low))}] \
     zt_model_dbohm $model(high) \
     zt_transistors_dbohm $transistors(high) \
     zt_model_low_dbohm $model(low) \

@@ -86,6 +86,30 @@ alter itest acmag = 0
 ac lin 1 2.6meg 2.6meg
 let zt_dbohm = db(v(vout))
 print zt_dbohm
+
+* the amplifier's own noise at vout, and the impedance that a current into vout sees
+alter iecho acmag = 0
+alter itest acmag = 1
+ac lin 1 2.6meg 2.6meg
+let output_ohm = mag(v(vout))
+print output_ohm
+alter iecho acmag = 1
+alter itest acmag = 0
+set sqrnoise
+noise v(vout) iecho lin 1 2.6meg 2.6meg 1
+let amplifier_noise = onoise.m.xdut.xpre.xmn.msky130_fd_pr__nfet_01v8_lvt + onoise.m.xdut.xpre.xmsource.msky130_fd_pr__pfet_01v8_lvt + onoise.m.xdut.xpre.xmp.msky130_fd_pr__pfet_01v8_lvt
+print amplifier_noise
+.endc
+}
+# a slow current ramp through both output limits, on the plain cells as well
+set ramp {
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 2n 23u 0 10n uic
+wrdata swing.txt v(vout)
 .endc
 }
 set vectors {v(out) v(xdut.foot) v(vout) i(vprobe_transducer)}
@@ -97,7 +121,21 @@ set sweep [string map [list @VECTORS@ $vectors] $sweep]
 # each range from its own settled transient, with its nodesets and a junction gmin of 1e-10 s for -40 c
 set template [slurp [file join $root benches model_transistors.sp]]
 cd $dir
-foreach {range level} {high 0 low vdd} {
+foreach {range level amplitude} {high 0 15e-6 low vdd 60e-6} {
+    set deck swing_$range.sp
+    set source "Xtransducer out 0 transducer\nIswing 0 out dc 0 pwl(0 0 9u 0 13u -$amplitude 21u $amplitude 23u 0)"
+    spill $deck [string map [list @ROOT@ $root @RANGE_LEVEL@ $level @CELLS@ cells.spice \
+        @TRANSDUCER@ $source @CONTROL@ $ramp] $template]
+    simulate $deck swing_$range.log
+    file mkdir $range
+    file rename -force swing.txt [file join $range swing.txt]
+    if {[catch {
+        set wave [model::read_wave [file join $range swing.txt]]
+        model::swing [dict get $wave time] [dict get $wave v(vout)] 13e-6 21e-6
+    } swing($range)]} {
+        fail "$range range: $swing($range)"
+    }
+
     set deck settle_$range.sp
     spill $deck [string map [list @ROOT@ $root @RANGE_LEVEL@ $level @CELLS@ cells.spice \
         @TRANSDUCER@ "Xtransducer out 0 transducer" @CONTROL@ $settle] $template]
@@ -138,8 +176,14 @@ foreach {range level} {high 0 low vdd} {
     set quiescent_out [printed $text vout_quiescent transistors_$range.log]
     set op_error($range) [expr {1e3 * abs($quiescent_out - $settled)}]
     if {$range eq "high"} {
+        set amplifier_noise [printed $text amplifier_noise transistors_$range.log]
+        set output_ohm [printed $text output_ohm transistors_$range.log]
+        if {$amplifier_noise <= 0 || $output_ohm <= 0} {
+            fail "amplifier noise of $amplifier_noise V2/Hz through $output_ohm ohm"
+        }
         dict set quiescent v_foot [printed $text foot_quiescent transistors_$range.log]
         dict set quiescent v_out $quiescent_out
+        set quiescent [dict merge $quiescent $swing(high)]
     }
     file mkdir $range
     foreach name {echo test} {
@@ -150,6 +194,10 @@ foreach {range level} {high 0 low vdd} {
         fail "$range range: $parameters($range)"
     }
 }
+
+# the amplifier's noise as a gate voltage, from its noise current at vout
+set gm [expr {[dict get $parameters(high) gm_n] + [dict get $parameters(high) gm_p]}]
+dict set quiescent vn_amplifier [expr {sqrt($amplifier_noise) / $output_ohm / $gm}]
 
 # the model, compiled into the run folder, at both ranges
 spill model_cards.spice [model::cards $parameters(high) $parameters(low) $quiescent]
@@ -163,12 +211,12 @@ foreach range {high low} {
     set text [simulate $deck model_$range.log]
     set model($range) [printed $text zt_dbohm model_$range.log]
     set bandwidth($range) [printed $text bandwidth model_$range.log]
+    set noise($range) [printed $text noise_model_fa model_$range.log]
 }
 
 # figures
 set pi [expr {acos(-1)}]
 set high $parameters(high)
-set gm [expr {[dict get $high gm_n] + [dict get $high gm_p]}]
 set load [expr {[dict get $high c_out] + 3e-12}]
 set figures [list \
     zt_error_db [model::error_db $model(high) $transistors(high)] \
@@ -180,6 +228,13 @@ set figures [list \
     zt_transistors_low_dbohm $transistors(low) \
     bw_model_mhz [expr {$bandwidth(high) / 1e6}] \
     bw_model_low_mhz [expr {$bandwidth(low) / 1e6}] \
+    vout_min_v [dict get $swing(high) v_out_min] \
+    vout_max_v [dict get $swing(high) v_out_max] \
+    vout_min_low_v [dict get $swing(low) v_out_min] \
+    vout_max_low_v [dict get $swing(low) v_out_max] \
+    noise_model_fa $noise(high) \
+    noise_model_low_fa $noise(low) \
+    vn_amplifier_nv [expr {1e9 * [dict get $quiescent vn_amplifier]}] \
     rf_high_kohm [expr {[dict get $high rf] / 1e3}] \
     cf_high_ff [expr {[dict get $high cf] * 1e15}] \
     rf_low_kohm [expr {[dict get $parameters(low) rf] / 1e3}] \

@@ -32,13 +32,12 @@ module receive_path(in, out);
     parameter real c_gate_source = 0.2e-12 from [0:inf);
     parameter real c_out = 0.1e-12 from [0:inf);
 
-    // quiescent levels and the output swing
+    // quiescent levels, and the output limits
     parameter real v_foot = 0.55;
     parameter real v_out = 0.55;
-    parameter real v_out_min = 0.3;
-    parameter real v_out_max = 1.2;
-    parameter real swing_knee = 20e-3 from (0:inf);
-    parameter real g_limit = 0.1 from (0:inf);
+    parameter real v_out_min = 0.0;
+    parameter real v_out_max = 1.8;
+    parameter real swing_knee = 10e-3 from (0:inf);
 
     // input-referred noise voltage of the amplifier
     parameter real vn_amplifier = 1e-9 from [0:inf);
@@ -54,7 +53,7 @@ module receive_path(in, out);
         end
     endfunction
 
-    real rf, cf, kt4;
+    real rf, cf, kt4, g_limit;
     real v_in_foot, v_foot_out, v_gate, v_drain, v_pmos;
 
     analog begin
@@ -93,7 +92,8 @@ module receive_path(in, out);
         I(out) <+ c_out * ddt(V(out));
         I(out) <+ (gm_n + gm_p) * white_noise(vn_amplifier * vn_amplifier, "amplifier");
 
-        // smooth swing limit, a conductance that takes over outside the output range
+        // smooth swing limit: a conductance of ten times the amplifier's gm, half on at each limit
+        g_limit = 10 * (gm_n + gm_p);
         I(out) <+ g_limit * swing_knee * (softplus((V(out) - v_out_max) / swing_knee)
             - softplus((v_out_min - V(out)) / swing_knee));
     end

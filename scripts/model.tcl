@@ -327,3 +327,81 @@ proc model::error_db {model transistors} {
     }
     return [expr {abs($model - $transistors)}]
 }
+
+# the output limits: the lowest and highest vout over a ramp window, which must end flat on
+# both sides, within 5% of the whole excursion over its first and last tenth
+proc model::swing {times vout t0 t1} {
+    if {[llength $times] < 2 || [llength $times] != [llength $vout]} {
+        fail "a waveform of [llength $times] times and [llength $vout] values"
+    }
+    if {$t1 <= $t0 || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        fail "the window $t0 to $t1 s is not inside the waveform"
+    }
+    set tenth [expr {($t1 - $t0) / 10.0}]
+    set inside {}
+    set first {}
+    set last {}
+    foreach time $times level $vout {
+        if {$time < $t0 || $time > $t1} {
+            continue
+        }
+        lappend inside $level
+        if {$time <= $t0 + $tenth} {
+            lappend first $level
+        }
+        if {$time >= $t1 - $tenth} {
+            lappend last $level
+        }
+    }
+    if {[llength $first] < 2 || [llength $last] < 2} {
+        fail "too few points at the ends of the window"
+    }
+    set low [tcl::mathfunc::min {*}$inside]
+    set high [tcl::mathfunc::max {*}$inside]
+    set excursion [expr {$high - $low}]
+    foreach end [list $first $last] {
+        set span [expr {[tcl::mathfunc::max {*}$end] - [tcl::mathfunc::min {*}$end]}]
+        if {$excursion <= 0 || $span > 0.05 * $excursion} {
+            fail "vout still moves at an end of the ramp, so it never reached its limit"
+        }
+    }
+    return [dict create v_out_min $low v_out_max $high]
+}
+
+# wrdata of real transient vectors with wr_singlescale and wr_vecnames
+proc model::read_wave {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        fail "$path has no time column in its header"
+    }
+    set wave [dict create]
+    foreach name $names {
+        dict set wave $name {}
+    }
+    set previous -inf
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            fail "$path has a row of [llength $words] values against [llength $names] columns"
+        }
+        foreach word $words name $names {
+            if {![string is double -strict $word] || $word != $word} {
+                fail "$path holds '$word'"
+            }
+            dict lappend wave $name $word
+        }
+        if {[lindex $words 0] < $previous} {
+            fail "$path has time going backwards"
+        }
+        set previous [lindex $words 0]
+    }
+    if {[llength [dict get $wave time]] < 2} {
+        fail "$path holds fewer than two times"
+    }
+    return $wave
+}

@@ -121,7 +121,7 @@ set sweep [string map [list @VECTORS@ $vectors] $sweep]
 # each range from its own settled transient, with its nodesets and a junction gmin of 1e-10 s for -40 c
 set template [slurp [file join $root benches model_transistors.sp]]
 cd $dir
-foreach {range level amplitude} {high 0 15e-6 low vdd 60e-6} {
+foreach {range level amplitude} {high 0 20e-6 low vdd 90e-6} {
     set deck swing_$range.sp
     set source "Xtransducer out 0 transducer\nIswing 0 out dc 0 pwl(0 0 9u 0 13u -$amplitude 21u $amplitude 23u 0)"
     spill $deck [string map [list @ROOT@ $root @RANGE_LEVEL@ $level @CELLS@ cells.spice \

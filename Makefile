@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings noise-table clean
+.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings noise-table model model-records clean
 
 all: channel
 
@@ -88,3 +88,17 @@ test: signoff test-measure
 
 clean:
 	rm -rf build
+
+# receive-path model, and its records from a model bench run at one corner (make model-records MODEL_CORNER=ss_hot)
+MODEL_CORNER ?= tt
+MODEL_RUN := build/signoff/channel.sim.model/spec/model/$(MODEL_CORNER)
+
+model: build/model/receive_path.osdi
+
+build/model/receive_path.osdi: model/receive_path.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model-records: netlist layout model
+	signoff sim signoff/channel.toml model --corner $(MODEL_CORNER) --samples 0
+	tclsh scripts/model_records.tcl $(MODEL_RUN) $(MODEL_CORNER) build/model/receive_path.osdi doc/model_records.rst

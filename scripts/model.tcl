@@ -368,16 +368,16 @@ proc model::swing {times vout t0 t1} {
     return [dict create v_out_min $low v_out_max $high]
 }
 
-# wrdata of real transient vectors with wr_singlescale and wr_vecnames
-proc model::read_wave {path} {
+# wrdata of real vectors with wr_singlescale and wr_vecnames, the scale first and rising
+proc model::read_columns {path scale} {
     if {[catch {open $path} channel]} {
         fail "cannot read $path"
     }
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        fail "$path has no time column in its header"
+    if {[lindex $names 0] ne $scale || [llength $names] < 2} {
+        fail "$path has no $scale column in its header"
     }
     set wave [dict create]
     foreach name $names {
@@ -396,12 +396,16 @@ proc model::read_wave {path} {
             dict lappend wave $name $word
         }
         if {[lindex $words 0] < $previous} {
-            fail "$path has time going backwards"
+            fail "$path has its $scale going backwards"
         }
         set previous [lindex $words 0]
     }
-    if {[llength [dict get $wave time]] < 2} {
-        fail "$path holds fewer than two times"
+    if {[llength [dict get $wave $scale]] < 2} {
+        fail "$path holds fewer than two rows"
     }
     return $wave
+}
+
+proc model::read_wave {path} {
+    return [read_columns $path time]
 }

@@ -74,15 +74,7 @@ let vout_quiescent = v(vout)
 let foot_quiescent = v(xdut.foot)
 print vout_quiescent foot_quiescent
 
-* echo into the transducer node, then the test current into vout
-ac dec 10 1k 100meg
-wrdata echo_sweep.txt @VECTORS@
-alter iecho acmag = 0
-alter itest acmag = 1
-ac dec 10 1k 100meg
-wrdata test_sweep.txt @VECTORS@
-alter iecho acmag = 1
-alter itest acmag = 0
+@SWEEPS@
 ac lin 1 2.6meg 2.6meg
 let zt_dbohm = db(v(vout))
 print zt_dbohm
@@ -101,6 +93,7 @@ let amplifier_noise = onoise.m.xdut.xpre.xmn.msky130_fd_pr__nfet_01v8_lvt + onoi
 print amplifier_noise
 .endc
 }
+
 # a slow current ramp through both output limits, on the plain cells as well
 set ramp {
 .control
@@ -112,11 +105,7 @@ tran 2n 23u 0 10n uic
 wrdata swing.txt v(vout)
 .endc
 }
-set vectors {v(out) v(xdut.foot) v(vout) i(vprobe_transducer)}
-foreach probe {in feedback return gate amp out} {
-    lappend vectors i(v.xdut.xpre.vprobe_$probe)
-}
-set sweep [string map [list @VECTORS@ $vectors] $sweep]
+set sweep [string map [list @SWEEPS@ [model::sweeps]] $sweep]
 
 # each range from its own settled transient, with its nodesets and a junction gmin of 1e-10 s for -40 c
 set template [slurp [file join $root benches model_transistors.sp]]

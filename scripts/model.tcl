@@ -409,3 +409,17 @@ proc model::read_columns {path scale} {
 proc model::read_wave {path} {
     return [read_columns $path time]
 }
+
+# the ac runs that model::parameters reads: the echo into the transducer node, then the test
+# current into vout, each with the node voltages and every probe current
+proc model::sweeps {} {
+    set vectors {v(out) v(xdut.foot) v(vout) i(vprobe_transducer)}
+    foreach probe {in feedback return gate amp out} {
+        lappend vectors i(v.xdut.xpre.vprobe_$probe)
+    }
+    return [join [list \
+        "ac dec 10 1k 100meg" "wrdata echo_sweep.txt $vectors" \
+        "alter iecho acmag = 0" "alter itest acmag = 1" \
+        "ac dec 10 1k 100meg" "wrdata test_sweep.txt $vectors" \
+        "alter iecho acmag = 1" "alter itest acmag = 0"] \n]
+}

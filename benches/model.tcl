@@ -54,6 +54,7 @@ spill [file join $dir header.spice] [slurp $env(SIGNOFF_HEADER)]
 
 # the settled transient runs on the plain cells, as the ac bench's does, because the probes
 # change the matrix enough to send the transient at ff_cold into a false state
+# the op that follows takes its nodesets, with a junction gmin of 1e-10 s for -40 c
 set settle {
 .control
 set num_threads=1
@@ -107,7 +108,8 @@ wrdata swing.txt v(vout)
 }
 set sweep [string map [list @SWEEPS@ [model::sweeps]] $sweep]
 
-# each range from its own settled transient, with its nodesets and a junction gmin of 1e-10 s for -40 c
+# each range: its output limits, its own settled transient, then the probed sweeps
+# each ramp peaks at about twice the current that takes vout from rest to a rail at ff_cold
 set template [slurp [file join $root benches model_transistors.sp]]
 cd $dir
 foreach {range level amplitude} {high 0 20e-6 low vdd 90e-6} {
@@ -174,7 +176,6 @@ foreach {range level amplitude} {high 0 20e-6 low vdd 90e-6} {
         dict set quiescent v_out $quiescent_out
         set quiescent [dict merge $quiescent $swing(high)]
     }
-    file mkdir $range
     foreach name {echo test} {
         file rename -force ${name}_sweep.txt [file join $range ${name}_sweep.txt]
     }

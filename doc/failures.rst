@@ -132,3 +132,14 @@ Layout
 **Ladder well switches joined only through the well.** Each ladder well (W1, W2) had no track, so its two well switches reached each other only through the n-well. A metal3 strap now joins them.
 
 **Results moved between two builds of the same layout.** Two whole runs of the same commit gave the conflict bench 17.1 V and 5.60 V at ff_cold, because Magic lists the extracted capacitors in a different order from one build to the next, and the order moves ngspice's timestep at marginal points. The own extraction now writes its devices and capacitors in a fixed order, so a build is repeatable. The high readings are not explained yet and stand in signoff/pending.
+
+Model
+-----
+
+**Probes upset the settled transient at ff_cold.** With zero-volt current probes in the preamplifier and beside the transducer, the model bench's receive transient at ff_cold settled with FOOT at 17.1 V and VOUT at -0.14 V, while the ac bench's circuit settled at 0.56 V. The probes change nothing but the order of the matrix, so the settling point is marginal there, as the FOOT excursions on the pending list also suggest. The transient now runs on the plain cells, as the ac bench's does, and only the operating point and the ac runs see the probes.
+
+**Newton stalls on the probes' nodes.** The probed operating point at ff_cold then failed gmin and source stepping and fell back to a transient operating point with VOUT at 8 mV, because the probes' own nodes had no nodesets. Each probe node now starts at the settled voltage of its partner, and the bench fails if ngspice falls back to a transient operating point.
+
+**Noisy transducer in the model's noise.** The model's first input-referred noise at tt read 1775 fA/rtHz, because its deck used the transducer with its noisy 6 kohm. It now uses the noise bench's quiet transducer and gives 621 fA/rtHz, against 682 from the noise bench, which also counts the bias path and the rails.
+
+**Output limits read from the slope.** Taking the output limits where the slope of VOUT against a current ramp fell to half gave 0.76 V on the high range at tt, because ngspice's res_xhigh_po body makes the high range expand before it clips, and the slope wanders. The limits are now the lowest and highest VOUT over the ramp, whose ends must be flat. The low range's first 60 uA ramp still left VOUT moving at ff_cold, so the ramps now peak at 20 uA (high) and 90 uA (low).

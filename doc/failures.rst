@@ -145,3 +145,5 @@ Model
 **Noisy transducer in the model's noise.** The model's first input-referred noise at tt read 1775 fA/rtHz, because its deck used the transducer with its noisy 6 kohm. It now uses the noise bench's quiet transducer and gives 621 fA/rtHz, against 682 from the noise bench, which also counts the bias path and the rails.
 
 **Output limits read from the slope.** Taking the output limits where the slope of VOUT against a current ramp fell to half gave 0.76 V on the high range at tt, because ngspice's res_xhigh_po body makes the high range expand before it clips, and the slope wanders. The limits are now the lowest and highest VOUT over the ramp, whose ends must be flat. The low range's first 60 uA ramp still left VOUT moving at ff_cold with the planted fault applied, so the ramps now peak at 20 uA (high) and 90 uA (low).
+
+**Gate capacitance split below zero at -40 C.** With MP and MPC at L = 0.5 um the model bench stopped at ss_cold and ff_cold with "Parameter c_gate is out of bounds": the split of the gate capacitance between ground and the PMOS source, taken from the gate current at 1 kHz and 31.6 MHz, put -0.75 pF to ground and 2.07 pF to the source. Where the split goes below zero the bench now puts the whole gate capacitance at the high end on the source side, and the model meets the transistors within 0.08 dB at both corners.

@@ -288,6 +288,13 @@ proc model::parameters {echo test {low 1e3} {middle 1e6} {high 31.6e6}} {
     set c_gate_source [expr {($gate_low - $gate_high) / ($bootstrap_low - $bootstrap_high)}]
     set c_gate [expr {$gate_high - $c_gate_source * $bootstrap_high + $c_wire_in}]
 
+    # At -40 C the two-point split can put more than the whole gate capacitance on the source side.
+    # The split is then taken with nothing to ground, so the total at the high end still holds.
+    if {$c_gate < 0} {
+        set c_gate_source [expr {($gate_high + $c_wire_in) / $bootstrap_high}]
+        set c_gate 0.0
+    }
+
     foreach {name value} [list rf $rf cf $cf ron $ron c_switch_in $c_switch_in c_switch_foot $c_switch_foot \
             gm_n $gm_n gm_p $gm_p g_out_n $g_out_n g_out_p $g_out_p c_source $c_source \
             c_gate $c_gate c_gate_source $c_gate_source c_out $c_out] {

@@ -11,24 +11,22 @@ xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
 xload out 0 transducer
 cload vout 0 3p
 
-* sequencer outputs, clock 24.04 ns, bursts at 1500n and 4096.32n
-Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1692.32n {vdd} 1692.62n 0 1884.64n 0
-+ 1884.94n {vdd} 2076.96n {vdd} 2077.26n 0 2269.28n 0 2269.58n {vdd} 2461.6n {vdd}
-+ 2461.9n 0 2653.92n 0 2654.22n {vdd} 2846.24n {vdd} 2846.54n 0 4096.32n 0
-+ 4096.62n {vdd} 4288.64n {vdd} 4288.94n 0 4480.96n 0 4481.26n {vdd} 4673.28n {vdd}
-+ 4673.58n 0 4865.6n 0 4865.9n {vdd} 5057.92n {vdd} 5058.22n 0 5250.24n 0
-+ 5250.54n {vdd} 5442.56n {vdd} 5442.86n 0)
-Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 1884.64n {vdd}
-+ 1884.94n 0 2076.96n 0 2077.26n {vdd} 2269.28n {vdd} 2269.58n 0 2461.6n 0
-+ 2461.9n {vdd} 2653.92n {vdd} 2654.22n 0 2846.24n 0 2846.54n {vdd} 3423.2n {vdd}
-+ 3423.5n 0 4000.16n 0 4000.46n {vdd} 4096.32n {vdd} 4096.62n 0 4288.64n 0
-+ 4288.94n {vdd} 4480.96n {vdd} 4481.26n 0 4673.28n 0 4673.58n {vdd} 4865.6n {vdd}
-+ 4865.9n 0 5057.92n 0 5058.22n {vdd} 5250.24n {vdd} 5250.54n 0 5442.56n 0
-+ 5442.86n {vdd} 6019.52n {vdd} 6019.82n 0)
-Vrx in_rx 0 pwl(0n 0 3423.2n 0 3423.5n {vdd} 4000.16n {vdd} 4000.46n 0 6019.52n 0
-+ 6019.82n {vdd})
-Vrx_reset in_rx_reset 0 pwl(0n 0 3423.2n 0 3423.5n {vdd} 3615.52n {vdd} 3615.82n 0 6019.52n 0
-+ 6019.82n {vdd} 6211.84n {vdd} 6212.14n 0)
+* sequencer outputs, clock 24.04 ns, bursts at 1500n and 4192.48n,
+* with two clocks of no command on each side of the receive
+Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1692.32n {vdd} 1692.62n 0 1884.64n 0 1884.94n {vdd}
++ 2076.96n {vdd} 2077.26n 0 2269.28n 0 2269.58n {vdd} 2461.6n {vdd} 2461.9n 0 2653.92n 0
++ 2654.22n {vdd} 2846.24n {vdd} 2846.54n 0 4192.48n 0 4192.78n {vdd} 4384.8n {vdd} 4385.1n 0
++ 4577.12n 0 4577.42n {vdd} 4769.44n {vdd} 4769.74n 0 4961.76n 0 4962.06n {vdd} 5154.08n {vdd}
++ 5154.38n 0 5346.4n 0 5346.7n {vdd} 5538.72n {vdd} 5539.02n 0)
+Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 1884.64n {vdd} 1884.94n 0
++ 2076.96n 0 2077.26n {vdd} 2269.28n {vdd} 2269.58n 0 2461.6n 0 2461.9n {vdd} 2653.92n {vdd}
++ 2654.22n 0 2846.24n 0 2846.54n {vdd} 3423.2n {vdd} 3423.5n 0 4096.32n 0 4096.62n {vdd}
++ 4192.48n {vdd} 4192.78n 0 4384.8n 0 4385.1n {vdd} 4577.12n {vdd} 4577.42n 0 4769.44n 0
++ 4769.74n {vdd} 4961.76n {vdd} 4962.06n 0 5154.08n 0 5154.38n {vdd} 5346.4n {vdd} 5346.7n 0
++ 5538.72n 0 5539.02n {vdd} 6115.68n {vdd} 6115.98n 0)
+Vrx in_rx 0 pwl(0n 0 3471.28n 0 3471.58n {vdd} 4048.24n {vdd} 4048.54n 0 6163.76n 0 6164.06n {vdd})
+Vrx_reset in_rx_reset 0 pwl(0n 0 3471.28n 0 3471.58n {vdd} 3663.6n {vdd} 3663.9n 0 6163.76n 0 6164.06n {vdd}
++ 6356.08n {vdd} 6356.38n 0)
 Vrange_low in_range_low 0 0
 
 * real edges through a source resistance and a buffer
@@ -54,7 +52,7 @@ save v(xdut.vhalf) v(xdut.vhvl) v(xdut.vmid) v(xdut.vq) v(xdut.xdrv.g3) v(xdut.x
 save v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.gq) v(xdut.xdrv.xn2) v(xdut.xdrv.xn3)
 save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xilk.sr) v(xdut.xilk.novdd) v(xdut.xilk.novddb) v(xdut.xilk.det) v(xdut.xlsg.inb) v(xdut.xlsh.down)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
-tran 0.1n 6606.48n 0 4n
+tran 0.1n 6750.72n 0 4n
 write burst.raw
 .endc
 

@@ -11,7 +11,7 @@ set foot [measure::wave $waves xdut.foot]
 # sequencer timing of the deck
 set clock 24.04e-9
 set start 1500e-9
-set bursts [list $start [expr {$start + 108 * $clock}]]
+set bursts [list $start [expr {$start + 112 * $clock}]]
 
 # amplitude and edges, cycle by cycle
 set swings {}
@@ -43,8 +43,8 @@ measure::figure stress_v $volts
 # preamplifier input over each burst, its guards and the first 500 ns of receive
 set lowest {}
 set highest {}
-foreach burst $bursts from [list $start [expr {$start + 104 * $clock}]] {
-    set until [expr {$burst + 80 * $clock + 500e-9}]
+foreach burst $bursts from [list $start [expr {$start + 106 * $clock}]] {
+    set until [expr {$burst + 82 * $clock + 500e-9}]
     lappend lowest [measure::minimum $T $foot $from $until]
     lappend highest [measure::maximum $T $foot $from $until]
 }

@@ -14,28 +14,33 @@ xh outh vouth tx_highh tx_lowh rxh rx_reseth range_lowh vddh vhv 0 channel
 xloadh outh 0 transducer
 cloadh vouth 0 3p
 
-* the first four cycles of a burst at the sequencer timing, the clock at 24.04 ns
-Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1692.32n {vdd} 1692.62n 0 1884.64n 0
-+ 1884.94n {vdd} 2076.96n {vdd} 2077.26n 0 2269.28n 0 2269.58n {vdd} 2461.6n {vdd}
-+ 2461.9n 0 2653.92n 0 2654.22n {vdd} 2846.24n {vdd} 2846.54n 0)
-Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 1884.64n {vdd}
-+ 1884.94n 0 2076.96n 0 2077.26n {vdd} 2269.28n {vdd} 2269.58n 0 2461.6n 0
-+ 2461.9n {vdd} 2653.92n {vdd} 2654.22n 0 2846.24n 0 2846.54n {vdd})
+* the first four cycles of a burst at the sequencer timing, the clock at 24.04 ns,
+* then the guard and receive after two clocks of no command
+Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1692.32n {vdd} 1692.62n 0 1884.64n 0 1884.94n {vdd}
++ 2076.96n {vdd} 2077.26n 0 2269.28n 0 2269.58n {vdd} 2461.6n {vdd} 2461.9n 0 2653.92n 0
++ 2654.22n {vdd} 2846.24n {vdd} 2846.54n 0)
+Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 1884.64n {vdd} 1884.94n 0
++ 2076.96n 0 2077.26n {vdd} 2269.28n {vdd} 2269.58n 0 2461.6n 0 2461.9n {vdd} 2653.92n {vdd}
++ 2654.22n 0 2846.24n 0 2846.54n {vdd} 3423.2n {vdd} 3423.5n 0)
+Vrx in_rx 0 pwl(0n 0 3471.28n 0 3471.58n {vdd})
+Vrx_reset in_rx_reset 0 pwl(0n 0 3471.28n 0 3471.58n {vdd} 3663.6n {vdd} 3663.9n 0)
 Vlow in_low 0 0
 
 * each channel gets its commands through buffers on its own vdd, which fall with it
 Rs_tx_high in_tx_high drive_tx_high 100
 Rs_tx_low in_tx_low drive_tx_low 100
+Rs_rx in_rx drive_rx 100
+Rs_rx_reset in_rx_reset drive_rx_reset 100
 Rs_low in_low drive_low 100
 xbuf_tx_highl drive_tx_high tx_highl vddl 0 logic_buffer
 xbuf_tx_lowl drive_tx_low tx_lowl vddl 0 logic_buffer
-xbuf_rxl drive_low rxl vddl 0 logic_buffer
-xbuf_rx_resetl drive_low rx_resetl vddl 0 logic_buffer
+xbuf_rxl drive_rx rxl vddl 0 logic_buffer
+xbuf_rx_resetl drive_rx_reset rx_resetl vddl 0 logic_buffer
 xbuf_range_lowl drive_low range_lowl vddl 0 logic_buffer
 xbuf_tx_highh drive_tx_high tx_highh vddh 0 logic_buffer
 xbuf_tx_lowh drive_tx_low tx_lowh vddh 0 logic_buffer
-xbuf_rxh drive_low rxh vddh 0 logic_buffer
-xbuf_rx_reseth drive_low rx_reseth vddh 0 logic_buffer
+xbuf_rxh drive_rx rxh vddh 0 logic_buffer
+xbuf_rx_reseth drive_rx_reset rx_reseth vddh 0 logic_buffer
 xbuf_range_lowh drive_low range_lowh vddh 0 logic_buffer
 
 * breakpoints every 0.2 ns for 12 ns after each command, so the start of every edge is resolved

@@ -21,7 +21,7 @@ same levels_alternate {
 } {0 0 10n 1 10.2n 0 10.4n 1}
 
 # the committed sources are what the script makes of their decks
-foreach bench {burst conflict} {
+foreach bench {burst conflict dropout} {
     set scratch [scratch_folder pace]
     pace::write [file join $root benches $bench.sp] $scratch/$bench.spice
     same committed_$bench {expr {[slurp $scratch/$bench.spice] eq [slurp [file join $root benches ${bench}_pace.spice]]}} 1

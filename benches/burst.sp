@@ -52,7 +52,9 @@ save v(xdut.vhalf) v(xdut.vhvl) v(xdut.vmid) v(xdut.vq) v(xdut.xdrv.g3) v(xdut.x
 save v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.gq) v(xdut.xdrv.xn2) v(xdut.xdrv.xn3)
 save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xilk.sr) v(xdut.xilk.novdd) v(xdut.xilk.novddb) v(xdut.xilk.det) v(xdut.xlsg.inb) v(xdut.xlsh.down)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
-tran 0.1n 6750.72n 0 4n
+* from zero: with every supply at 0 V the operating point can land on a false state
+* of the preamplifier's res_xhigh_po body, hundreds of volts across it
+tran 0.1n 6750.72n 0 4n uic
 write burst.raw
 .endc
 

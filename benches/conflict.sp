@@ -48,7 +48,9 @@ save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut
 save v(i(vhv)) v(xdut.enh)
 save @m.xdut.xdrv.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.1n 3423.2n 0 4n
+* from zero: with every supply at 0 V the operating point can land on a false state
+* of the preamplifier's res_xhigh_po body, hundreds of volts across it
+tran 0.1n 3423.2n 0 4n uic
 write conflict.raw
 .endc
 

@@ -61,7 +61,9 @@ save v(xh.xdrv.w1) v(xh.xdrv.w2) v(xh.xdrv.xn2) v(xh.xdrv.xn3) v(xh.xdrv.xp1) v(
 save v(xh.xilk.lowv) v(xh.xilk.sg) v(xh.xilk.sr) v(xh.xilk.novdd) v(xh.xilk.novddb) v(xh.xilk.det) v(xh.xlsg.inb) v(xh.xlsh.down) v(xh.xlsh.sink)
 save v(xh.xlsh.up) v(xh.xlsr.inb) v(xh.xrails.r1) v(xh.xrails.r6) v(xh.xrails.r7) v(xh.mfg)
 save v(vhv)
-tran 0.1n 3500n 0 4n
+* from zero: with every supply at 0 V the operating point can land on a false state
+* of the preamplifier's res_xhigh_po body, hundreds of volts across it
+tran 0.1n 3500n 0 4n uic
 write dropout.raw
 .endc
 

@@ -63,7 +63,9 @@ save v(xb.vmid) v(xb.vq) v(xb.xdrv.g3) v(xb.xdrv.gcn) v(xb.xdrv.lt) v(xb.xdrv.w1
 save v(xb.xdrv.w2) v(xb.xdrv.gq) v(xb.xdrv.xn2) v(xb.xdrv.xn3) v(xb.xdrv.xp1) v(xb.xdrv.xp2)
 save v(xb.xilk.lowv) v(xb.xilk.sg) v(xb.xilk.sr) v(xb.xilk.novdd) v(xb.xilk.novddb) v(xb.xilk.det) v(xb.xlsg.inb) v(xb.xlsh.down) v(xb.xlsh.sink) v(xb.xlsh.up)
 save v(xb.xlsr.inb) v(xb.xrails.r1) v(xb.xrails.r6) v(xb.xrails.r7)
-tran 0.2n 4000n 0 5n
+* from zero: with every supply at 0 V the operating point can land on a false state
+* of the preamplifier's res_xhigh_po body, hundreds of volts across it
+tran 0.2n 4000n 0 5n uic
 write supply.raw
 .endc
 

@@ -5,6 +5,8 @@ set dir $env(SIGNOFF_DIR)
 set waves [measure::read_raw [file join $dir supply.raw]]
 set T [dict get $waves time]
 set netlist [list [file join $dir run.sp] [file join $dir cells.spice]]
+# a transient from uic has no point at zero
+set start [lindex $T 0]
 set stop [lindex $T end]
 
 # a: vhv first, b: vdd first
@@ -13,12 +15,12 @@ set lowest {}
 set highest {}
 foreach side {a b} {
     set devices [stress::devices $netlist x$side *g5v0d10v5*]
-    lassign [stress::worst $waves $devices 0 $stop] volts device quantity time
+    lassign [stress::worst $waves $devices $start $stop] volts device quantity time
     puts "worst $side: $device $quantity at [format %.1f [expr {$time * 1e9}]] ns"
     lappend stresses $volts
     set foot [measure::wave $waves x$side.foot]
-    lappend lowest [measure::minimum $T $foot 0 $stop]
-    lappend highest [measure::maximum $T $foot 0 $stop]
+    lappend lowest [measure::minimum $T $foot $start $stop]
+    lappend highest [measure::maximum $T $foot $start $stop]
 }
 measure::figure supply_stress_v [tcl::mathfunc::max {*}$stresses]
 measure::figure supply_in_max_v [tcl::mathfunc::max {*}$highest]

@@ -129,6 +129,8 @@ Layout
 
 **Wiring on GCN raised the cut-pair stress.** With CGC at the far end of the capacitor row, the GCN track ran about 245 um and GCN carried about 70 fF, and MCN reached 6.48 V of Vgs at the first edge after receive (burst bench at tt and vhv 12.6 V, extracted stack), against 4.97 V on the schematic. CGC was moved beside the cut pair, then MGC, and the GCN track got an empty track on each side. The GCN hold through GQ added since puts MNQ's isolated p-well on GCN through its deep n-well, about 50 fF of junction, and GCN now carries about 117 fF. The extracted stack gives 5.47 V (MCN) at tt and vhv 12.6 V against 5.18 V (MP2) on the schematic, so the stress row stays pending.
 
+**Cut-pair gate short of G3.** With CGC at 10 by 10 um against about 0.12 pF of junction and wiring on GCN, GCN rose by only two thirds of G3's step at every rising edge, and MCN held 5.71 V of Vgs at ff_cold and vhv 12.6 V (burst bench, extracted stack), worst at the first edge after receive, where VQ had sagged. CGC is now 18 by 18 um, placed in the upper capacitor row beside CLT because its old place had no room, which lengthens GCN's track by about 35 um. MCN falls to 4.87 V or less at every corner, and MP2 at the first edge of a burst is the worst device again: 5.19 V at tt, 5.26 V at ss_hot, 5.11 V at ss_cold and 5.16 V at ff_cold, all at 12.6 V (fifth attempt at the stress row).
+
 **Foot switch source bar left open.** The foot switch's source bar (metal2) ended 0.7 um short of the via stack of its pin, so its sources reached VSS only through the substrate tap of its ring. Netgen matched the netlists, and the signoff match refused the device. The bar now runs under the pin.
 
 **Ladder well switches joined only through the well.** Each ladder well (W1, W2) had no track, so its two well switches reached each other only through the n-well. A metal3 strap now joins them.

@@ -350,12 +350,9 @@ foreach {group pwell dnwell bias inner} $wells {
 foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 22 240 0.34 CXP2 12 269 0.5} {
     mim $name $w $w $x -6 $top
 }
-foreach {name w x top} {CBH 28 60 0.46 CXP 22 92.5 0.09 CXPL 15 127 0.5 CLT 12 147 0.18} {
+foreach {name w x top} {CBH 28 60 0.46 CXP 22 92.5 0.09 CXPL 15 127 0.5 CLT 12 147 0.18 CGC 18 167.5 0.5} {
     mim $name $w $w $x [expr {47.4 + $w}] $top
 }
-
-# the cut-pair gate capacitor sits beside its own switch, to keep GCN short
-mim CGC 10 10 115 41
 
 # routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop;
 # the cut-pair gate GCN gets empty tracks beside it, since every femtofarad on it slows its recovery

@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 760 1320 0 0 {name=l114 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 800 1350 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 1320 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {opens the cut in receive} 810 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {large against the gate and junction load of gcn, so gcn stays within a volt of g3 through the high half} 550 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1540 0 0 {name=CGC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+T {large against the gate, junction and wiring load of gcn (about 0.12 pF as drawn), so gcn follows g3 to within a volt in the high half} 550 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 1510 0 0 {name=l137 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=l138 sig_type=std_logic lab=GCN}
 C {sky130_fd_pr/nfet_g5v0d16v0.sym} 0 1980 0 0 {name=MHP1 L=1.06 W=10 nf=1 mult=1 ad=1e-3 as=2.8 pd=1e-3 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}

@@ -50,6 +50,8 @@ Pulser
 
 **Slow sensed H1.** A narrow diode under the H1 sense sat at 1.44 V and released slowly, so the falling-edge gap reached 5 ns at ss_hot. A wider diode fixed that. The rising-edge gap (8.2 ns at ss_hot) came from the high-side shifter's input device at L 8 um and from the weak G1 sense pull-up. With L 4 um and a stronger pull-up the gap is 1.86 to 4.84 ns over the corners.
 
+**Falling-edge gap over 5 ns on the extracted stack.** The conflict bench gave a largest non-overlap of 5.08 ns at ss_hot (vhv 11.4 V), on the falling edges. The H1 sense flagged H1 as off only once H1 was within about 0.4 V of vhv, about 2 ns after MP1 had stopped conducting, because its pull-up (MSHP, L 2 um) set a low trip current. MSHP at L 1 um moves the trip point earlier. The falling-edge gaps at ss_hot are now 4.39 and 4.55 ns, the largest gap over the corners is 4.57 ns (ss_hot) and the smallest stays 1.79 ns (ff_cold). H1ONB's low level rises from 0.06 to 0.17 V at ss_hot, still far under the next inverter's threshold.
+
 **rx during a high half.** With rx interlocked only through H1, RXH rose while OUT was still at 12 V: MGC pulled GCN to VSS under it (11 V of Vgs on MCN), and the foot switch opened on the discharge (the input reached 3.8 V). RXL now also waits for G1 to have held OUT low for about 100 ns, and the foot switch opens only once G1 and RXH are up. The input stays within -0.48 and 1.8 V. The low side misses -0.3 V at every corner because no guard precedes this receive and the series branch still carries current when the foot switch opens. The two conflict input rows stay pending.
 
 **VDD lost in mid-burst.** In a low half G1 stayed at VMID while the foot switch lost its gate drive, and the ringing branch lifted the input to 3.1 V. A detector on VMID now holds G1 and RXH at VSS and clamps the foot whenever VDD is absent. The input stays within 0.08 V of ground.

@@ -230,12 +230,12 @@ C {devices/lab_pin.sym} 1540 220 0 0 {name=l210 sig_type=std_logic lab=SHD}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l211 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {mirror against the pull-up, so h1off rises once mp1 is nearly off} 1590 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 220 0 0 {name=MSHP L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 220 0 0 {name=MSHP L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 190 0 0 {name=l213 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1800 220 0 0 {name=l214 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1840 250 0 0 {name=l215 sig_type=std_logic lab=H1ONB}
 C {devices/lab_pin.sym} 1840 220 0 0 {name=l216 sig_type=std_logic lab=VDD}
-T {weak pull-up} 1850 260 0 0 0.2 0.2 {}
+T {weak pull-up, its strength sets how near vhv h1 must be before h1off rises} 1850 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=MNH2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 410 0 0 {name=l217 sig_type=std_logic lab=H1ON}
 C {devices/lab_pin.sym} 1020 440 0 0 {name=l218 sig_type=std_logic lab=H1ONB}

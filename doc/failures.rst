@@ -58,7 +58,7 @@ Pulser
 
 **Operating points start from nan.** The g5v0d16v0 devices with ad and pd of zero give their internal drain diodes zero area, and the first Newton iteration of every operating point went to nan, which sent ngspice into gmin stepping and false states. They now carry ad and pd of 1e-3, which still runs every transient.
 
-**Preamplifier input at 16 V in receive.** In 4 of 30 mismatch samples of the burst bench at ss_hot and vhv 12.6 V on the extracted stack (samples 6, 12, 25 and 28), the preamplifier input ran to 16.4 V in the receive after the second burst, and in 4 others (10, 19, 20 and 23) it sat near -0.79 V in both receives. Neither is a circuit event. The transient began from an operating point with every supply at 0 V, and in these samples Newton settled on a false state of the res_xhigh_po body of RF. In sample 25 the body's ends sat at -486 V and 5 V, where the PDK's voltage coefficient makes the body's resistance negative, and the body then drove about 6.5 mA through the series res_high_po for the whole run, with no supply to draw it from. The four samples with the input at -0.79 V held the same state with the opposite sign (+482 V on the body). In transmit the foot switch sank that current (the input at 0.09 V, VOUT at -0.8 V). In receive it charged the input and OUT through the receive switch, and when rx_reset fell the input rose to 16.4 V and OUT to 13.8 V. The internal node stayed within 4 V of -487 V from the first time point to the last, and a rerun with reltol of 1e-4 and a 1 ns maximum step gave the same state, so it is not a timestep failure. The burst, conflict, dropout and supply benches now start with ``uic`` from zero, which is how the supplies come up, and the supply bench's windows start at the first time point, since such a transient has none at zero. Sample 25 then gives 5.47 V of stress (MCN) and an input between -0.006 and 0.81 V.
+**Preamplifier input at 16 V in receive.** In 4 of 30 mismatch samples of the burst bench at ss_hot and vhv 12.6 V on the extracted stack (samples 6, 12, 25 and 28), the preamplifier input ran to 16.4 V in the receive after the second burst, and in 4 others (10, 19, 20 and 23) it sat near -0.79 V in both receives. Neither is a circuit event. The transient began from an operating point with every supply at 0 V, and in these samples Newton settled on a false state of the res_xhigh_po body of RF. In sample 25 the body's ends sat at -486 V and 5 V, where the PDK's voltage coefficient makes the body's resistance negative, and the body then drove about 6.5 mA through the series res_high_po for the whole run, with no supply to draw it from. The four samples with the input at -0.79 V held the same state with the opposite sign (+482 V on the body). In transmit the foot switch sank that current (the input at 0.09 V, VOUT at -0.8 V). In receive it charged the input and OUT through the receive switch, and when rx_reset fell the input rose to 16.4 V and OUT to 13.8 V. The internal node stayed within 4 V of -487 V from the first time point to the last, and a rerun with reltol of 1e-4 and a 1 ns maximum step gave the same state, so it is not a timestep failure. The burst, conflict, dropout and supply benches now start with ``uic`` from zero, which is how the supplies come up, and the supply bench's windows start at the first time point, since such a transient has none at zero. Sample 25 then gives 5.47 V of stress (MCN) and an input between -0.006 and 0.81 V, and with the later changes all 30 samples at ss_hot stay in the normal state (stress 5.19 to 5.27 V on MP2, input -0.009 to 0.41 V).
 
 Receive
 -------

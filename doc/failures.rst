@@ -54,6 +54,8 @@ Pulser
 
 **rx during a high half.** With rx interlocked only through H1, RXH rose while OUT was still at 12 V: MGC pulled GCN to VSS under it (11 V of Vgs on MCN), and the foot switch opened on the discharge (the input reached 3.8 V). RXL now also waits for G1 to have held OUT low for about 100 ns, and the foot switch opens only once G1 and RXH are up. The input stays within -0.48 and 1.8 V. The low side misses -0.3 V at every corner because no guard precedes this receive and the series branch still carries current when the foot switch opens. The two conflict input rows stay pending.
 
+**Receive released after rx_reset ends.** With two clocks of no command before receive, G1 is off for 48 ns, and the interlock again waits for G1 to have held OUT low before it raises RXL. On the burst bench (extracted stack) RXL rises 76 ns after rx at ff_cold, 128 ns at tt, 170 ns at ss_cold and 227 ns at ss_hot, so at ss_hot the foot switch opens 34 ns after the 8-clock rx_reset has ended. The input stays within its limits, but in a run of the burst deck extended to 3 us of receive the blind time at ss_hot (vhv 11.4 V) grew from 1.30 to 1.47 us, while at tt it fell from 1.47 to 1.17 us because OUT floats toward the input level during the idle clocks. A shorter wait (the pull-up of G1SLOW at L 8 um instead of 16 um) brought the conflict bench's input to 2.28 V at ss_cold, over its 2.1 V limit, because the foot then opens while OUT is still discharging, so it was not kept. The wait is left as it is, and the fix belongs to the sequencer's reset length.
+
 **VDD lost in mid-burst.** In a low half G1 stayed at VMID while the foot switch lost its gate drive, and the ringing branch lifted the input to 3.1 V. A detector on VMID now holds G1 and RXH at VSS and clamps the foot whenever VDD is absent. The input stays within 0.08 V of ground.
 
 **Operating points start from nan.** The g5v0d16v0 devices with ad and pd of zero give their internal drain diodes zero area, and the first Newton iteration of every operating point went to nan, which sent ngspice into gmin stepping and false states. They now carry ad and pd of 1e-3, which still runs every transient.

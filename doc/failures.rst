@@ -50,11 +50,17 @@ Pulser
 
 **Slow sensed H1.** A narrow diode under the H1 sense sat at 1.44 V and released slowly, so the falling-edge gap reached 5 ns at ss_hot. A wider diode fixed that. The rising-edge gap (8.2 ns at ss_hot) came from the high-side shifter's input device at L 8 um and from the weak G1 sense pull-up. With L 4 um and a stronger pull-up the gap is 1.86 to 4.84 ns over the corners.
 
+**Falling-edge gap over 5 ns on the extracted stack.** The conflict bench gave a largest non-overlap of 5.08 ns at ss_hot (vhv 11.4 V), on the falling edges. The H1 sense flagged H1 as off only once H1 was within about 0.4 V of vhv, about 2 ns after MP1 had stopped conducting, because its pull-up (MSHP, L 2 um) set a low trip current. MSHP at L 1 um moves the trip point earlier. The falling-edge gaps at ss_hot are now 4.39 and 4.55 ns, the largest gap over the corners is 4.57 ns (ss_hot) and the smallest stays 1.79 ns (ff_cold). H1ONB's low level rises from 0.06 to 0.17 V at ss_hot, still far under the next inverter's threshold.
+
 **rx during a high half.** With rx interlocked only through H1, RXH rose while OUT was still at 12 V: MGC pulled GCN to VSS under it (11 V of Vgs on MCN), and the foot switch opened on the discharge (the input reached 3.8 V). RXL now also waits for G1 to have held OUT low for about 100 ns, and the foot switch opens only once G1 and RXH are up. The input stays within -0.48 and 1.8 V. The low side misses -0.3 V at every corner because no guard precedes this receive and the series branch still carries current when the foot switch opens. The two conflict input rows stay pending.
+
+**Receive released after rx_reset ends.** With two clocks of no command before receive, G1 is off for 48 ns, and the interlock again waits for G1 to have held OUT low before it raises RXL. On the burst bench (extracted stack) RXL rises 76 ns after rx at ff_cold, 128 ns at tt, 170 ns at ss_cold and 227 ns at ss_hot, so at ss_hot the foot switch opens 34 ns after the 8-clock rx_reset has ended. The input stays within its limits, but in a run of the burst deck extended to 3 us of receive the blind time at ss_hot (vhv 11.4 V) grew from 1.30 to 1.47 us, while at tt it fell from 1.47 to 1.17 us because OUT floats toward the input level during the idle clocks. A shorter wait (the pull-up of G1SLOW at L 8 um instead of 16 um) brought the conflict bench's input to 2.28 V at ss_cold, over its 2.1 V limit, because the foot then opens while OUT is still discharging, so it was not kept. The wait is left as it is, and the fix belongs to the sequencer's reset length.
 
 **VDD lost in mid-burst.** In a low half G1 stayed at VMID while the foot switch lost its gate drive, and the ringing branch lifted the input to 3.1 V. A detector on VMID now holds G1 and RXH at VSS and clamps the foot whenever VDD is absent. The input stays within 0.08 V of ground.
 
 **Operating points start from nan.** The g5v0d16v0 devices with ad and pd of zero give their internal drain diodes zero area, and the first Newton iteration of every operating point went to nan, which sent ngspice into gmin stepping and false states. They now carry ad and pd of 1e-3, which still runs every transient.
+
+**Preamplifier input at 16 V in receive.** In 4 of 30 mismatch samples of the burst bench at ss_hot and vhv 12.6 V on the extracted stack (samples 6, 12, 25 and 28), the preamplifier input ran to 16.4 V in the receive after the second burst, and in 4 others (10, 19, 20 and 23) it sat near -0.79 V in both receives. Neither is a circuit event. The transient began from an operating point with every supply at 0 V, and in these samples Newton settled on a false state of the res_xhigh_po body of RF. In sample 25 the body's ends sat at -486 V and 5 V, where the PDK's voltage coefficient makes the body's resistance negative, and the body then drove about 6.5 mA through the series res_high_po for the whole run, with no supply to draw it from. The four samples with the input at -0.79 V held the same state with the opposite sign (+482 V on the body). In transmit the foot switch sank that current (the input at 0.09 V, VOUT at -0.8 V). In receive it charged the input and OUT through the receive switch, and when rx_reset fell the input rose to 16.4 V and OUT to 13.8 V. The internal node stayed within 4 V of -487 V from the first time point to the last, and a rerun with reltol of 1e-4 and a 1 ns maximum step gave the same state, so it is not a timestep failure. The burst, conflict, dropout and supply benches now start with ``uic`` from zero, which is how the supplies come up, and the supply bench's windows start at the first time point, since such a transient has none at zero. Sample 25 then gives 5.47 V of stress (MCN) and an input between -0.006 and 0.81 V, and with the later changes all 30 samples at ss_hot stay in the normal state (stress 5.19 to 5.27 V on MP2, input -0.009 to 0.41 V).
 
 Receive
 -------
@@ -129,11 +135,13 @@ Layout
 
 **Wiring on GCN raised the cut-pair stress.** With CGC at the far end of the capacitor row, the GCN track ran about 245 um and GCN carried about 70 fF, and MCN reached 6.48 V of Vgs at the first edge after receive (burst bench at tt and vhv 12.6 V, extracted stack), against 4.97 V on the schematic. CGC was moved beside the cut pair, then MGC, and the GCN track got an empty track on each side. The GCN hold through GQ added since puts MNQ's isolated p-well on GCN through its deep n-well, about 50 fF of junction, and GCN now carries about 117 fF. The extracted stack gives 5.47 V (MCN) at tt and vhv 12.6 V against 5.18 V (MP2) on the schematic, so the stress row stays pending.
 
+**Cut-pair gate short of G3.** With CGC at 10 by 10 um against about 0.12 pF of junction and wiring on GCN, GCN rose by only two thirds of G3's step at every rising edge, and MCN held 5.71 V of Vgs at ff_cold and vhv 12.6 V (burst bench, extracted stack), worst at the first edge after receive, where VQ had sagged. CGC is now 18 by 18 um, placed in the upper capacitor row beside CLT because its old place had no room, which lengthens GCN's track by about 35 um. MCN falls to 4.87 V or less at every corner, and MP2 at the first edge of a burst is the worst device again: 5.19 V at tt, 5.26 V at ss_hot, 5.11 V at ss_cold and 5.16 V at ff_cold, all at 12.6 V (fifth attempt at the stress row).
+
 **Foot switch source bar left open.** The foot switch's source bar (metal2) ended 0.7 um short of the via stack of its pin, so its sources reached VSS only through the substrate tap of its ring. Netgen matched the netlists, and the signoff match refused the device. The bar now runs under the pin.
 
 **Ladder well switches joined only through the well.** Each ladder well (W1, W2) had no track, so its two well switches reached each other only through the n-well. A metal3 strap now joins them.
 
-**Results moved between two builds of the same layout.** Two whole runs of the same commit gave the conflict bench 17.1 V and 5.60 V at ff_cold, because Magic lists the extracted capacitors in a different order from one build to the next, and the order moves ngspice's timestep at marginal points. The own extraction now writes its devices and capacitors in a fixed order, so a build is repeatable. The high readings are not explained yet and stand in signoff/pending.
+**Results moved between two builds of the same layout.** Two whole runs of the same commit gave the conflict bench 17.1 V and 5.60 V at ff_cold, because Magic lists the extracted capacitors in a different order from one build to the next, and the order moves ngspice's timestep at marginal points. The own extraction now writes its devices and capacitors in a fixed order, so a build is repeatable. The 17.1 V reading (the input through MKF 15 ns after rx_reset fell) has the signature of the false state of RF described under Pulser ("Preamplifier input at 16 V in receive"), which the capacitor order can steer the operating point into.
 
 Model
 -----

@@ -14,28 +14,44 @@ module sequencer (
     localparam int BURST_CLOCKS = 4 * 2 * HALF_CYCLE;
     localparam int GUARD_AFTER_CLOCKS = 16;
     localparam int GUARD_BEFORE_CLOCKS = 4;
+    localparam int GAP_CLOCKS = 2;
     localparam int RESET_CLOCKS = 8;
 
     typedef enum logic [2:0] {
         IDLE,
+        GAP_TO_TRANSMIT,
         GUARD_BEFORE,
         BURST,
         GUARD_AFTER,
+        GAP_TO_RECEIVE,
         RECEIVE
     } state_t;
 
     state_t state, state_next;
     logic [5:0] count, count_next;
 
-    // fire comes from outside the clock domain
-    logic fire_meta, fire_sync, fire_last;
-    wire fire_rise = fire_sync & ~fire_last;
+    // reset asserts at once and releases on the clock
+    logic reset_meta_n, reset_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fire_meta <= 1'b0;
-            fire_sync <= 1'b0;
-            fire_last <= 1'b0;
+            reset_meta_n <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_n <= reset_meta_n;
+        end
+    end
+
+    // fire synchroniser, held high in reset so that an edge during reset is ignored
+    logic fire_meta, fire_sync, fire_last;
+    wire fire_rise = fire_sync & ~fire_last;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            fire_meta <= 1'b1;
+            fire_sync <= 1'b1;
+            fire_last <= 1'b1;
         end else begin
             fire_meta <= fire;
             fire_sync <= fire_meta;
@@ -52,6 +68,12 @@ module sequencer (
                 count_next = '0;
                 if (fire_rise) state_next = GUARD_BEFORE;
             end
+            GAP_TO_TRANSMIT: begin
+                if (count == GAP_CLOCKS - 1) begin
+                    state_next = GUARD_BEFORE;
+                    count_next = '0;
+                end
+            end
             GUARD_BEFORE: begin
                 if (count == GUARD_BEFORE_CLOCKS - 1) begin
                     state_next = BURST;
@@ -66,6 +88,12 @@ module sequencer (
             end
             GUARD_AFTER: begin
                 if (count == GUARD_AFTER_CLOCKS - 1) begin
+                    state_next = GAP_TO_RECEIVE;
+                    count_next = '0;
+                end
+            end
+            GAP_TO_RECEIVE: begin
+                if (count == GAP_CLOCKS - 1) begin
                     state_next = RECEIVE;
                     count_next = '0;
                 end
@@ -73,7 +101,7 @@ module sequencer (
             RECEIVE: begin
                 if (count == RESET_CLOCKS) count_next = count;
                 if (fire_rise) begin
-                    state_next = GUARD_BEFORE;
+                    state_next = GAP_TO_TRANSMIT;
                     count_next = '0;
                 end
             end
@@ -84,24 +112,49 @@ module sequencer (
         endcase
     end
 
-    // outputs are registered from the next state, so each one is a flop
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state <= IDLE;
             count <= '0;
-            tx_high <= 1'b0;
-            tx_low <= 1'b1;
-            rx <= 1'b0;
-            rx_reset <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
-            tx_high <= state_next == BURST && (count_next / HALF_CYCLE) % 2 == 0;
-            tx_low <= !(state_next == BURST && (count_next / HALF_CYCLE) % 2 == 0)
-                && state_next != RECEIVE;
-            rx <= state_next == RECEIVE;
-            rx_reset <= state_next == RECEIVE && count_next < RESET_CLOCKS;
         end
+    end
+
+    // outputs, each a flop fed from the next state
+    wire high_next = state_next == BURST && count_next[3] == 1'b0;
+    wire low_wanted = state_next == IDLE || state_next == GUARD_BEFORE || state_next == GUARD_AFTER
+        || (state_next == BURST && count_next[3] == 1'b1);
+    wire rx_next = state_next == RECEIVE;
+    wire rx_reset_next = state_next == RECEIVE && count_next < RESET_CLOCKS;
+
+    // rx_quiet is set once rx has been low after two clock edges in a row
+    logic rx_last, rx_quiet;
+    wire rx_quiet_next = !(rx_next || rx || rx_last);
+
+    always_ff @(posedge clk) begin
+        rx <= rx_next;
+        rx_reset <= rx_reset_next;
+        rx_last <= rx;
+        rx_quiet <= rx_quiet_next;
+    end
+
+    // tx_high drops at once in reset
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) tx_high <= 1'b0;
+        else tx_high <= high_next;
+    end
+
+    // In reset tx_low is set at once unless rx is or was recently asserted, so the NMOS
+    // side takes over from a high half while a receive still gets its two quiet clocks.
+    // rx is in the preset as well because a reset just ahead of the edge that raises rx
+    // can reach the rx and rx_quiet flops at different times and leave both set.
+    wire low_preset = !reset_n && rx_quiet && !rx;
+
+    always_ff @(posedge clk or posedge low_preset) begin
+        if (low_preset) tx_low <= 1'b1;
+        else tx_low <= low_wanted && rx_quiet_next;
     end
 
 endmodule

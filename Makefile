@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all netlist cosim layout layout-plot channel test test-measure signoff results pace crossings noise-table clean
+.PHONY: all netlist cosim layout layout-plot channel logic flow test test-measure signoff results pace crossings noise-table clean
 
 all: channel
 
@@ -47,6 +47,16 @@ layout-plot: build/layout/driver_switch.gds
 build/cosim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $<
+
+# the sequencer's self-checking bench and reset test in Icarus
+logic:
+	tclsh benches/logic.tcl
+
+# the sequencer through the stock OpenROAD flow, with OpenSTA at its slow and fast corners
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+flow:
+	tclsh benches/flow.tcl
 
 # whole channel at typical, with a plot of OUT and VOUT
 channel: netlist cosim layout

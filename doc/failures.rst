@@ -114,6 +114,17 @@ Integration
 
 **Non-finite figures passed.** The stability post printed ``nan`` and garbled unity-gain frequencies as figures, because ``string is double`` accepts ``nan``. Every figure now goes through ``measure::figure``, which rejects them.
 
+Sequencer
+---------
+
+**No quiet clocks between transmit and receive.** The first sequencer went from the guard after the burst straight into receive, and from receive straight to tx_low, so rx and a tx input changed on the same clock edge. It now holds two clocks (48 ns) with neither tx input nor rx asserted at each change, in both directions. A reset in receive keeps them too, because tx_low waits for rx to have been low after three clock edges in a row, while tx_high is cleared at once and tx_low takes over at once from a high half.
+
+**A fire just after reset was lost.** With the bench's seed 4, a fire that rose in the clock after the synchroniser left reset started no burst, and the bench expected one. The synchroniser is held high in reset, which is what makes a fire raised during reset start nothing, so a rising edge counts only once fire has been sampled low after reset. The design keeps this rule, and the bench's model now follows it.
+
+**Both sides on in the bench's channel model.** The first model of the interlock used transport delays, so a reset 1.8 ns after tx_high rose still turned the PMOS side on after the NMOS side had been enabled, and the model reported both sides on for 1 ns. The model now uses inertial delays, as the shifters filter an enable shorter than their own delay.
+
+**One clock of power-up reset is not enough.** At power-up rx and its history flops are unknown, and tx_low is known only after the second clock edge in reset. The reset test fails with rst_n held for one edge (two unknown samples) and passes with 2, 3 and 8 edges, so the power-up reset must last at least two clock edges.
+
 Layout
 ------
 

@@ -24,9 +24,22 @@ if {[catch {exec {*}$make drc >& [file join $work drc.log]}]} {
     error "flow: the flow's DRC failed, see build/flow/drc.log"
 }
 
-# one corner loaded at a time
 set results [file join $work results sky130hd sequencer base]
 set reports [file join $work reports sky130hd sequencer base]
+
+# antenna rule on the routed block
+set script [file join $work antenna.tcl]
+set channel [open $script w]
+puts $channel "read_db [file join $results 6_final.odb]"
+puts $channel "check_antennas"
+puts $channel "exit"
+close $channel
+if {[catch {exec openroad -no_init -no_splash -exit $script > [file join $reports antenna.rpt] 2>@1}]} {
+    exec tail -20 [file join $reports antenna.rpt] >@ stdout
+    error "flow: check_antennas failed"
+}
+
+# one corner loaded at a time
 set libraries [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 foreach {corner library} {slow sky130_fd_sc_hd__ss_100C_1v60.lib fast sky130_fd_sc_hd__ff_n40C_1v95.lib} {
     set script [file join $work sta_$corner.tcl]

@@ -1,4 +1,3 @@
-# stock flow on the sequencer, then OpenSTA on the routed block at each corner
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]
 set cores [expr {[info exists env(FLOW_CORES)] ? $env(FLOW_CORES) : 2}]

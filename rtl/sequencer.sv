@@ -129,7 +129,7 @@ module sequencer (
     wire rx_next = state_next == RECEIVE;
     wire rx_reset_next = state_next == RECEIVE && count_next < RESET_CLOCKS;
 
-    // rx_quiet is set once rx has been low after two clock edges in a row
+    // rx_quiet: rx low after each of the last three clock edges
     logic rx_last, rx_quiet;
     wire rx_quiet_next = !(rx_next || rx || rx_last);
 

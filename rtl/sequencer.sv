@@ -133,6 +133,9 @@ module sequencer (
     logic rx_last, rx_quiet;
     wire rx_quiet_next = !(rx_next || rx || rx_last);
 
+    // No reset on these flops, because rx_last and rx_quiet must keep their history through
+    // a reset. rx and rx_reset fall on the first clock in reset, as the state is then IDLE.
+
     always_ff @(posedge clk) begin
         rx <= rx_next;
         rx_reset <= rx_reset_next;

@@ -27,10 +27,13 @@ run [file join $work compile_reset.log] iverilog -g2012 -s sequencer_reset -o [f
 # two seeds of the self-checking bench
 set failures 0
 set bursts 0
+set separation ""
 foreach seed {1 2} {
     set text [run [file join $work bench_$seed.log] vvp -n [file join $work bench.vvp] +seed=$seed]
     incr failures [reports::count $text failures]
     incr bursts [reports::count $text bursts]
+    set least [reports::number $text least_separation_ns]
+    set separation [expr {$separation eq "" ? $least : [reports::least $separation $least]}]
 }
 
 # power-up reset held for 2, 3 and 8 clock edges
@@ -43,3 +46,4 @@ foreach hold {2 3 8} {
 measure::figure failures $failures
 measure::figure unknown_outputs $unknown
 measure::figure bursts $bursts
+measure::figure least_separation_ns $separation

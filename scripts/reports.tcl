@@ -30,6 +30,19 @@ proc reports::count {text name} {
     return $value
 }
 
+# the one "name = number" line of a simulation log
+proc reports::number {text name} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
+    if {[llength $values] != 2} {
+        fail "no single line '$name = X'"
+    }
+    set value [lindex $values 1]
+    if {![string is double -strict $value]} {
+        fail "'$name = $value' is not a number"
+    }
+    return $value
+}
+
 # worst setup and hold slack of an OpenSTA report, in ns
 proc reports::slacks {path} {
     set text [slurp $path]

@@ -25,7 +25,7 @@ Xfire fire_drive fire vdd 0 logic_buffer
 * the threshold has no unknown band, which would give each clock edge twice
 .model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=200p t_fall=200p)
-.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"] delay=10p
+.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"] delay=100p
 
 * sequencer
 Ainputs [clk rst_n fire] [clk_digital rst_n_digital fire_digital] logic_in

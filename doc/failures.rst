@@ -125,6 +125,8 @@ Sequencer
 
 **One clock of power-up reset is not enough.** At power-up rx and its history flops are unknown, and tx_low is known only after the second clock edge in reset. The reset test fails with rst_n held for one edge (two unknown samples) and passes with 2, 3 and 8 edges, so the power-up reset must last at least two clock edges.
 
+**The co-simulation stopped at ss_cold.** With the new sequencer the channel bench stopped at ss_cold, 240.8 ns into the run, with "time reversal in Icarus Shim VPI". The sequencer's outputs now change on the first clock edges in reset, while vdd still ramps, and d_cosim cut the timestep to 3.3 ps (a third of its 10 ps output delay) past the change, which ngspice then undercut. Icarus can't step back. The output delay of d_cosim is now 100 ps, a flop's clock-to-output delay in size, and the run completes at every corner.
+
 Layout
 ------
 

@@ -58,7 +58,8 @@ Gecho 0 out echo 0 1u
 .control
 set num_threads=1
 save v(out) v(vout) v(rx) v(vdd) v(vhv) v(echo)
-tran 0.5n 15u 0 1n
+* from zero, as the supplies come up, because an operating point at zero supplies can land on a false state of rf's body
+tran 0.5n 15u 0 1n uic
 write channel.raw
 .endc
 

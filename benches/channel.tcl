@@ -20,7 +20,7 @@ if {$rx_rise eq ""} {
 
 # pulses of the burst
 set pulses 0
-set burst [measure::crossings $time $out [expr {[measure::at $time $vhv $rx_rise] / 2}] either 0 $rx_rise]
+set burst [measure::crossings $time $out [expr {[measure::at $time $vhv $rx_rise] / 2}] either [lindex $time 0] $rx_rise]
 for {set i 0} {$i < [llength $burst] - 1} {incr i} {
     set start [lindex $burst $i]
     set stop [lindex $burst [expr {$i + 1}]]

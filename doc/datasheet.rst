@@ -72,7 +72,25 @@ Receive. rx opens the foot switch, lifts G1 to VMID, cuts the ladder from OUT an
 Sequencer timing
 ----------------
 
-.. include:: datasheet_sequencer.rst
+The sequencer (rtl/sequencer.sv) runs from a 41.6 MHz clock (24.04 ns) and registers every output. At each change between transmit and receive it keeps two clocks (48.1 ns) in which neither tx input nor rx is asserted.
+
+=====================================  ================  =======  ======  ==  ========
+Phase                                  Clocks            tx_high  tx_low  rx  rx_reset
+=====================================  ================  =======  ======  ==  ========
+Idle, after reset                      until fire        0        1       0   0
+Gap before transmit (from receive)     2 (48.1 ns)       0        0       0   0
+Guard before transmit                  4 (96.2 ns)       0        1       0   0
+Pulse high, four times                 8 (192.3 ns)      1        0       0   0
+Pulse low, four times                  8 (192.3 ns)      0        1       0   0
+Guard after the fourth cycle           16 (384.6 ns)     0        1       0   0
+Gap before receive                     2 (48.1 ns)       0        0       0   0
+Receive, preamplifier reset            8 (192.3 ns)      0        0       1   1
+Receive                                until fire        0        0       1   0
+=====================================  ================  =======  ======  ==  ========
+
+fire passes a two-stage synchroniser, and the sequencer acts on the third clock edge after it rises. The first tx_high follows fire by 6 to 7 clocks from idle and by 8 to 9 clocks from receive. A burst from idle lasts 86 clocks to the first clock of receive, and one from receive 88. A fire is ignored from the moment it is taken until the first clock of receive, and a fire held high starts one burst only. A fire edge counts only once fire has been seen low after reset.
+
+rst_n is asserted low and must be held for at least two clock edges at power-up. Reset clears tx_high at once and sets tx_low at once, so a reset in a high half hands OUT to the NMOS side through the interlock. When rx was asserted within the last three clock edges, rx falls on the first clock edge in reset and tx_low follows two clocks later, so a reset in receive keeps the two quiet clocks too. Reset is released on the second clock edge after rst_n rises.
 
 Electrical characteristics
 --------------------------
@@ -95,7 +113,11 @@ The noise contributions are those of the noise bench at ss_hot, input-referred a
 Receive-path model
 ------------------
 
-.. include:: datasheet_model.rst
+model/receive_path.va is a continuous-time Verilog-A model of the receive path, compiled by OpenVAF, with the range as a parameter (range_low). It contains the receive switch (its on-resistance with the stack's capacitance at OUT and at FOOT), the feedback network of the selected range (RF and Cf), and the inverter amplifier as the transconductances of its NMOS and PMOS inputs with their output conductances. The PMOS input acts only above the corner set by its source capacitor, as MZCAP holds the source of MP at high frequency. The amplifier's input capacitance is split between ground and the PMOS source, and the output carries its capacitance and a smooth limit at the swing that a slow current ramp shows. Noise sources are 4kT/RF, 4kT/Ron and the amplifier's input-referred voltage noise.
+
+The model bench (``model`` in signoff/channel.toml) takes every parameter from transistor-level runs of the same corner: the receive operating point from a settled transient, the resistances at 1 kHz and the capacitances at 1 MHz from zero-volt probes in a copy of the preamplifier, the amplifier as a two-port from two ac runs, its noise from ``.noise`` on the input devices, and the swing from a current ramp. It then runs the model against the same transducer and load and prints the model's error on transimpedance at 2.6 MHz on both ranges. The parameters at each corner are in the table above (Receive-path model parameters). The model's noise counts RF, the switch and the amplifier's input devices only, so it reads lower than the noise bench, which also counts the bias path and the rails.
+
+Longer records from the model (transimpedance and noise from 0.1 to 20 MHz on both ranges, and the echo linearity up to the swing limit) are made by ``make model-records`` and kept in the project's receive-path model records. The kit's res_xhigh_po body changes its value with the voltage across it, so the transistors gain transimpedance before they clip where the model's RF is linear.
 
 Typical curves
 --------------

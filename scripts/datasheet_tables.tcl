@@ -42,7 +42,7 @@ proc datasheet::read_values {path} {
 proc datasheet::read_figures {folder} {
     set figures [dict create]
     set found 0
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         set path [file join $folder $log]
         if {![file exists $path]} {
             continue
@@ -205,6 +205,28 @@ proc datasheet::table {entries sources corners} {
     return [grid {Parameter Min Typ Max Unit Run View} $rows]
 }
 
+# one figure of a bench at each corner, a column each: entries are {label name unit}
+proc datasheet::corner_table {run bench entries corners} {
+    set figures [dict create]
+    foreach corner $corners {
+        dict set figures $corner [read_figures [file join $run spec $bench $corner]]
+    }
+    set rows {}
+    foreach entry $entries {
+        lassign $entry label name unit
+        set row [list $label]
+        foreach corner $corners {
+            if {![dict exists $figures $corner $name]} {
+                fail "[file join $run spec $bench $corner]: $bench printed no $name"
+            }
+            lappend row [format_value [dict get $figures $corner $name]]
+        }
+        lappend row $unit
+        lappend rows $row
+    }
+    return [grid [concat Parameter $corners Unit] $rows]
+}
+
 # input-referred noise contributions of one noise run, as a table
 proc datasheet::noise_rows {path limit} {
     set values [noise_table::read $path]
@@ -284,6 +306,39 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [list "Stack stress, vdd lost in a burst" row channel:dropout_stress V $stack] \
             [list "Preamplifier input, vdd lost, lowest" row channel:dropout_input_low V $stack] \
             [list "Preamplifier input, vdd lost, highest" row channel:dropout_input_high V $stack] \
+        ] $sources $corners]
+        lappend sections "Receive-path model against the transistors" [datasheet::table [list \
+            [list "Transimpedance error at 2.6 MHz, high range" row channel:model dB "model and schematic"] \
+            [list "Transimpedance error at 2.6 MHz, low range" row channel:model_low_range dB "model and schematic"] \
+            [list "Model bandwidth, high range" row channel:model_bandwidth MHz model] \
+        ] $sources $corners]
+        lappend sections "Receive-path model parameters" [datasheet::corner_table $channel_run model [list \
+            [list "RF, high range" rf_high_kohm kohm] \
+            [list "Cf, high range" cf_high_ff fF] \
+            [list "RF, low range (with RF)" rf_low_kohm kohm] \
+            [list "Cf, low range (with Cf)" cf_low_ff fF] \
+            [list "Receive switch resistance" ron_ohm ohm] \
+            [list "Stack capacitance at OUT" c_switch_in_pf pF] \
+            [list "Stack capacitance at FOOT" c_switch_foot_pf pF] \
+            [list "Amplifier input capacitance" c_gate_pf pF] \
+            [list "gm of the NMOS input" gm_n_ms mS] \
+            [list "gm of the PMOS input" gm_p_ms mS] \
+            [list "Open-loop gain" a0_db dB] \
+            [list "Gain-bandwidth" gbw_mhz MHz] \
+            [list "Output pole" output_pole_mhz MHz] \
+            [list "PMOS source corner" source_corner_mhz MHz] \
+            [list "Amplifier input noise" vn_amplifier_nv nV/rtHz] \
+            [list "Model input noise, high range" noise_model_fa fA/rtHz] \
+            [list "Model input noise, low range" noise_model_low_fa fA/rtHz] \
+            [list "Lowest VOUT, high range" vout_min_v V] \
+            [list "Highest VOUT, high range" vout_max_v V] \
+        ] $corners]
+        lappend sections "Sequencer" [datasheet::table [list \
+            [list "Failed checks of the self-checking bench" row channel:logic_bench "" RTL] \
+            [list "Unknown outputs after reset" row channel:logic_reset "" RTL] \
+            [list "Routing, DRC and antenna violations" row channel:flow_violations "" routed] \
+            [list "Setup slack, worst of slow and fast, 5% derate" row channel:flow_setup ns routed] \
+            [list "Hold slack, worst of slow and fast, 5% derate" row channel:flow_hold ns routed] \
         ] $sources $corners]
         lappend sections "Area" [datasheet::table [list \
             [list "Output stack (driver_switch), bounding box" row driver_switch:area um2 drawn] \

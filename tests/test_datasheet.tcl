@@ -32,6 +32,12 @@ same "corners that ran" {lmap pair [datasheet::figure_pairs $run power rx_mw {tt
 raises "figure not printed" {datasheet::figure_pairs $run power vdd_current {tt}} "*printed no vdd_current*"
 raises "bench that never ran" {datasheet::figure_pairs $run noise noise_fa {tt}} "*no run of noise*"
 
+# one column a corner
+set table [split [datasheet::corner_table $run power {{"idle power" vhv_idle_mw mW}} {tt ss_hot}] \n]
+same "corner columns in order" {lindex $table 3} "| idle power | 1.27 | 0.739  | mW   |"
+raises "corner table with a figure missing" {datasheet::corner_table $run power {{"current" vdd_current A}} {tt}} "*printed no vdd_current*"
+raises "corner table with a corner missing" {datasheet::corner_table $run power {{"idle power" vhv_idle_mw mW}} {tt ff_cold}} "*holds no log*"
+
 # tables
 set table [split [datasheet::grid {A B} {{x 1} {longer 22}}] \n]
 same "grid lines" {llength $table} 7

@@ -93,7 +93,7 @@ Rows still missed, and parts not built yet, stand in `signoff/pending` with thei
 | range_low | input | 1.8 V logic | 1 selects the 88 dBohm range |
 | VDD, VHV, VSS | supply | | receiver supply, pulser supply, ground |
 
-The sequencer (`rtl/sequencer.sv`) runs from a 41.6 MHz clock. A fire starts a 4-clock guard, then four cycles of 8 clocks high and 8 clocks low, a 16-clock guard and receive, with rx_reset asserted for the first 8 clocks of receive.
+The sequencer (`rtl/sequencer.sv`) runs from a 41.6 MHz clock. A fire starts a 4-clock guard, then four cycles of 8 clocks high and 8 clocks low, a 16-clock guard and receive, with rx_reset asserted for the first 8 clocks of receive. At each change between transmit and receive, in both directions, it keeps two clocks (48 ns) in which neither tx input nor rx is asserted. The datasheet (doc/datasheet.rst) gives the whole timing, the pins and the electrical characteristics.
 
 ## Layout of the repository
 
@@ -102,12 +102,14 @@ The sequencer (`rtl/sequencer.sv`) runs from a 41.6 MHz clock. A fire starts a 4
 | xschem/ | leaf cells: driver_switch, rails, interlock, level_shifter_high, level_shifter_low, preamp, bias |
 | spice/ | channel.spice, the level above the leaf cells |
 | rtl/ | sequencer.sv |
+| model/ | receive_path.va, the Verilog-A receive-path model |
+| flow/ | the stock OpenROAD flow's configuration and script for the sequencer |
 | benches/ | ngspice testbenches, their Tcl post scripts and the generated breakpoint sources |
 | scripts/ | Tcl measurement procedures shared by the benches, and the crossings, noise-table and breakpoint generators |
 | layout/ | driver_switch.tcl, the Magic script that draws the output stack, and plot.tcl for its picture |
 | signoff/ | the signoff configurations (channel of kind models, driver_switch of kind analog), the locked limits and the pending list |
 | tests/ | tests of the measurement code (cases in tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | design review, design failures, crossings and plots |
+| doc/ | datasheet, design review, design failures, crossings, model records and plots |
 
 ## Use
 

@@ -104,7 +104,7 @@ The sequencer (`rtl/sequencer.sv`) runs from a 41.6 MHz clock. A fire starts a 4
 | rtl/ | sequencer.sv |
 | model/ | receive_path.va, the Verilog-A receive-path model |
 | flow/ | the stock OpenROAD flow's configuration and script for the sequencer |
-| benches/ | ngspice testbenches, their Tcl post scripts and the generated breakpoint sources |
+| benches/ | ngspice testbenches, the sequencer's SystemVerilog testbench and reset test (benches/logic/), their Tcl post and command scripts, and the generated breakpoint sources |
 | scripts/ | Tcl measurement procedures shared by the benches, and the crossings, noise-table and breakpoint generators |
 | layout/ | driver_switch.tcl, the Magic script that draws the output stack, and plot.tcl for its picture |
 | signoff/ | the signoff configurations (channel of kind models, driver_switch of kind analog), the locked limits and the pending list |

@@ -60,11 +60,12 @@ drawn), so gcn follows g3 to within a
 volt in the high half} -400 -70 0 0 0.2 0.2 {}
 T {ad and pd of 1e-3 on the g5v0d16v0 devices: the kit's drain
 diodes inside them stall the transient at their drawn area,
-and at zero area the operating point starts from nan. their
-drain junctions are not drawn as diodes either, since a kit
-junction diode with its anode off ground (vq at mhq) stalls
-the transient too. L is 1.06 um, just over the shortest
-extended-drain gate that can be drawn (denmos.1, 1.05 um).} -510 220 0 0 0.2 0.2 {}
+and at zero area the operating point starts from nan. no
+separate drain junction diode is drawn either, since LVS has
+no partner for one, and a kit junction diode with its anode
+off ground (vq at mhq) stalls the transient too. L is 1.06 um,
+just over the shortest extended-drain gate that can be drawn
+(denmos.1, 1.05 um).} -510 220 0 0 0.2 0.2 {}
 N -1780 -760 -200 -760 {lab=VHV}
 N -1780 360 -820 360 {lab=VSS}
 N 20 -680 50 -680 {lab=VHV}

@@ -54,7 +54,9 @@ save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
-tran 0.1n 6750.72n 0 4n uic
+* at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
+* false state of the body, whose inner nodes carry no charge for the step control to see
+tran 0.1n 6750.72n 0 1n uic
 write burst.raw
 .endc
 

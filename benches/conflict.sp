@@ -50,7 +50,9 @@ save @m.xdut.xdrv.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn3.msky1
 save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
-tran 0.1n 3423.2n 0 4n uic
+* at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
+* false state of the body, whose inner nodes carry no charge for the step control to see
+tran 0.1n 3423.2n 0 1n uic
 write conflict.raw
 .endc
 

@@ -63,7 +63,9 @@ save v(xh.xlsh.up) v(xh.xlsr.inb) v(xh.xrails.r1) v(xh.xrails.r6) v(xh.xrails.r7
 save v(vhv)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
-tran 0.1n 3500n 0 4n uic
+* at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
+* false state of the body, whose inner nodes carry no charge for the step control to see
+tran 0.1n 3500n 0 1n uic
 write dropout.raw
 .endc
 

@@ -51,7 +51,8 @@ set num_threads=1
 * a settled transient resolves the latches, and its end becomes the nodesets of a dc solution
 * in which junction and subthreshold leakage alone place the off nodes of the stacks
 * the sources lose their ramps there, so the short transient after it starts from that solution and stays
-tran 2n 8u 0 10n uic
+* at most 1 ns a step, so that no newton solve at the switch to receive jumps onto a false state of rf's body
+tran 2n 8u 0 1n uic
 wrnodev settled.ic
 shell sh -c "sed -e s/^.ic/.nodeset/ settled.ic > settled_nodeset.spice"
 shell sh -c "sed -e /^.control/,/^.endc/d -e 's/ pwl(.*$//' run.sp | grep -v -x -e .end | cat - settled_nodeset.spice > hold_op.sp"

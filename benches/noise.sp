@@ -57,7 +57,8 @@ set sqrnoise
 * the transient starts from zero (uic) because ngspice would start it from the dc values
 * a plain operating point can land on a false state of res_xhigh_po and leaves the latches unresolved,
 * so the settled transient is written out as nodesets (signoff runs this deck as run.sp)
-tran 2n 8u 0 10n uic
+* at most 1 ns a step, so that no newton solve at the switch to receive jumps onto a false state of rf's body
+tran 2n 8u 0 1n uic
 meas tran vout_settled find v(vout) at=8u
 set vout_settled_value = $&vout_settled
 wrnodev receive.ic

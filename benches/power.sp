@@ -38,7 +38,8 @@ Cload vout 0 3p
 set num_threads=1
 save v(vout) v(xdut.foot) i(vdd) i(vhv)
 save @m.xdut.xrails.xmr3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrails.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 2n 14u 0 10n uic
+* at most 1 ns a step, so that no newton solve at the switch to receive jumps onto a false state of rf's body
+tran 2n 14u 0 1n uic
 
 * supply power over the last 2 us, with the buffers idle
 meas tran vdd_current avg i(vdd) from=12u to=14u

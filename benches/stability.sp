@@ -42,7 +42,8 @@ set num_threads=1
 * the transient starts from zero (uic) because ngspice would start it from the dc values
 * a plain operating point can land on a false state of res_xhigh_po and leaves the latches unresolved,
 * so the settled transient is written out as nodesets (signoff runs this deck as run.sp)
-tran 2n 8u 0 10n uic
+* at most 1 ns a step, so that no newton solve at the switch to receive jumps onto a false state of rf's body
+tran 2n 8u 0 1n uic
 meas tran vout_settled find v(vout) at=8u
 set vout_settled_value = $&vout_settled
 wrnodev receive.ic
@@ -58,7 +59,7 @@ print op_error_mv
 * low range, from a transient of its own
 shell sh -c "sed -e /^.control/,/^.endc/d -e s/range_level=0/range_level=vdd/ run.sp | grep -v -x -e .end > receive_low.sp"
 source receive_low.sp
-tran 2n 8u 0 10n uic
+tran 2n 8u 0 1n uic
 meas tran vout_low_settled find v(vout) at=8u
 wrnodev receive_low.ic
 shell sh -c "(sed -e s/^.ic/.nodeset/ receive_low.ic; echo .options gmin=1e-10 itl1=500) > receive_low_nodeset.spice"

@@ -65,6 +65,8 @@ Pulser
 Receive
 -------
 
+**False state of RF inside a transient.** At the crossing ss, -40 C, 1.8 V with res and cap low, the burst bench started from zero still put 16.6 V on the preamplifier input in receive. Across one step of 1.4 ns just after the switch to receive, the res_xhigh_po body of RF went from 0.51 V to -402 V and stayed near -459 V. The body's inner nodes carry no charge, so the step control never saw the jump, and the kit's voltage coefficient makes the body's resistance negative above about 230 V, so the false state is a solution. With a step of at most 1 ns the same run stays normal (input at most 0.80 V). Every transient that crosses the switch to receive (burst, conflict, dropout, and the settling runs of the ac, noise, stability, power and hold benches) now takes at most 1 ns a step.
+
 **False operating point.** On the whole channel a plain operating point settled at VOUT 1.79 V and FOOT 0.2 V, with 1.56 V across the res_xhigh_po body. The small-signal benches now take their operating point from a transient, written out as nodesets before the ``op``.
 
 **Redirection inside ngspice.** ``shell cmd > file`` lost its redirection, so the nodeset files came out empty without an error. The benches use ``shell sh -c "..."``.

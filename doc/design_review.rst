@@ -159,7 +159,7 @@ Review of the first circuit
    * - C8
      - The interlock's non-overlap reached 6.7 ns at ss_hot, and a sensed H1 had upset the low-range operating point.
      - medium
-     - H1 is sensed through a pfet_g5v0d16v0 and a mirror. The small-signal benches take each range's operating point from its own settled transient, and the 16 V devices' drain diodes carry a small area so the operating point no longer starts from nan.
+     - H1 is sensed through a pfet_g5v0d16v0 and a mirror with a stronger pull-up (MSHP at L = 1 um). The small-signal benches take each range's operating point from its own settled transient, and the 16 V devices' drain diodes carry a small area so the operating point no longer starts from nan.
      - project rows ``nonoverlap_least``, ``nonoverlap_most`` and ``operating_point``
    * - C9
      - The p-well to deep n-well junctions of the stack were left out.
@@ -174,7 +174,7 @@ Review of the first circuit
    * - C11
      - Two extraction logs were committed, the burst bench carried a 500-line breakpoint source, and the leaf schematics were grids of devices with net labels.
      - low
-     - The logs are removed, and ``scripts/pace.tcl`` writes the breakpoint sources (``make pace``). The driver_switch schematic is still a grid with net labels, and a drawing with wires is left open.
+     - The logs are removed, and ``scripts/pace.tcl`` writes the breakpoint sources (``make pace``). The driver_switch schematic is drawn with wires, the stacks in one column between VHV and VSS, the gate ladder and cut pair to the left and the XP holds to the right, and it netlists to the same circuit as before (netgen matches the two uniquely).
      - review
    * - C12
      - ``make`` stopped on a fresh machine at its plot, because nothing installed gnuplot.

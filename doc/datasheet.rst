@@ -95,7 +95,7 @@ rst_n is asserted low and must be held for at least two clock edges at power-up.
 Electrical characteristics
 --------------------------
 
-The tables below are generated from the run folders of one whole run of ``signoff run signoff/channel.toml`` and ``signoff run signoff/driver_switch.toml`` (``make datasheet``). Min and Max are the least and greatest value over the four corners of the configuration (tt, ss_hot, ss_cold and ff_cold, each named beside its value), and over 30 mismatch samples at each corner where the row says so. Typ is the value at tt (27 C, 1.8 V, VHV 12 V). Rows about device stress run at VHV 12.6 V at every corner. Run names the configuration and the row or the bench and figure that made the value.
+The tables below are generated from the run folders of one whole run of ``signoff run signoff/channel.toml`` and ``signoff run signoff/driver_switch.toml`` (``make datasheet``). Min and Max are the least and greatest value over the four corners of the configuration (tt, ss_hot, ss_cold and ff_cold, each named beside its value), and over 30 mismatch samples at each corner where the row says so. Typ is the value at tt (27 C, 1.8 V, VHV 12 V). A figure that is judged once (receiver power, and the sequencer's bench and flow) has Typ alone. Rows about device stress run at VHV 12.6 V at every corner. Run names the configuration and the row or the bench and figure that made the value.
 
 ========  =======  ====  =====  =================
 Corner    Process  VDD   Temp   VHV, res and cap
@@ -122,7 +122,7 @@ Longer records from the model (transimpedance and noise from 0.1 to 20 MHz on bo
 Typical curves
 --------------
 
-Transimpedance against frequency on both ranges at the four corners (ac bench, high range with RF at its true value), from the CI run of the tables above:
+Transimpedance against frequency on both ranges at the four corners (ac bench, high range with RF at its true value), from the CI run of the tables above. The dip near 2.6 MHz is the transducer's series branch at resonance, which takes part of the echo current. At ss_cold the high range peaks 1.2 dB above its low-frequency value near 4.5 MHz, where its phase margin is 50 degrees:
 
 .. image:: plots/transimpedance.png
 
@@ -143,4 +143,10 @@ The output stack as drawn by layout/driver_switch.tcl:
 Limitations
 -----------
 
-The rows that this design does not meet are listed in signoff/pending of the project, each with its best figure. On the extracted stack the device stress during a burst at VHV 12.6 V is above the 5.0 V limit. The blind time after the switch to receive is printed but not shortened. The crossings of the operating ranges outside the four corners are recorded in the project's crossings table, where the preamplifier loses its loop gain at ff, 105 C.
+The rows that this design does not meet stand in the project's pending list, each with its best figure from the run above:
+
+* The device stress during a burst at VHV 12.6 V is above the 5.0 V limit (5.19 V at tt and 5.26 V at ss_hot on the extracted stack). MP2 sets it at the first rising edge of a burst. The same edge sets the stress with conflicting inputs and with VDD lost in a burst.
+* With rx asserted during a high half, with no guard before it, the preamplifier input falls to -0.55 V (ss_cold), because receive is released after the reset pulse while the transducer's series branch still carries current. The sequencer never does this.
+* The blind time after the switch to receive is 1.1 to 1.5 us.
+
+Outside the four corners, at the crossings of the operating ranges, the high-range bandwidth at ff and 105 C is 3.8 to 4.0 MHz, and the receiver power at ss and 105 C with low resistors is 1.31 mW. These runs are recorded in the project's crossings table.

@@ -129,7 +129,7 @@ Review of the first circuit
    * - C2
      - Every stack device sat within 0.15 V of 5.0 V at tt and vhv = 12.6 V, and 56 of 120 mismatch samples missed.
      - high
-     - Four attempts moved the rails, the bridges, CXP and CXN and the tap levels (Design failures, "Tap balance moves the stress around"). The limit is now MP2 at the start of a rising edge, against the rest level of XP2. The nominal corners are not at 4.75 V, and the rows stay pending with their best figures.
+     - Four attempts moved the rails, the bridges, CXP and CXN and the tap levels (Design failures, "Tap balance moves the stress around"), and a fifth enlarged CGC so that GCN follows G3 ("Cut-pair gate short of G3"). The limit is now MP2 at the start of a rising edge, against the rest level of XP2: 5.19 V at tt and 5.26 V at ss_hot on the extracted stack. The nominal corners are not at 4.75 V, and the rows stay pending with their best figures.
      - rows ``stress`` and ``stress_mismatch``, pending
    * - C3
      - Noise at ss_hot was 940 fA/rtHz (968 with RF at its true value), with the bias path and the G3 hold among the larger terms.
@@ -154,7 +154,7 @@ Review of the first circuit
    * - C7
      - VOUT sat at the low rail for about 0.8 us after rx_reset ended.
      - medium
-     - The channel bench prints the blind time (``channel.blind_us``) at every corner. It was not shortened, because the cheap fixes (a longer rx_reset, or OUT brought to the input level during the guard) change the sequencer or the driver.
+     - The channel bench prints the blind time (``channel.blind_us``) at every corner, 1.1 to 1.5 us. It was not shortened. Since the sequencer's two quiet clocks switch G1 off before receive, the interlock releases receive 76 to 227 ns after rx, once G1 has held OUT low again, and a faster release raised the conflict input to 2.28 V at ss_cold. A longer rx_reset would change the sequencer's timing.
      - printed figure ``channel.blind_us``
    * - C8
      - The interlock's non-overlap reached 6.7 ns at ss_hot, and a sensed H1 had upset the low-range operating point.
@@ -197,7 +197,7 @@ Review of the as-built architecture
    * - D1
      - In receive and idle XP1 and XP2 had no DC hold, and the receive operating point gave MP1 6.75 V of Vds at ss_hot.
      - high
-     - MHP1 and MHP2, nfet_g5v0d16v0 followers from VHV with gates on VHVL and G3, hold XP1 and XP2 whenever the PMOS side is off. At -40 C they pass only femtoamperes, and MP1 still holds 5.26 V at ss_cold, so the row is pending.
+     - MHP1 and MHP2, nfet_g5v0d16v0 followers from VHV with gates on VHVL and G3, hold XP1 and XP2 whenever the PMOS side is off. At -40 C they pass only femtoamperes, and the hold bench gives at most 4.79 V (ss_cold).
      - project row ``hold_stress`` (hold bench, operating point in idle and in receive at every corner)
    * - D2
      - rx rising during tx_high opened the foot switch while both sides conducted, and FOOT rose to about 3.8 V.

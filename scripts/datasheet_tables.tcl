@@ -197,7 +197,7 @@ proc datasheet::table {entries sources corners} {
         }
         lassign [spread $pairs] least typical greatest
         if {[llength $pairs] == 1} {
-            lappend rows [list $label -- [cell $least] -- $unit $run $view]
+            lappend rows [list $label -- [cell $least 0] -- $unit $run $view]
         } else {
             lappend rows [list $label [cell $least] [cell $typical 0] [cell $greatest] $unit $run $view]
         }
@@ -265,7 +265,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [list "Rise time, 10 to 90%" row channel:rise ns $stack] \
             [list "Fall time, 90 to 10%" row channel:fall ns $stack] \
             [list "Stack device stress, vhv 12.6 V" row channel:stress V $stack] \
-            [list "Stack device stress, 30 mismatch samples" row channel:stress_mismatch V $stack] \
+            [list "Stack device stress, 30 mismatch samples a corner" row channel:stress_mismatch V $stack] \
             [list "Preamplifier input in transmit, lowest" row channel:input_low V $stack] \
             [list "Preamplifier input in transmit, highest" row channel:input_high V $stack] \
             [list "Non-overlap at OUT, least" row channel:nonoverlap_least ns $stack] \
@@ -308,9 +308,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [list "Preamplifier input, vdd lost, highest" row channel:dropout_input_high V $stack] \
         ] $sources $corners]
         lappend sections "Receive-path model against the transistors" [datasheet::table [list \
-            [list "Transimpedance error at 2.6 MHz, high range" row channel:model dB "model and schematic"] \
-            [list "Transimpedance error at 2.6 MHz, low range" row channel:model_low_range dB "model and schematic"] \
-            [list "Model bandwidth, high range" row channel:model_bandwidth MHz model] \
+            [list "Transimpedance error at 2.6 MHz, high range" row channel:model dB "model, $stack"] \
+            [list "Transimpedance error at 2.6 MHz, low range" row channel:model_low_range dB "model, $stack"] \
+            [list "Model bandwidth, high range" row channel:model_bandwidth MHz "model, from $stack"] \
         ] $sources $corners]
         lappend sections "Receive-path model parameters" [datasheet::corner_table $channel_run model [list \
             [list "RF, high range" rf_high_kohm kohm] \

@@ -23,6 +23,7 @@ lassign $argv config limits run view
 
 # spec rows in the order signoff lists them: the locked limits, then the project's own
 set rows {}
+set benches [dict create]
 foreach path [list $limits $config] {
     set block {}
     foreach line [split [slurp $path] \n] {
@@ -31,6 +32,9 @@ foreach path [list $limits $config] {
         }
         if {$block eq "spec" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
             lappend rows $name
+        }
+        if {$block eq "spec" && [regexp {^figure\s*=\s*"([a-z_]+)\.} $line -> bench]} {
+            dict set benches [lindex $rows end] $bench
         }
     }
 }
@@ -77,7 +81,19 @@ foreach name $rows fields $table {
     if {$view eq ""} {
         puts "| $name | $limit | $typical | $worst | $where | $unit | $status |"
     } else {
-        set shown [expr {$status eq "not measured" ? "-" : $view}]
+        # the sequencer's rows judge RTL and the routed block, the model's rows the model against the transistors
+        set bench [expr {[dict exists $benches $name] ? [dict get $benches $name] : ""}]
+        if {$status eq "not measured"} {
+            set shown -
+        } elseif {$bench eq "logic"} {
+            set shown RTL
+        } elseif {$bench eq "flow"} {
+            set shown routed
+        } elseif {$bench eq "model"} {
+            set shown "model, $view"
+        } else {
+            set shown $view
+        }
         puts "| $name | $limit | $typical | $worst | $where | $unit | $status | $shown |"
     }
 }

@@ -21,64 +21,66 @@ clk, rst_n, fire -> sequencer (SystemVerilog) -> tx_high tx_low rx rx_reset
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` as CI runs it (`bash .ci/run` in a fresh clone with an empty HOME, 6 minutes on 8 cores, on the design at commit a8a697a). Every row of the channel runs with driver_switch extracted from its layout (the project's own extraction, with the p-well to deep n-well junctions added as capacitors) and the other six leaf cells from their schematics, with junction areas and estimated wire loads. signoff words each status "on the schematic" because six of the seven cells are schematics, so the view column says that the stack was extracted. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. `make results` prints the table from the run's `spec/values.csv` and `spec/table.md`.
+The figures below come from `signoff run signoff/channel.toml` as CI runs it (`bash .ci/run` in a fresh clone with an empty HOME, 10 minutes on 8 cores, on the design at commit 6466d8c). Every row of the channel runs with driver_switch extracted from its layout (the project's own extraction, with the p-well to deep n-well junctions added as capacitors) and the other six leaf cells from their schematics, with junction areas and estimated wire loads. signoff words each status "on the schematic" because six of the seven cells are schematics, so the view column says that the stack was extracted. The model rows compare the Verilog-A receive-path model with those transistors, the logic rows judge the sequencer's RTL in Icarus, and the flow rows the routed sequencer. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. `make results` prints the table from the run's `spec/values.csv` and `spec/table.md`.
 
 | row | limit | tt | worst | where | unit | status | view |
 |---|---|---|---|---|---|---|---|
-| amplitude | at least 95 | 98.03 | 96.75 | ss_hot | % of vhv | met on the schematic | stack extracted |
-| rise | at most 40 | 18.96 | 23.94 | ss_hot | ns | met on the schematic | stack extracted |
-| fall | at most 40 | 27.03 | 33.48 | ss_hot | ns | met on the schematic | stack extracted |
-| stress | at most 5 | 5.475 | 5.714 | ff_cold vhv=12.6 | V | missed on the schematic | stack extracted |
-| stress_mismatch | at most 5 | - | 16.41 | ss_hot vhv=12.6 sample 25 | V | missed on the schematic | stack extracted |
-| input_low | at least -0.3 | -0.003908 | -0.005218 | ss_hot | V | met on the schematic | stack extracted |
-| input_high | at most 2.1 | 0.8598 | 0.8974 | ff_cold | V | met on the schematic | stack extracted |
-| recovery | at most 50 | 11.01 | 11.25 | ss_hot | mV | met on the schematic | stack extracted |
-| noise | at most 900 | 682 | 798.6 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
-| transimpedance | at least 97, at most 103 | 100.1 | 101.7 | ss_cold | dBohm | met on the schematic | stack extracted |
-| bandwidth | at least 4 | 6.357 | 5.923 | ss_hot | MHz | met on the schematic | stack extracted |
-| power | at most 1 | 0.9082 | 0.9082 | tt | mW | met on the schematic | stack extracted |
+| amplitude | at least 95 | 98.04 | 96.78 | ss_hot | % of vhv | met on the schematic | stack extracted |
+| rise | at most 40 | 18.92 | 23.8 | ss_hot | ns | met on the schematic | stack extracted |
+| fall | at most 40 | 27.23 | 33.71 | ss_hot | ns | met on the schematic | stack extracted |
+| stress | at most 5 | 5.19 | 5.263 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
+| stress_mismatch | at most 5 | - | 5.275 | ss_hot vhv=12.6 sample 28 | V | missed on the schematic | stack extracted |
+| input_low | at least -0.3 | -0.003899 | -0.005207 | ss_hot | V | met on the schematic | stack extracted |
+| input_high | at most 2.1 | 0.742 | 0.8761 | ff_cold | V | met on the schematic | stack extracted |
+| recovery | at most 50 | 12.52 | 12.52 | tt | mV | met on the schematic | stack extracted |
+| noise | at most 900 | 685.7 | 800.7 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
+| transimpedance | at least 97, at most 103 | 101 | 102.1 | ss_cold | dBohm | met on the schematic | stack extracted |
+| bandwidth | at least 4 | 8.822 | 7.539 | ss_cold | MHz | met on the schematic | stack extracted |
+| power | at most 1 | 0.9003 | 0.9003 | tt | mW | met on the schematic | stack extracted |
 | pulses_typical | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic | stack extracted |
-| echo_typical | at least 97, at most 103 | 100 | 100 | tt | dBohm | met on the schematic | stack extracted |
+| echo_typical | at least 97, at most 103 | 100.9 | 100.9 | tt | dBohm | met on the schematic | stack extracted |
 | pulses | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic | stack extracted |
-| echo | at least 97, at most 103 | 100 | 98.23 | ss_hot | dBohm | met on the schematic | stack extracted |
-| stability_high | at least 45 | 73.07 | 58.43 | ss_cold | deg | met on the schematic | stack extracted |
-| stability_low | at least 45 | 75.69 | 66.76 | ss_cold | deg | met on the schematic | stack extracted |
-| startup | at most 10 | 6.779 | 6.779 | tt | us | met on the schematic | stack extracted |
-| model | at most 0.5 | - |  |  | dB | not measured | - |
-| logic_bench | at most 0 | - |  |  |  | not measured | - |
-| logic_reset | at most 0 | - |  |  |  | not measured | - |
-| flow_violations | at most 0 | - |  |  |  | not measured | - |
-| flow_setup | at least 0 | - |  |  | ns | not measured | - |
-| flow_hold | at least 0 | - |  |  | ns | not measured | - |
-| noise_typical | at most 700 | 682 | 682 | tt | fA/rtHz | met on the schematic (stretch) | stack extracted |
-| bandwidth_low | at least 12 | 13.27 | 12.13 | ss_cold | MHz | met on the schematic (stretch) | stack extracted |
-| conflict_stress | at most 5 | 5.367 | 5.596 | ff_cold vhv=12.6 | V | missed on the schematic | stack extracted |
+| echo | at least 97, at most 103 | 100.9 | 102 | ss_cold | dBohm | met on the schematic | stack extracted |
+| stability_high | at least 45 | 56.34 | 49.91 | ss_cold | deg | met on the schematic | stack extracted |
+| stability_low | at least 45 | 66.75 | 62.33 | ss_hot | deg | met on the schematic | stack extracted |
+| startup | at most 10 | 6.792 | 6.792 | tt | us | met on the schematic | stack extracted |
+| model | at most 0.5 | 0.05577 | 0.07512 | ss_cold | dB | met on the schematic | model, stack extracted |
+| logic_bench | at most 0 | 0 | 0 | tt |  | met | RTL |
+| logic_reset | at most 0 | 0 | 0 | tt |  | met | RTL |
+| flow_violations | at most 0 | 0 | 0 | tt |  | met | routed |
+| flow_setup | at least 0 | 16.68 | 16.68 | tt | ns | met | routed |
+| flow_hold | at least 0 | 0.1641 | 0.1641 | tt | ns | met | routed |
+| noise_typical | at most 700 | 685.7 | 685.7 | tt | fA/rtHz | met on the schematic (stretch) | stack extracted |
+| bandwidth_low | at least 12 | 15.71 | 12.78 | ss_cold | MHz | met on the schematic (stretch) | stack extracted |
+| conflict_stress | at most 5 | 5.19 | 5.263 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
 | hold_stress | at most 5 | 4.745 | 4.786 | ss_cold vhv=12.6 | V | met on the schematic | stack extracted |
-| conflict_input_low | at least -0.3 | -0.4686 | -0.5275 | ss_hot | V | missed on the schematic | stack extracted |
-| conflict_input_high | at most 2.1 | 1.674 | 1.685 | ss_cold | V | met on the schematic | stack extracted |
-| supply_stress | at most 5 | 4.828 | 4.831 | ss_hot vhv=12.6 | V | met on the schematic | stack extracted |
-| supply_input_low | at least -0.3 | -0.0008697 | -0.001579 | ss_cold | V | met on the schematic | stack extracted |
-| supply_input_high | at most 2.1 | 0.0747 | 0.08956 | ss_cold | V | met on the schematic | stack extracted |
-| dropout_stress | at most 5 | 5.482 | 5.676 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
-| dropout_input_low | at least -0.3 | -0.004671 | -0.007023 | ss_hot | V | met on the schematic | stack extracted |
-| dropout_input_high | at most 2.1 | 0.03928 | 0.07229 | ss_hot | V | met on the schematic | stack extracted |
-| transimpedance_true | at least 97, at most 103 | 100.1 | 102.2 | ss_cold | dBohm | met on the schematic | stack extracted |
-| noise_true | at most 900 | 682.2 | 808.4 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
-| transimpedance_low | at least 85, at most 91 | 87.66 | 86.27 | ss_hot | dBohm | met on the schematic | stack extracted |
-| offset | at most 1.2 | 0.8002 | 0.8002 | tt | mV | met on the schematic | stack extracted |
-| operating_point | at most 5 | 0.34 | 1.317 | ss_hot | mV | met on the schematic | stack extracted |
+| conflict_input_low | at least -0.3 | -0.4392 | -0.5476 | ss_cold | V | missed on the schematic | stack extracted |
+| conflict_input_high | at most 2.1 | 1.682 | 1.682 | tt | V | met on the schematic | stack extracted |
+| supply_stress | at most 5 | 4.808 | 4.831 | ss_hot vhv=12.6 | V | met on the schematic | stack extracted |
+| supply_input_low | at least -0.3 | -0.00126 | -0.00243 | ss_hot | V | met on the schematic | stack extracted |
+| supply_input_high | at most 2.1 | 0.1348 | 0.1643 | ss_cold | V | met on the schematic | stack extracted |
+| dropout_stress | at most 5 | 5.19 | 5.26 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
+| dropout_input_low | at least -0.3 | -0.005011 | -0.01175 | ss_cold | V | met on the schematic | stack extracted |
+| dropout_input_high | at most 2.1 | 0.05266 | 0.123 | ss_hot | V | met on the schematic | stack extracted |
+| transimpedance_true | at least 97, at most 103 | 100.9 | 102.6 | ss_cold | dBohm | met on the schematic | stack extracted |
+| noise_true | at most 900 | 685.9 | 811.3 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
+| transimpedance_low | at least 85, at most 91 | 87.79 | 86.4 | ff_cold | dBohm | met on the schematic | stack extracted |
+| offset | at most 1.2 | 0.765 | 0.765 | tt | mV | met on the schematic | stack extracted |
+| operating_point | at most 5 | 0.4791 | 1.218 | ss_hot | mV | met on the schematic | stack extracted |
 | nonoverlap_least | at least 1 | 2.832 | 1.787 | ff_cold | ns | met on the schematic | stack extracted |
-| nonoverlap_most | at most 5 | 3.508 | 5.072 | ss_hot | ns | missed on the schematic | stack extracted |
+| nonoverlap_most | at most 5 | 3.167 | 4.596 | ss_hot | ns | met on the schematic | stack extracted |
+| model_low_range | at most 0.5 | 0.01733 | 0.02882 | ss_cold | dB | met on the schematic | model, stack extracted |
+| model_bandwidth | at least 4 | 8.941 | 7.642 | ss_cold | MHz | met on the schematic | model, stack extracted |
 
-The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model, and gives an amplitude of 98.03% of vhv at tt and 96.74% at worst (ss_hot), over the four corners on the extracted stack. The cell is 39057 um2 against the 15000 um2 stretch row, which gates nothing.
+The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model, and gives an amplitude of 98.05% of vhv at tt and 96.79% at worst (ss_hot), over the four corners on the extracted stack, in the same CI run. The cell is 39057 um2 against the 15000 um2 stretch row, which gates nothing.
 
 ![driver_switch as drawn by layout/driver_switch.tcl](doc/plots/driver_switch.png)
 
-The whole channel works at typical: four pulses above 95% of vhv at OUT, the switch to receive, and the amplified echo at VOUT against a 1 uA echo. The figure below is from `make` (bench channel at tt, with the extracted stack).
+The whole channel works at typical: four pulses above 95% of vhv at OUT, the switch to receive, and the amplified echo at VOUT against a 1 uA echo. The figure below is the channel bench at tt of the same CI run (extracted stack), drawn by `benches/plot_channel.tcl`, which `make` also runs into `build/channel.png`.
 
 ![OUT and VOUT over the whole-channel run at tt](doc/plots/channel_tt.png)
 
-Rows still missed, and parts not built yet, stand in `signoff/pending` with their best figure. The stack's stress stays over 5.0 V: 5.18 V at tt on the schematic after four recorded attempts (Design failures), and 5.48 V at tt and 5.71 V at ff_cold on the extracted stack in the run above. The noise rows are met at every corner (798.6 fA/rtHz at ss_hot, 808.4 with RF at its true value). The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst. The receiver loses its loop gain at ff and 105 C there, and that and the other misses are listed in signoff/pending.
+Rows still missed stand in `signoff/pending` with their best figure. The stack's stress stays over 5.0 V on the extracted stack: 5.19 V at tt and 5.26 V at ss_hot, where MP2 holds VHVL plus its threshold less the rest level of XP2 at the first rising edge of a burst, after five recorded attempts (Design failures). The same edge sets the conflict and dropout stress rows. With rx rising during a high half (conflict bench) the preamplifier input falls to -0.55 V, because receive is released after the reset pulse while the transducer's series branch still carries current. The noise rows are met at every corner (800.7 fA/rtHz at ss_hot, 811.3 with RF at its true value). The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst, and their misses are listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
 ## Ports
 
@@ -118,6 +120,6 @@ bash .ci/setup && make
 bash .ci/run
 ```
 
-The first command installs the Debian packages that the project uses (make, tclsh with tcllib, rsync, patch and gnuplot), checks the tools of the machine image, then netlists the schematics, draws and extracts the output stack, runs the whole channel at the typical corner (burst, switch to receive and a 1 uA echo) and writes `build/channel.png`. The second is the test command that CI runs: it builds everything from source, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending and runs the tests of the measurement code (`make test`). `make noise-table CORNER=ss_hot` prints the noise contributions device by device. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
+The first command installs the Debian packages that the project uses (make, tclsh with tcllib, rsync, patch and gnuplot), checks the tools of the machine image, then netlists the schematics, draws and extracts the output stack, runs the whole channel at the typical corner (burst, switch to receive and a 1 uA echo) and writes `build/channel.png`. The second is the test command that CI runs: it builds everything from source, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending and runs the tests of the measurement code (`make test`). `make noise-table CORNER=ss_hot` prints the noise contributions device by device. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst. `make model-records` writes the receive-path model's long records (doc/model_records.rst), and `make datasheet RUNS=build/signoff` remakes the datasheet's tables and curves from the run folders of a whole signoff run.
 
-The project needs the `signoff` command of this machine, which judges every row of the specification over corners and mismatch, and xschem, ngspice 45 (with its ivlng.so for d_cosim), Icarus Verilog, Magic, Netgen, KLayout and tclsh 8.6 with tcllib. `make layout-plot` remakes the picture of the layout with netpbm, which CI does not need. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, with its reason.
+The project needs the `signoff` command of this machine, which judges every row of the specification over corners and mismatch, and xschem, ngspice 45 (with its ivlng.so for d_cosim), Icarus Verilog, Magic, Netgen, KLayout, OpenVAF (for the receive-path model), Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (for the sequencer's flow) and tclsh 8.6 with tcllib. `make layout-plot` remakes the picture of the layout with netpbm, which CI does not need. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, with its reason.

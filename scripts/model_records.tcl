@@ -31,7 +31,7 @@ proc simulate {deck} {
     set log [file rootname $deck].log
     set status [catch {exec ngspice -b $deck > $log 2>@1}]
     foreach line [split [slurp $log] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed\s*$} $line]} {
             error "ngspice on [file tail $deck]: [string trim $line]"
         }
     }

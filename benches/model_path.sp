@@ -25,6 +25,12 @@ set sqrnoise
 noise v(vout) iecho lin 1 2.6meg 2.6meg 1
 let noise_model_fa = 1e15 * sqrt(inoise_spectrum)
 print noise_model_fa
+
+* spectrum for the datasheet's plot
+noise v(vout) iecho dec 10 100k 20meg
+setplot previous
+let noise_spectrum_fa = 1e15 * sqrt(inoise_spectrum)
+wrdata noise_spectrum_@RANGE@.txt noise_spectrum_fa
 .endc
 
 .end

@@ -126,7 +126,7 @@ Transimpedance against frequency on both ranges at the four corners (ac bench, h
 
 .. image:: plots/transimpedance.png
 
-Input-referred noise against frequency on the high range with RF at its true value (noise bench, one ``.noise`` point at each frequency):
+Input-referred noise against frequency on the high range with RF at its true value (noise bench, one ``.noise`` point at each frequency), and the model's spectra on both ranges at tt (model bench of the same run). The model counts RF, the switch and the amplifier's input devices only, so below 2 MHz it reads under the transistors, where the bias path and the rails add their share:
 
 .. image:: plots/noise.png
 

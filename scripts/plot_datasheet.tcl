@@ -89,7 +89,13 @@ set lines {}
 foreach corner $corners colour $colours {
     set data [file join $work noise_$corner.dat]
     write_data $data [read_curve [file join $run spec noise $corner noise_spectrum.txt]]
-    lappend lines "\"$data\" using (\$1/1e6):2 with linespoints linecolor rgb \"$colour\" title \"[string map {_ " "} $corner]\""
+    lappend lines "\"$data\" using (\$1/1e6):2 with linespoints linecolor rgb \"$colour\" title \"high range, [string map {_ " "} $corner]\""
+}
+# the model's spectra at tt, both ranges, from the model bench of the same run
+foreach range {high low} dash {2 4} {
+    set data [file join $work model_noise_$range.dat]
+    write_data $data [read_curve [file join $run spec model tt noise_spectrum_$range.txt]]
+    lappend lines "\"$data\" using (\$1/1e6):2 with lines linecolor rgb \"#606060\" dashtype $dash title \"model, $range range, tt\""
 }
 gnuplot "$style
 set output \"[file join $plots noise.png]\"

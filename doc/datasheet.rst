@@ -54,13 +54,12 @@ Parameter                              Min         Max         Unit
 VDD                                    1.62        1.98        V
 VHV                                    11.4        12.6        V
 Junction temperature                   -40         105         C
-Transducer (series R, L, C; parallel)  6 kohm, 0.75 mH, 5 pF; 10 pF
 VOUT load                                          3           pF
 Sequencer clock                        41.6                    MHz
 VHV ramp from 0 to its value           2                       us
 =====================================  ==========  ==========  ======
 
-The supplies may come up in either order. The supply bench ramps VHV over 2 us with VDD absent and with VDD present, and that is the fastest ramp that it proves. A 200 ns ramp put 7.4 V on MP2 before the taps had settled, so a faster ramp is not allowed. While VDD is absent every high-voltage latch rests in its safe state, OUT floats near VSS with both stacks off, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT.
+The transducer is a capacitive micromachined element, modelled in every bench as 6 kohm, 0.75 mH and 5 pF in series with 10 pF in parallel. The supplies may come up in either order. The supply bench ramps VHV over 2 us with VDD absent and with VDD present, and that is the fastest ramp that it proves. A 200 ns ramp put 7.4 V on MP2 before the taps had settled, so a faster ramp is not allowed. While VDD is absent every high-voltage latch rests in its safe state, OUT floats near VSS with both stacks off, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT.
 
 Operation
 ---------

@@ -100,15 +100,18 @@ proc measure::read_raw {path} {
         }
     }
 
-    # split the interleaved values
-    set fields {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend fields field$k
+    # split the interleaved values in one pass, since a pass per vector grows with their square
+    set columns [lrepeat $count {}]
+    set k 0
+    foreach value $values {
+        lset columns $k end+1 $value
+        if {[incr k] == $count} {
+            set k 0
+        }
     }
     set waves [dict create]
-    for {set k 0} {$k < $count} {incr k} {
-        set pick field$k
-        dict set waves [lindex $names $k] [lmap $fields $values {set $pick}]
+    foreach name $names column $columns {
+        dict set waves $name $column
     }
     set time [dict get $waves time]
     for {set i 1} {$i < $points} {incr i} {

@@ -52,6 +52,16 @@ save v(xdut.vhalf) v(xdut.vhvl) v(xdut.vmid) v(xdut.vq) v(xdut.xdrv.g3) v(xdut.x
 save v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.gq) v(xdut.xdrv.xn2) v(xdut.xdrv.xn3)
 save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xilk.sr) v(xdut.xilk.novdd) v(xdut.xilk.novddb) v(xdut.xilk.det) v(xdut.xlsg.inb) v(xdut.xlsh.down)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
+* further nodes that the rating figures read, at the kit capacitors, drift devices and 1.8 V devices
+save v(range_low) v(rx) v(rx_reset) v(tx_high) v(tx_low) v(xdut.enh)
+save v(xdut.ibp) v(xdut.mfg) v(xdut.xbias.degen) v(xdut.xbias.kick) v(xdut.xbias.ngate) v(xdut.xbias.pgate)
+save v(xdut.xilk.enh_b) v(xdut.xilk.enh_b_0) v(xdut.xilk.enh_b_1) v(xdut.xilk.enl_b) v(xdut.xilk.enl_b_0) v(xdut.xilk.enl_b_1)
+save v(xdut.xilk.g1long) v(xdut.xilk.g1off) v(xdut.xilk.g1offd) v(xdut.xilk.g1on) v(xdut.xilk.g1slow) v(xdut.xilk.g1slowb)
+save v(xdut.xilk.h1off) v(xdut.xilk.h1on) v(xdut.xilk.h1onb) v(xdut.xilk.mfg_0) v(xdut.xilk.mfg_1) v(xdut.xilk.rx_b)
+save v(xdut.xilk.rxhon) v(xdut.xilk.rxl_b) v(xdut.xilk.rxl_b_0) v(xdut.xilk.rxl_b_1) v(xdut.xilk.rxl_b_2) v(xdut.xilk.shd)
+save v(xdut.xilk.txl_b) v(xdut.xilk.txlrx_b) v(xdut.xilk.txlrx_b_0) v(xdut.xilk.vddok) v(xdut.xilk.wantl) v(xdut.xilk.wantl_0)
+save v(xdut.xlsh.inb) v(xdut.xpre.cascode_source) v(xdut.xpre.gp) v(xdut.xpre.low) v(xdut.xpre.vcn) v(xdut.xpre.vcnd)
+save v(xdut.xpre.x) v(xdut.xpre.y) v(xdut.xpre.z)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same

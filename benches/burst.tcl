@@ -39,6 +39,7 @@ set devices [stress::devices $netlist xdut *g5v0d10v5*]
 lassign [stress::worst $waves $devices [expr {$start - 100e-9}] [lindex $T end]] volts device quantity time
 puts "worst: $device $quantity at [format %.1f [expr {$time * 1e9}]] ns"
 measure::figure stress_v $volts
+stress::rating_figures $netlist xdut $waves [expr {$start - 100e-9}] [lindex $T end]
 
 # preamplifier input over each burst, its guards and the first 500 ns of receive
 set lowest {}

@@ -58,6 +58,22 @@ Gecho 0 out echo 0 1u
 .control
 set num_threads=1
 save v(out) v(vout) v(rx) v(vdd) v(vhv) v(echo)
+* further nodes that the rating figures read, at the kit capacitors, drift devices and 1.8 V devices
+save v(range_low) v(rx_reset) v(tx_high) v(tx_low) v(xdut.enh) v(xdut.enl)
+save v(xdut.foot) v(xdut.g1) v(xdut.g1b) v(xdut.h1) v(xdut.ibp) v(xdut.mfg)
+save v(xdut.rxh) v(xdut.rxhb) v(xdut.rxl) v(xdut.vhalf) v(xdut.vhvl) v(xdut.vmid)
+save v(xdut.vq) v(xdut.xbias.degen) v(xdut.xbias.kick) v(xdut.xbias.ngate) v(xdut.xbias.pgate) v(xdut.xdrv.g3)
+save v(xdut.xdrv.gcn) v(xdut.xdrv.gq) v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.xn2)
+save v(xdut.xdrv.xn3) v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.det) v(xdut.xilk.enh_b) v(xdut.xilk.enh_b_0)
+save v(xdut.xilk.enh_b_1) v(xdut.xilk.enl_b) v(xdut.xilk.enl_b_0) v(xdut.xilk.enl_b_1) v(xdut.xilk.g1long) v(xdut.xilk.g1off)
+save v(xdut.xilk.g1offd) v(xdut.xilk.g1on) v(xdut.xilk.g1slow) v(xdut.xilk.g1slowb) v(xdut.xilk.h1off) v(xdut.xilk.h1on)
+save v(xdut.xilk.h1onb) v(xdut.xilk.lowv) v(xdut.xilk.mfg_0) v(xdut.xilk.mfg_1) v(xdut.xilk.novdd) v(xdut.xilk.novddb)
+save v(xdut.xilk.rx_b) v(xdut.xilk.rxhon) v(xdut.xilk.rxl_b) v(xdut.xilk.rxl_b_0) v(xdut.xilk.rxl_b_1) v(xdut.xilk.rxl_b_2)
+save v(xdut.xilk.sg) v(xdut.xilk.shd) v(xdut.xilk.sr) v(xdut.xilk.txl_b) v(xdut.xilk.txlrx_b) v(xdut.xilk.txlrx_b_0)
+save v(xdut.xilk.vddok) v(xdut.xilk.wantl) v(xdut.xilk.wantl_0) v(xdut.xlsg.inb) v(xdut.xlsh.down) v(xdut.xlsh.inb)
+save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xpre.cascode_source) v(xdut.xpre.gp) v(xdut.xpre.low)
+save v(xdut.xpre.vcn) v(xdut.xpre.vcnd) v(xdut.xpre.x) v(xdut.xpre.y) v(xdut.xpre.z) v(xdut.xrails.r1)
+save v(xdut.xrails.r6) v(xdut.xrails.r7)
 * from zero, as the supplies come up, because an operating point at zero supplies can land on a false state of rf's body
 tran 0.5n 15u 0 1n uic
 write channel.raw

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts settling.tcl]
+source [file join [file dirname [info script]] .. scripts stress.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
     error "channel: SIGNOFF_DIR is not set"
@@ -75,3 +76,7 @@ measure::figure pulses $pulses
 measure::figure echo_dbohm [expr {20 * log10($response / $current)}]
 measure::figure recovery_mv $recovery
 measure::figure blind_us [expr {1e6 * $blind}]
+
+# ratings over the whole run, which starts from zero
+set netlist [list [file join $env(SIGNOFF_DIR) run.sp] [file join $env(SIGNOFF_DIR) cells.spice]]
+stress::rating_figures $netlist xdut $waves [lindex $time 0] $end

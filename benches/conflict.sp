@@ -48,6 +48,16 @@ save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut
 save v(i(vhv)) v(xdut.enh)
 save @m.xdut.xdrv.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+* further nodes that the rating figures read, at the kit capacitors, drift devices and 1.8 V devices
+save v(range_low) v(rx) v(rx_reset) v(tx_high) v(tx_low) v(xdut.ibp)
+save v(xdut.mfg) v(xdut.xbias.degen) v(xdut.xbias.kick) v(xdut.xbias.ngate) v(xdut.xbias.pgate) v(xdut.xilk.enh_b)
+save v(xdut.xilk.enh_b_0) v(xdut.xilk.enh_b_1) v(xdut.xilk.enl_b) v(xdut.xilk.enl_b_0) v(xdut.xilk.enl_b_1) v(xdut.xilk.g1long)
+save v(xdut.xilk.g1off) v(xdut.xilk.g1offd) v(xdut.xilk.g1on) v(xdut.xilk.g1slow) v(xdut.xilk.g1slowb) v(xdut.xilk.h1off)
+save v(xdut.xilk.h1on) v(xdut.xilk.h1onb) v(xdut.xilk.mfg_0) v(xdut.xilk.mfg_1) v(xdut.xilk.rx_b) v(xdut.xilk.rxhon)
+save v(xdut.xilk.rxl_b) v(xdut.xilk.rxl_b_0) v(xdut.xilk.rxl_b_1) v(xdut.xilk.rxl_b_2) v(xdut.xilk.shd) v(xdut.xilk.txl_b)
+save v(xdut.xilk.txlrx_b) v(xdut.xilk.txlrx_b_0) v(xdut.xilk.vddok) v(xdut.xilk.wantl) v(xdut.xilk.wantl_0) v(xdut.xlsh.inb)
+save v(xdut.xpre.cascode_source) v(xdut.xpre.gp) v(xdut.xpre.low) v(xdut.xpre.vcn) v(xdut.xpre.vcnd) v(xdut.xpre.x)
+save v(xdut.xpre.y) v(xdut.xpre.z)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same

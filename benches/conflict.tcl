@@ -20,6 +20,7 @@ set devices [stress::devices $netlist xdut *g5v0d10v5*]
 lassign [stress::worst $waves $devices [expr {$start - 100e-9}] [lindex $T end]] volts device quantity time
 puts "worst: $device $quantity at [format %.1f [expr {$time * 1e9}]] ns"
 measure::figure conflict_stress_v $volts
+stress::rating_figures $netlist xdut $waves [expr {$start - 100e-9}] [lindex $T end]
 
 # both asserted leaves the low side on, so out ends at vss either way
 set level [measure::at $T $supply $both_from_high]

@@ -61,6 +61,24 @@ save v(xh.xdrv.w1) v(xh.xdrv.w2) v(xh.xdrv.xn2) v(xh.xdrv.xn3) v(xh.xdrv.xp1) v(
 save v(xh.xilk.lowv) v(xh.xilk.sg) v(xh.xilk.sr) v(xh.xilk.novdd) v(xh.xilk.novddb) v(xh.xilk.det) v(xh.xlsg.inb) v(xh.xlsh.down) v(xh.xlsh.sink)
 save v(xh.xlsh.up) v(xh.xlsr.inb) v(xh.xrails.r1) v(xh.xrails.r6) v(xh.xrails.r7) v(xh.mfg)
 save v(vhv)
+* further nodes that the rating figures read, at the kit capacitors, drift devices and 1.8 V devices
+save v(range_lowh) v(range_lowl) v(rx_reseth) v(rx_resetl) v(rxh) v(rxl)
+save v(tx_highh) v(tx_highl) v(tx_lowh) v(tx_lowl) v(vouth) v(voutl)
+save v(xh.enh) v(xh.ibp) v(xh.xbias.degen) v(xh.xbias.kick) v(xh.xbias.ngate) v(xh.xbias.pgate)
+save v(xh.xilk.enh_b) v(xh.xilk.enh_b_0) v(xh.xilk.enh_b_1) v(xh.xilk.enl_b) v(xh.xilk.enl_b_0) v(xh.xilk.enl_b_1)
+save v(xh.xilk.g1long) v(xh.xilk.g1off) v(xh.xilk.g1offd) v(xh.xilk.g1on) v(xh.xilk.g1slow) v(xh.xilk.g1slowb)
+save v(xh.xilk.h1off) v(xh.xilk.h1on) v(xh.xilk.h1onb) v(xh.xilk.mfg_0) v(xh.xilk.mfg_1) v(xh.xilk.rx_b)
+save v(xh.xilk.rxhon) v(xh.xilk.rxl_b) v(xh.xilk.rxl_b_0) v(xh.xilk.rxl_b_1) v(xh.xilk.rxl_b_2) v(xh.xilk.shd)
+save v(xh.xilk.txl_b) v(xh.xilk.txlrx_b) v(xh.xilk.txlrx_b_0) v(xh.xilk.vddok) v(xh.xilk.wantl) v(xh.xilk.wantl_0)
+save v(xh.xlsh.inb) v(xh.xpre.cascode_source) v(xh.xpre.gp) v(xh.xpre.low) v(xh.xpre.vcn) v(xh.xpre.vcnd)
+save v(xh.xpre.x) v(xh.xpre.y) v(xh.xpre.z) v(xl.enh) v(xl.ibp) v(xl.xbias.degen)
+save v(xl.xbias.kick) v(xl.xbias.ngate) v(xl.xbias.pgate) v(xl.xilk.enh_b) v(xl.xilk.enh_b_0) v(xl.xilk.enh_b_1)
+save v(xl.xilk.enl_b) v(xl.xilk.enl_b_0) v(xl.xilk.enl_b_1) v(xl.xilk.g1long) v(xl.xilk.g1off) v(xl.xilk.g1offd)
+save v(xl.xilk.g1on) v(xl.xilk.g1slow) v(xl.xilk.g1slowb) v(xl.xilk.h1off) v(xl.xilk.h1on) v(xl.xilk.h1onb)
+save v(xl.xilk.mfg_0) v(xl.xilk.mfg_1) v(xl.xilk.rx_b) v(xl.xilk.rxhon) v(xl.xilk.rxl_b) v(xl.xilk.rxl_b_0)
+save v(xl.xilk.rxl_b_1) v(xl.xilk.rxl_b_2) v(xl.xilk.shd) v(xl.xilk.txl_b) v(xl.xilk.txlrx_b) v(xl.xilk.txlrx_b_0)
+save v(xl.xilk.vddok) v(xl.xilk.wantl) v(xl.xilk.wantl_0) v(xl.xlsh.inb) v(xl.xpre.cascode_source) v(xl.xpre.gp)
+save v(xl.xpre.low) v(xl.xpre.vcn) v(xl.xpre.vcnd) v(xl.xpre.x) v(xl.xpre.y) v(xl.xpre.z)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same

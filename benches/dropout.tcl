@@ -24,5 +24,6 @@ foreach side {l h} {
     lappend highest [measure::maximum $T $foot $start $stop]
 }
 measure::figure dropout_stress_v [tcl::mathfunc::max {*}$stresses]
+stress::rating_figures $netlist {xl xh} $waves $start $stop
 measure::figure dropout_in_min_v [tcl::mathfunc::min {*}$lowest]
 measure::figure dropout_in_max_v [tcl::mathfunc::max {*}$highest]

@@ -15,3 +15,4 @@ foreach side {a b} {
     lappend stresses $volts
 }
 measure::figure hold_stress_v [tcl::mathfunc::max {*}$stresses]
+stress::rating_figures $netlist {xa xb} $waves [lindex $T 0] [lindex $T end]

@@ -63,6 +63,25 @@ save v(xb.vmid) v(xb.vq) v(xb.xdrv.g3) v(xb.xdrv.gcn) v(xb.xdrv.lt) v(xb.xdrv.w1
 save v(xb.xdrv.w2) v(xb.xdrv.gq) v(xb.xdrv.xn2) v(xb.xdrv.xn3) v(xb.xdrv.xp1) v(xb.xdrv.xp2)
 save v(xb.xilk.lowv) v(xb.xilk.sg) v(xb.xilk.sr) v(xb.xilk.novdd) v(xb.xilk.novddb) v(xb.xilk.det) v(xb.xlsg.inb) v(xb.xlsh.down) v(xb.xlsh.sink) v(xb.xlsh.up)
 save v(xb.xlsr.inb) v(xb.xrails.r1) v(xb.xrails.r6) v(xb.xrails.r7)
+* further nodes that the rating figures read, at the kit capacitors, drift devices and 1.8 V devices
+save v(range_lowa) v(range_lowb) v(rx_reseta) v(rx_resetb) v(rxa) v(rxb)
+save v(tx_higha) v(tx_highb) v(tx_lowa) v(tx_lowb) v(vouta) v(voutb)
+save v(xa.enh) v(xa.ibp) v(xa.mfg) v(xa.xbias.degen) v(xa.xbias.kick) v(xa.xbias.ngate)
+save v(xa.xbias.pgate) v(xa.xilk.enh_b) v(xa.xilk.enh_b_0) v(xa.xilk.enh_b_1) v(xa.xilk.enl_b) v(xa.xilk.enl_b_0)
+save v(xa.xilk.enl_b_1) v(xa.xilk.g1long) v(xa.xilk.g1off) v(xa.xilk.g1offd) v(xa.xilk.g1on) v(xa.xilk.g1slow)
+save v(xa.xilk.g1slowb) v(xa.xilk.h1off) v(xa.xilk.h1on) v(xa.xilk.h1onb) v(xa.xilk.mfg_0) v(xa.xilk.mfg_1)
+save v(xa.xilk.rx_b) v(xa.xilk.rxhon) v(xa.xilk.rxl_b) v(xa.xilk.rxl_b_0) v(xa.xilk.rxl_b_1) v(xa.xilk.rxl_b_2)
+save v(xa.xilk.shd) v(xa.xilk.txl_b) v(xa.xilk.txlrx_b) v(xa.xilk.txlrx_b_0) v(xa.xilk.vddok) v(xa.xilk.wantl)
+save v(xa.xilk.wantl_0) v(xa.xlsh.inb) v(xa.xpre.cascode_source) v(xa.xpre.gp) v(xa.xpre.low) v(xa.xpre.vcn)
+save v(xa.xpre.vcnd) v(xa.xpre.x) v(xa.xpre.y) v(xa.xpre.z) v(xb.enh) v(xb.ibp)
+save v(xb.mfg) v(xb.xbias.degen) v(xb.xbias.kick) v(xb.xbias.ngate) v(xb.xbias.pgate) v(xb.xilk.enh_b)
+save v(xb.xilk.enh_b_0) v(xb.xilk.enh_b_1) v(xb.xilk.enl_b) v(xb.xilk.enl_b_0) v(xb.xilk.enl_b_1) v(xb.xilk.g1long)
+save v(xb.xilk.g1off) v(xb.xilk.g1offd) v(xb.xilk.g1on) v(xb.xilk.g1slow) v(xb.xilk.g1slowb) v(xb.xilk.h1off)
+save v(xb.xilk.h1on) v(xb.xilk.h1onb) v(xb.xilk.mfg_0) v(xb.xilk.mfg_1) v(xb.xilk.rx_b) v(xb.xilk.rxhon)
+save v(xb.xilk.rxl_b) v(xb.xilk.rxl_b_0) v(xb.xilk.rxl_b_1) v(xb.xilk.rxl_b_2) v(xb.xilk.shd) v(xb.xilk.txl_b)
+save v(xb.xilk.txlrx_b) v(xb.xilk.txlrx_b_0) v(xb.xilk.vddok) v(xb.xilk.wantl) v(xb.xilk.wantl_0) v(xb.xlsh.inb)
+save v(xb.xpre.cascode_source) v(xb.xpre.gp) v(xb.xpre.low) v(xb.xpre.vcn) v(xb.xpre.vcnd) v(xb.xpre.x)
+save v(xb.xpre.y) v(xb.xpre.z)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 tran 0.2n 4000n 0 5n uic

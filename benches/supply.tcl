@@ -23,6 +23,7 @@ foreach side {a b} {
     lappend highest [measure::maximum $T $foot $start $stop]
 }
 measure::figure supply_stress_v [tcl::mathfunc::max {*}$stresses]
+stress::rating_figures $netlist {xa xb} $waves $start $stop
 measure::figure supply_in_max_v [tcl::mathfunc::max {*}$highest]
 measure::figure supply_in_min_v [tcl::mathfunc::min {*}$lowest]
 

@@ -111,6 +111,14 @@ foreach order {forward reverse} {
     output_has worst_device_$order $result "*worst: $line*"
     figure_near input_low_$order $result rx_in_min_v -0.25 1e-6
     figure_near input_high_$order $result rx_in_max_v 1.9 1e-6
+
+    # MN1's drain sets the drift device, driven at 1.8 V, and the capacitor holds 8.4 V less it
+    set drain [expr {$order eq "forward" ? 4.6 : 4.7}]
+    figure_near capacitor_stress_$order $result capacitor_stress 0.88 1e-6
+    figure_near drift_stress_$order $result drift_stress [expr {$drain / 11}] 1e-6
+    output_has drift_named_$order $result \
+        "*worst drift: xdut.xdrv.xmd1 vds_on ${drain}00 V at [format %.1f [expr {($stop - 2e-9) * 1e9}]] ns*"
+    figure_near core_stress_$order $result core_stress [expr {10.8 / 1.95}] 1e-5
 }
 
 # missing and broken runs

@@ -46,6 +46,20 @@ foreach order {a_worst b_worst} volts {6.7 5.3} worst {"*worst a: xa.xdrv.xmp1 v
     output_has worst_device_$order $result $worst
 }
 
+# The capacitor holds 8.4 V less the drain of MN1, and the drift device (driven at 1.8 V) that drain,
+# so the side without the drain stress sets the first and the other side the second. The low-voltage
+# device's gate sits on the pfet gate, lowest on the side with the gate stress.
+foreach order {a_worst b_worst} capacitor {xa xb} drift {{xb 4.9} {xa 4.8}} core {xb xa} {
+    set result [run_post hold [make_run $scratch/$order $order]]
+    lassign $drift side volts
+    figure_near capacitor_stress_$order $result capacitor_stress 0.88 1e-6
+    output_has capacitor_named_$order $result "*worst capacitor: $capacitor.xdrv.xc1 across 4.400 V*"
+    figure_near drift_stress_$order $result drift_stress [expr {$volts / 11}] 1e-6
+    output_has drift_named_$order $result "*worst drift: $side.xdrv.xmd1 vds_on [format %.3f $volts] V*"
+    figure_near core_stress_$order $result core_stress [expr {10.8 / 1.95}] 1e-5
+    output_has core_named_$order $result "*worst core: $core.xdrv.xmf1 vgs 10.800 V*"
+}
+
 # missing and broken runs
 broken_raw_cases hold $scratch a_worst
 make_run $scratch/no_m1 a_worst {v(xb.xdrv.m1) v(xb.xdrv.mid)}

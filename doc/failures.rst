@@ -62,6 +62,10 @@ Pulser
 
 **Preamplifier input at 16 V in receive.** In 4 of 30 mismatch samples of the burst bench at ss_hot and vhv 12.6 V on the extracted stack (samples 6, 12, 25 and 28), the preamplifier input ran to 16.4 V in the receive after the second burst, and in 4 others (10, 19, 20 and 23) it sat near -0.79 V in both receives. Neither is a circuit event. The transient began from an operating point with every supply at 0 V, and in these samples Newton settled on a false state of the res_xhigh_po body of RF. In sample 25 the body's ends sat at -486 V and 5 V, where the PDK's voltage coefficient makes the body's resistance negative, and the body then drove about 6.5 mA through the series res_high_po for the whole run, with no supply to draw it from. The four samples with the input at -0.79 V held the same state with the opposite sign (+482 V on the body). In transmit the foot switch sank that current (the input at 0.09 V, VOUT at -0.8 V). In receive it charged the input and OUT through the receive switch, and when rx_reset fell the input rose to 16.4 V and OUT to 13.8 V. The internal node stayed within 4 V of -487 V from the first time point to the last, and a rerun with reltol of 1e-4 and a 1 ns maximum step gave the same state, so it is not a timestep failure. The burst, conflict, dropout and supply benches now start with ``uic`` from zero, which is how the supplies come up, and the supply bench's windows start at the first time point, since such a transient has none at zero. Sample 25 then gives 5.47 V of stress (MCN) and an input between -0.006 and 0.81 V, and with the later changes all 30 samples at ss_hot stay in the normal state (stress 5.19 to 5.27 V on MP2, input -0.009 to 0.41 V).
 
+**Capacitors over their rating.** The rating check of the transient benches puts six MiM capacitors over their 5.0 V. At tt and vhv 12.6 V (burst bench on commit d396094, extracted stack) driver_switch's capacitor from XP1 to VSS holds 12.56 V when XP1 reaches vhv in a high half, 2.51 times its rating. The others are G3 to VSS (8.90 V), VHV to G3 (9.64 V) and VHV to XP2 (8.92 V) in driver_switch, and VHV to VMID (8.21 V) and VHVL to VSS (8.34 V) in the rails. Each spans a large part of vhv, for which no capacitor of the kit is rated. Not fixed yet: each needs a series pair with a held middle node, or a capacitor between neighbouring taps. The capacitor_stress rows stay pending.
+
+**Drift and 1.8 V devices over their ratings.** In the same run the interlock's H1 sense device (XMSH, pfet_g5v0d16v0) holds 13.4 V of Vds with 1.1 V of Vsg near the end of a high half, against 10 V while conducting, because its drain SHD falls to -0.8 V. The high-side shifter's XMN1 and XMN2 (nfet_g5v0d16v0) reach 13.3 and 12.7 V with their gates high, against 11 V. The interlock's XMPD2 (pfet_01v8) holds 2.11 V of Vds against 1.95 V, because its drain G1SLOW falls to -0.31 V. Not fixed yet. These figures have no rows and stand in the pending list.
+
 Receive
 -------
 
@@ -123,6 +127,8 @@ Integration
 **Quoted instance parameters.** ``stress::devices`` split xschem's quoted expressions (``ad='int((nf+1)/2) * W/nf * 0.29'``) into words. Quoted groups are collapsed first, with a test case.
 
 **Non-finite figures passed.** The stability post printed ``nan`` and garbled unity-gain frequencies as figures, because ``string is double`` accepts ``nan``. Every figure now goes through ``measure::figure``, which rejects them.
+
+**Raw files with many vectors read slowly.** ``measure::read_raw`` split the interleaved values with one pass over all of them for each vector, so its time grew with the square of the vector count, and the burst raw file with 92 vectors took 15 s to read. It now splits them in one pass, in 0.5 s.
 
 Sequencer
 ---------

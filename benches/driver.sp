@@ -11,7 +11,7 @@ VHV vhv 0 pwl(0 0 200n {vhv})
 
 * rails, interlock and shifters from their schematics drive the gates of the stack
 xrails vhv vq vmid vhalf vhvl 0 rails
-xilk tx_high tx_low rx g1 enh enl rxl mfg rxh h1 vhv vmid foot vdd 0 interlock
+xilk tx_high tx_low rx g1 enh enl rxl mfg rxh h1 vhv vmid foot 0 reset vdd 0 interlock
 xlsh enh h1 vhvl vdd vhv 0 level_shifter_high
 xlsg enl g1 g1b vdd vmid 0 level_shifter_low
 xlsr rxl rxh rxhb vdd vmid 0 level_shifter_low

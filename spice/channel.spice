@@ -4,14 +4,14 @@
 
 * pulser rails and drive
 xrails VHV VQ VMID VHALF VHVL VSS rails
-xilk tx_high tx_low rx G1 ENH ENL RXL MFG RXH H1 VHV VMID FOOT VDD VSS interlock
+xilk tx_high tx_low rx G1 ENH ENL RXL MFG RXH H1 VHV VMID FOOT rx_reset RESET VDD VSS interlock
 xlsh ENH H1 VHVL VDD VHV VSS level_shifter_high
 xlsg ENL G1 G1B VDD VMID VSS level_shifter_low
 xlsr RXL RXH RXHB VDD VMID VSS level_shifter_low
 xdrv OUT FOOT H1 G1 RXH MFG VQ VMID VHALF VHVL VHV VSS driver_switch
 
 * receive
-xpre FOOT VOUT rx_reset range_low IBP VDD VSS preamp
+xpre FOOT VOUT RESET range_low IBP VDD VSS preamp
 xbias IBP VDD VSS bias
 
 .ends channel

@@ -52,7 +52,8 @@ save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky1
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
 * false state of the body, whose inner nodes carry no charge for the step control to see
-tran 0.1n 3423.2n 0 1n uic
+* 1.58 us after rx, so the release of receive and the ringing after it lie inside the run
+tran 0.1n 4423.2n 0 1n uic
 write conflict.raw
 .endc
 

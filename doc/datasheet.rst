@@ -66,7 +66,7 @@ Operation
 
 Transmit. tx_high turns the PMOS side on and tx_low the NMOS side. The interlock in the 1.8 V domain enables each side only after the other side's level-shifter output shows its off level, which gives a non-overlap of a few nanoseconds at OUT, and it keeps tx_high blocked while rx is asserted. The gate of each inner device is held by a bridged MOS-resistor ladder from OUT to VHALF, so every g5v0d10v5 device shares the 12 V swing. Each NMOS sits in its own isolated p-well over deep n-well, tied to its source.
 
-Receive. rx opens the foot switch, lifts G1 to VMID, cuts the ladder from OUT and holds the outer gates from VQ, so the NMOS stack becomes a switch of a few tens of ohms from OUT to FOOT, the preamplifier's input. rx_reset closes the preamplifier loop to unity gain for the first 8 clocks of receive, which brings OUT and the transducer to the preamplifier's input level. range_low switches a second resistor and capacitor across RF for the 88 dBohm range.
+Receive. rx opens the foot switch, lifts G1 to VMID, cuts the ladder from OUT and holds the outer gates from VQ, so the NMOS stack becomes a switch of a few tens of ohms from OUT to FOOT, the preamplifier's input. rx_reset closes the preamplifier loop to unity gain for the first 8 clocks of receive, which brings OUT and the transducer to the preamplifier's input level. The foot switch opens only once H1 has been off for about 450 ns, so that the transducer's series branch has rung down, and the interlock keeps the reset switch closed from rx until 70 to 220 ns after the foot opens, whichever ends later. In the normal sequence the guard has already run that time out. range_low switches a second resistor and capacitor across RF for the 88 dBohm range.
 
 Sequencer timing
 ----------------
@@ -145,7 +145,6 @@ Limitations
 The rows that this design does not meet stand in the project's pending list, each with its best figure from the run above:
 
 * The device stress during a burst at VHV 12.6 V is above the 5.0 V limit (5.19 V at tt and 5.26 V at ss_hot on the extracted stack). MP2 sets it at the first rising edge of a burst. The same edge sets the stress with conflicting inputs and with VDD lost in a burst.
-* With rx asserted during a high half, with no guard before it, the preamplifier input falls to -0.55 V (ss_cold), because receive is released after the reset pulse while the transducer's series branch still carries current. The sequencer never does this.
 * The blind time after the switch to receive is 1.1 to 1.5 us.
 
 Outside the four corners, at the crossings of the operating ranges, the high-range bandwidth at ff and 105 C is 3.8 to 4.0 MHz, and the receiver power at ss and 105 C with low resistors is 1.31 mW. These runs are recorded in the project's crossings table.

@@ -202,7 +202,7 @@ Review of the as-built architecture
    * - D2
      - rx rising during tx_high opened the foot switch while both sides conducted, and FOOT rose to about 3.8 V.
      - medium
-     - rx is interlocked as tx_low is: RXL only after H1 is sensed off and G1 has held OUT low for about 100 ns, and the foot switch opens only once G1 and RXH are up. With no guard before this receive the input still falls to about -0.5 V, and that row is pending.
+     - rx is interlocked as tx_low is: RXL only after H1 is sensed off and G1 has held OUT low for about 100 ns, and the foot switch opens only once G1 and RXH are up. The foot switch also waits until H1 has been off for about 450 ns (an RC timer), and the preamplifier's reset is held from rx until after the foot opens, so with no guard before this receive the input stays between -0.002 and 1.09 V in single conflict runs at the four corners.
      - project rows ``conflict_stress``, ``conflict_input_low`` and ``conflict_input_high`` (conflict bench)
    * - D3
      - VDD lost in mid-burst left G1 at VMID with the foot switch open, or OUT floating.

@@ -56,6 +56,19 @@ Pulser
 
 **Receive released after rx_reset ends.** With two clocks of no command before receive, G1 is off for 48 ns, and the interlock again waits for G1 to have held OUT low before it raises RXL. On the burst bench (extracted stack) RXL rises 76 ns after rx at ff_cold, 128 ns at tt, 170 ns at ss_cold and 227 ns at ss_hot, so at ss_hot the foot switch opens 34 ns after the 8-clock rx_reset has ended. The input stays within its limits, but in a run of the burst deck extended to 3 us of receive the blind time at ss_hot (vhv 11.4 V) grew from 1.30 to 1.47 us, while at tt it fell from 1.47 to 1.17 us because OUT floats toward the input level during the idle clocks. A shorter wait (the pull-up of G1SLOW at L 8 um instead of 16 um) brought the conflict bench's input to 2.28 V at ss_cold, over its 2.1 V limit, because the foot then opens while OUT is still discharging, so it was not kept. The wait is left as it is, and the fix belongs to the sequencer's reset length.
 
+**Receive released into a ringing branch.** Third attempt at the conflict input. The transducer's series branch rings down with a time constant of about 250 ns, and 300 ns after rx it still carried about 0.4 mA. Holding the preamplifier's reset switch closed past the foot switch's opening did not hold the input, because the amplifier sources at most about 0.42 mA through MRESET and FOOT still fell to -0.58 V at ss_cold. A G1 wait twice as long (MCD2 twice as wide) gave -0.59 V, since FOOT then started its ringing from 0 V while the amplifier sat at its rail. The foot switch now also waits for H1LONG, the end of an RC timer (RW8, about 108 kohm of res_high_po, into MCW8, about 6 pF) that starts when H1 turns off. It opens 410 to 507 ns after rx in the conflict bench. In the normal sequence H1 has been off for the 16-clock guard and the two quiet clocks before rx, so the timer has already run out and the release keeps its timing. The interlock also drives the preamplifier's reset pin with rx_reset, or with rx until 74 to 223 ns after the foot opens (FOOTSLOW), so that the amplifier takes the input to its reset level before the loop opens. The conflict bench now runs 1.58 us past rx so that the release and the ringing after it are measured. Single runs of the conflict bench (schematic interlock and preamplifier, extracted stack, no mismatch) give the input figures below, against -0.44, -0.55, -0.53 and -0.50 V before.
+
+=========  ==================  ==================
+corner     lowest input (V)    highest input (V)
+=========  ==================  ==================
+tt         0.0001              0.59
+ss_cold    -0.0015             0.60
+ss_hot     0.0002              0.59
+ff_cold    0.0001              1.09
+=========  ==================  ==================
+
+The stack stress, the non-overlap and the burst bench's figures moved by at most 3 mV and 0.06 ns, except the burst's highest input, which rose from 0.36 to 0.64 V at ss_hot and from 0.61 to 0.64 V at ss_cold. The channel bench at tt gives a blind time of 1.484 us and a recovery of 12.6 mV, as before. The crossings were not rerun.
+
 **VDD lost in mid-burst.** In a low half G1 stayed at VMID while the foot switch lost its gate drive, and the ringing branch lifted the input to 3.1 V. A detector on VMID now holds G1 and RXH at VSS and clamps the foot whenever VDD is absent. The input stays within 0.08 V of ground.
 
 **Operating points start from nan.** The g5v0d16v0 devices with ad and pd of zero give their internal drain diodes zero area, and the first Newton iteration of every operating point went to nan, which sent ngspice into gmin stepping and false states. They now carry ad and pd of 1e-3, which still runs every transient.

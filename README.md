@@ -80,7 +80,7 @@ The whole channel works at typical: four pulses above 95% of vhv at OUT, the swi
 
 ![OUT and VOUT over the whole-channel run at tt](doc/plots/channel_tt.png)
 
-Rows still missed stand in `signoff/pending` with their best figure. The stack's stress stays over 5.0 V on the extracted stack: 5.19 V at tt and 5.26 V at ss_hot, where MP2 holds VHVL plus its threshold less the rest level of XP2 at the first rising edge of a burst, after five recorded attempts (Design failures). The same edge sets the conflict and dropout stress rows. With rx rising during a high half (conflict bench) the preamplifier input falls to -0.55 V, because receive is released after the reset pulse while the transducer's series branch still carries current. The noise rows are met at every corner (800.7 fA/rtHz at ss_hot, 811.3 with RF at its true value). The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst, and their misses are listed in signoff/pending. The datasheet is doc/datasheet.rst.
+Rows still missed stand in `signoff/pending` with their best figure. The stack's stress stays over 5.0 V on the extracted stack: 5.19 V at tt and 5.26 V at ss_hot, where MP2 holds VHVL plus its threshold less the rest level of XP2 at the first rising edge of a burst, after five recorded attempts (Design failures). The same edge sets the conflict and dropout stress rows. The conflict_input_low figures in the table come from before the interlock's ring-down timer (commit b76b46f). With it, single conflict runs (`signoff sim`, no mismatch, driver_switch extracted) keep the input between -0.002 and 1.09 V at the four corners, so that row no longer stands in the pending list. The noise rows are met at every corner (800.7 fA/rtHz at ss_hot, 811.3 with RF at its true value). The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst, and their misses are listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
 ## Ports
 

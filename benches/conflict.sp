@@ -62,7 +62,8 @@ save v(xdut.xpre.y) v(xdut.xpre.z)
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
 * false state of the body, whose inner nodes carry no charge for the step control to see
-tran 0.1n 3423.2n 0 1n uic
+* 1.58 us after rx, so the release of receive and the ringing after it lie inside the run
+tran 0.1n 4423.2n 0 1n uic
 write conflict.raw
 .endc
 

@@ -6,9 +6,59 @@ set ups [commands $cards Vtx_high rise]
 set downs [commands $cards Vtx_high fall]
 set receive [commands $cards Vrx rise]
 set leave [lindex [commands $cards Vrx fall] 0]
-set stop [stop_time $cards]
 if {[llength $ups] != 8 || [llength $downs] != 8 || [llength $receive] != 2} {
     error "burst.sp no longer has two bursts of four pulses and two receives"
+}
+
+# stop times of the main run, the first cycle (idle and each end of a range) and the receive exit
+set stops {}
+foreach card $cards {
+    if {[regexp -nocase {^\s*tran\s+\S+\s+(\S+)} $card -> stop]} {
+        lappend stops [seconds $stop]
+    }
+}
+if {[llength $stops] != 4} {
+    error "burst.sp no longer has a main run, two first-cycle runs and a receive exit"
+}
+lassign $stops stop first_stop - exit_stop
+set first_rise [lindex [commands $cards Vfirst_tx_high rise] 0]
+set first_fall [lindex [commands $cards Vfirst_tx_high fall] 0]
+set exit_rise [lindex [commands $cards Vexit_tx_high rise] 0]
+
+# the deck's table of floating nodes, carried into the stand-in's run.sp
+set table ""
+foreach card $cards {
+    if {[regexp {^\s*set\s+floating\s*=} $card]} {
+        set table $card
+    }
+}
+if {![regexp {\(([^)]*)\)} $table -> words]} {
+    error "burst.sp has no table of floating nodes"
+}
+set labels [lmap {label node reference low high} [regexp -all -inline {\S+} $words] {set label}]
+set start_names [list idle {*}[concat {*}[lmap label $labels {list ${label}_low ${label}_high}]] receive]
+set run_text [string map [list "\n.end\n" "\n.control\n$table\n.endc\n.end\n"] [slurp [file join $cases driver_run.sp]]]
+
+# The starts after the main run hold 4.4 V at most (MN2's vds), unless stresses gives a start a
+# vgs on MP1 ({name volts time}). Each start ends where its run in the deck ends.
+proc write_starts {folder stresses} {
+    global start_names first_stop exit_stop
+    foreach name $start_names {
+        set stop [expr {$name eq "receive" ? $exit_stop : $first_stop}]
+        set pg [list 0 10.8]
+        foreach stress $stresses {
+            lassign $stress which volts time
+            if {$which eq $name} {
+                lappend pg {*}[triangle $time 1e-9 [expr {12.6 - $volts}] 10.8]
+            }
+        }
+        lappend pg $stop 10.8
+        set pg [lsort -real -stride 2 -index 0 $pg]
+        set waves [dict create v(vhv) [list 0 12.6 $stop 12.6] v(xdut.xdrv.m1) [list 0 4.0 $stop 4.0] \
+            v(xdut.xdrv.m2) [list 0 8.4 $stop 8.4] v(xdut.xdrv.ng1) [list 0 1.8 $stop 1.8] \
+            v(xdut.xdrv.ng2) [list 0 5.8 $stop 5.8] v(xdut.xdrv.pg) $pg]
+        write_raw [file join $folder burst_$name.raw] [list time {*}[dict keys $waves]] [sample_waves $waves]
+    }
 }
 set start [lindex $ups 0]
 set windows [list $start [expr {[lindex $receive 0] + 500e-9}] $leave [expr {[lindex $receive 1] + 500e-9}]]
@@ -16,8 +66,8 @@ set windows [list $start [expr {[lindex $receive 0] + 500e-9}] $leave [expr {[li
 # The output moves 3 ns after each command. Ramps of 10 ns give 8 ns at 10-90% and ramps of 15 ns
 # give 12 ns, with one slow pulse (20 ns rise for 16 ns, 25 ns fall for 20 ns) and one pulse from
 # 0.6 V to 11.94 V (90% of 12.6 V).
-proc make_run {folder order {names {}} {cells {}}} {
-    global ups downs start stop windows
+proc make_run {folder order {names {}} {cells {}} {stresses {}}} {
+    global ups downs start stop windows run_text
     file mkdir $folder
     if {$order eq "forward"} {
         set low_pulse 7
@@ -92,6 +142,8 @@ proc make_run {folder order {names {}} {cells {}}} {
 
     # netlist, with the device cards reversed for the second order
     write_netlist $folder driver_run.sp [expr {$order ne "forward"}] $cells
+    write_file [file join $folder run.sp] $run_text
+    write_starts $folder $stresses
     return $folder
 }
 
@@ -99,8 +151,8 @@ set scratch [scratch_folder burst]
 
 # known answers, in both orders
 set worst [dict create \
-    forward [list 4.7 "xdut.xdrv.xmp1 vgs at [format %.1f [expr {($start + 2e-9) * 1e9}]] ns"] \
-    reverse [list 4.7 "xdut.xdrv.xmn1 vds at [format %.1f [expr {($stop - 2e-9) * 1e9}]] ns"]]
+    forward [list 4.7 "main xdut.xdrv.xmp1 vgs at [format %.1f [expr {($start + 2e-9) * 1e9}]] ns"] \
+    reverse [list 4.7 "main xdut.xdrv.xmn1 vds at [format %.1f [expr {($stop - 2e-9) * 1e9}]] ns"]]
 foreach order {forward reverse} {
     set result [run_post burst [make_run $scratch/$order $order]]
     lassign [dict get $worst $order] volts line
@@ -112,6 +164,21 @@ foreach order {forward reverse} {
     figure_near input_low_$order $result rx_in_min_v -0.25 1e-6
     figure_near input_high_$order $result rx_in_max_v 1.9 1e-6
 }
+
+# the worst over the starts, with the larger stress in a range end and then in the receive exit
+set early [expr {$first_rise + 2e-9}]
+set late [expr {$exit_rise + 2e-9}]
+set range_end [lindex $start_names end-1]
+set lines [list "$range_end xdut.xdrv.xmp1 vgs at [format %.1f [expr {$early * 1e9}]] ns"  "receive xdut.xdrv.xmp1 vgs at [format %.1f [expr {$late * 1e9}]] ns"]
+foreach order {range_first receive_first} volts {{5.6 5.3} {5.3 5.6}} line $lines {
+    lassign $volts range_volts receive_volts
+    set stresses [list [list $range_end $range_volts $early] [list receive $receive_volts $late]  [list idle 5.1 [expr {$early + 3e-9}]]]
+    set result [run_post burst [make_run $scratch/$order forward {} {} $stresses]]
+    figure_near stress_$order $result stress_v 5.6 1e-6
+    output_has worst_start_$order $result "*worst: $line\n*"
+    figure_near amplitude_$order $result amplitude_pct 90.0 1e-6
+}
+output_has start_line [run_post burst $scratch/range_first]  "*start idle: xdut.xdrv.xmp1 vgs 5.100 V at [format %.1f [expr {($early + 3e-9) * 1e9}]] ns\n*"
 
 # missing and broken runs
 set text [slurp [file join $cases driver_cells.spice]]
@@ -131,5 +198,20 @@ post_fails devices_none [run_post burst $scratch/no_devices] "*no device*"
 make_run $scratch/flat flat
 post_fails pulses_missing [run_post burst $scratch/flat] "*no full rise*"
 post_fails folder_unset [run_post burst ""] "*SIGNOFF_DIR*"
+
+# a start that is missing or cut short, and a table that is missing or garbled
+set missing [lindex $start_names 1]
+file delete [make_run $scratch/no_start forward]/burst_$missing.raw
+post_fails start_missing [run_post burst $scratch/no_start] "*no raw file*burst_$missing.raw*"
+set folder [make_run $scratch/short_start forward]
+set waves [dict create v(vhv) [list 0 12.6 $first_fall 12.6] v(xdut.xdrv.m1) [list 0 4.0 $first_fall 4.0]  v(xdut.xdrv.m2) [list 0 8.4 $first_fall 8.4] v(xdut.xdrv.ng1) [list 0 1.8 $first_fall 1.8]  v(xdut.xdrv.ng2) [list 0 5.8 $first_fall 5.8] v(xdut.xdrv.pg) [list 0 10.8 $first_fall 10.8]]
+write_raw $folder/burst_idle.raw [list time {*}[dict keys $waves]] [sample_waves $waves]
+post_fails start_short [run_post burst $folder] "*start idle ends at*before its first falling edge*"
+set folder [make_run $scratch/no_table forward]
+write_file $folder/run.sp [regsub {\.control\n.*\.endc\n} [slurp $folder/run.sp] {}]
+post_fails table_missing [run_post burst $folder] "*no table of floating nodes*"
+set folder [make_run $scratch/table_garbled forward]
+write_file $folder/run.sp [regsub {(set floating = \(\s*\S+)} [slurp $folder/run.sp] {\1 extra}]
+post_fails table_garbled [run_post burst $folder] "*five words a node*"
 
 finish

@@ -3,9 +3,9 @@ conflict: both transmit inputs asserted, a reset in mid-pulse, and rx during a h
 .include spice/channel.spice
 .include benches/parts.spice
 
-* supplies ramp with every input at its reset level
+* supplies ramp with every input at its reset level, vhv over 2 us as the datasheet allows
 VDD vdd 0 pwl(0 0 200n {vdd})
-VHV vhv 0 pwl(0 0 200n {vhv})
+VHV vhv 0 pwl(0 0 2u {vhv})
 
 xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
 xload out 0 transducer
@@ -13,13 +13,13 @@ cload vout 0 3p
 
 * high, both, low, high cut by a reset after 4 clocks, both from low,
 * then rx with its reset pulse 4 clocks into a high half, with tx_high left asserted for 4 more
-Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1884.64n {vdd} 1884.94n 0 2076.96n 0
-+ 2077.26n {vdd} 2173.12n {vdd} 2173.42n 0 2365.44n 0 2365.74n {vdd} 2557.76n {vdd}
-+ 2558.06n 0 2750.08n 0 2750.38n {vdd} 2942.4n {vdd} 2942.7n 0)
-Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 2076.96n {vdd}
-+ 2077.26n 0 2173.12n 0 2173.42n {vdd} 2750.08n {vdd} 2750.38n 0)
-Vrx in_rx 0 pwl(0n 0 2846.24n 0 2846.54n {vdd})
-Vrx_reset in_rx_reset 0 pwl(0n 0 2846.24n 0 2846.54n {vdd} 3038.56n {vdd} 3038.86n 0)
+Vtx_high in_tx_high 0 pwl(0n 0 3300n 0 3300.3n {vdd} 3684.64n {vdd} 3684.94n 0 3876.96n 0
++ 3877.26n {vdd} 3973.12n {vdd} 3973.42n 0 4165.44n 0 4165.74n {vdd} 4357.76n {vdd}
++ 4358.06n 0 4550.08n 0 4550.38n {vdd} 4742.4n {vdd} 4742.7n 0)
+Vtx_low in_tx_low 0 pwl(0n {vdd} 3300n {vdd} 3300.3n 0 3492.32n 0 3492.62n {vdd} 3876.96n {vdd}
++ 3877.26n 0 3973.12n 0 3973.42n {vdd} 4550.08n {vdd} 4550.38n 0)
+Vrx in_rx 0 pwl(0n 0 4646.24n 0 4646.54n {vdd})
+Vrx_reset in_rx_reset 0 pwl(0n 0 4646.24n 0 4646.54n {vdd} 4838.56n {vdd} 4838.86n 0)
 Vrange_low in_range_low 0 0
 
 * real edges through a source resistance and a buffer
@@ -52,7 +52,7 @@ save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky1
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
 * false state of the body, whose inner nodes carry no charge for the step control to see
-tran 0.1n 3423.2n 0 1n uic
+tran 0.1n 5223.2n 0 1n uic
 write conflict.raw
 .endc
 

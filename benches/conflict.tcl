@@ -9,7 +9,7 @@ set supply [measure::wave $waves vhv]
 set current [measure::wave $waves i(vhv)]
 
 set clock 24.04e-9
-set start 1500e-9
+set start 3300e-9
 set both_from_high [expr {$start + 8 * $clock}]
 set reset [expr {$start + 28 * $clock}]
 set both_from_low [expr {$start + 36 * $clock}]

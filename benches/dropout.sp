@@ -3,9 +3,10 @@ dropout: vdd lost in 20 ns in the middle of a low half (l) and late in a high ha
 .include spice/channel.spice
 .include benches/parts.spice
 
-VHV vhv 0 pwl(0 0 200n {vhv})
-VDDL vddl 0 pwl(0 0 200n {vdd} 1788.32n {vdd} 1808.32n 0)
-VDDH vddh 0 pwl(0 0 200n {vdd} 2052.92n {vdd} 2072.92n 0)
+* vhv over 2 us as the datasheet allows
+VHV vhv 0 pwl(0 0 2u {vhv})
+VDDL vddl 0 pwl(0 0 200n {vdd} 3588.32n {vdd} 3608.32n 0)
+VDDH vddh 0 pwl(0 0 200n {vdd} 3852.92n {vdd} 3872.92n 0)
 
 xl outl voutl tx_highl tx_lowl rxl rx_resetl range_lowl vddl vhv 0 channel
 xloadl outl 0 transducer
@@ -16,14 +17,14 @@ cloadh vouth 0 3p
 
 * the first four cycles of a burst at the sequencer timing, the clock at 24.04 ns,
 * then the guard and receive after two clocks of no command
-Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1692.32n {vdd} 1692.62n 0 1884.64n 0 1884.94n {vdd}
-+ 2076.96n {vdd} 2077.26n 0 2269.28n 0 2269.58n {vdd} 2461.6n {vdd} 2461.9n 0 2653.92n 0
-+ 2654.22n {vdd} 2846.24n {vdd} 2846.54n 0)
-Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 1884.64n {vdd} 1884.94n 0
-+ 2076.96n 0 2077.26n {vdd} 2269.28n {vdd} 2269.58n 0 2461.6n 0 2461.9n {vdd} 2653.92n {vdd}
-+ 2654.22n 0 2846.24n 0 2846.54n {vdd} 3423.2n {vdd} 3423.5n 0)
-Vrx in_rx 0 pwl(0n 0 3471.28n 0 3471.58n {vdd})
-Vrx_reset in_rx_reset 0 pwl(0n 0 3471.28n 0 3471.58n {vdd} 3663.6n {vdd} 3663.9n 0)
+Vtx_high in_tx_high 0 pwl(0n 0 3300n 0 3300.3n {vdd} 3492.32n {vdd} 3492.62n 0 3684.64n 0 3684.94n {vdd}
++ 3876.96n {vdd} 3877.26n 0 4069.28n 0 4069.58n {vdd} 4261.6n {vdd} 4261.9n 0 4453.92n 0
++ 4454.22n {vdd} 4646.24n {vdd} 4646.54n 0)
+Vtx_low in_tx_low 0 pwl(0n {vdd} 3300n {vdd} 3300.3n 0 3492.32n 0 3492.62n {vdd} 3684.64n {vdd} 3684.94n 0
++ 3876.96n 0 3877.26n {vdd} 4069.28n {vdd} 4069.58n 0 4261.6n 0 4261.9n {vdd} 4453.92n {vdd}
++ 4454.22n 0 4646.24n 0 4646.54n {vdd} 5223.2n {vdd} 5223.5n 0)
+Vrx in_rx 0 pwl(0n 0 5271.28n 0 5271.58n {vdd})
+Vrx_reset in_rx_reset 0 pwl(0n 0 5271.28n 0 5271.58n {vdd} 5463.6n {vdd} 5463.9n 0)
 Vlow in_low 0 0
 
 * each channel gets its commands through buffers on its own vdd, which fall with it
@@ -65,7 +66,7 @@ save v(vhv)
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
 * false state of the body, whose inner nodes carry no charge for the step control to see
-tran 0.1n 3500n 0 1n uic
+tran 0.1n 5300n 0 1n uic
 write dropout.raw
 .endc
 

@@ -7,7 +7,7 @@ set T [dict get $waves time]
 set netlist [list [file join $dir run.sp] [file join $dir cells.spice]]
 
 # from just before the burst to the end, well after vdd has gone
-set start 1400e-9
+set start 3200e-9
 set stop [lindex $T end]
 
 # l: vdd lost in a low half, h: late in a high half

@@ -11,30 +11,30 @@ foreach node {xl.foot xh.foot vhv} {
 
 # Both sides hold their stacks at 4 V a device from 200 ns. One side has the worst stress
 # ({side kind volts time}, the vgs of MP1 or the vds of MN1), and each foot has one peak each
-# way. A larger stress and input peak before the burst, at 1 us, must be left out.
+# way. A larger stress and input peak before the burst, at 2.8 us, must be left out.
 proc make_run {folder order {rename {}} {cells {}}} {
     global stop
     file mkdir $folder
     set late [expr {$stop - 2e-9}]
     switch -- $order {
         l_worst {
-            set stresses [list {l gate 5.3 1800e-9} [list h drain 4.9 $late]]
-            set feet {l -0.4 1790e-9 1.1 1900e-9 h -0.2 2100e-9 1.6 2300e-9}
+            set stresses [list {l gate 5.3 3600e-9} [list h drain 4.9 $late]]
+            set feet {l -0.4 3590e-9 1.1 3700e-9 h -0.2 3900e-9 1.6 4100e-9}
         }
         h_worst {
-            set stresses [list [list l drain 4.8 $late] {h gate 5.2 2060e-9}]
-            set feet {l -0.2 1790e-9 1.6 1900e-9 h -0.4 2100e-9 1.1 2300e-9}
+            set stresses [list [list l drain 4.8 $late] {h gate 5.2 3860e-9}]
+            set feet {l -0.2 3590e-9 1.6 3700e-9 h -0.4 3900e-9 1.1 4100e-9}
         }
     }
     set waves [dict create v(vhv) [list 0 0 200e-9 12.6 $stop 12.6]]
     foreach {side low low_time high high_time} $feet {
-        set foot [list 0 0 {*}[triangle 1000e-9 1e-9 -2.0] {*}[triangle $low_time 1e-9 $low] \
+        set foot [list 0 0 {*}[triangle 2800e-9 1e-9 -2.0] {*}[triangle $low_time 1e-9 $low] \
             {*}[triangle $high_time 1e-9 $high] $stop 0]
         dict set waves v(x$side.foot) [lsort -real -stride 2 -index 0 $foot]
     }
     foreach stress $stresses {
         lassign $stress side kind volts time
-        set m1 [list 0 0 200e-9 4.0 {*}[triangle 1000e-9 1e-9 7.0 4.0]]
+        set m1 [list 0 0 200e-9 4.0 {*}[triangle 2800e-9 1e-9 7.0 4.0]]
         set pg [list 0 0 200e-9 10.8]
         if {$kind eq "drain"} {
             lappend m1 {*}[triangle $time 1e-9 $volts 4.0]
@@ -62,7 +62,7 @@ proc make_run {folder order {rename {}} {cells {}}} {
 set scratch [scratch_folder dropout]
 
 # known answers, with the worst stress on side l and then on side h
-foreach order {l_worst h_worst} volts {5.3 5.2} worst {"*worst l: xl.xdrv.xmp1 vgs at 1800.0 ns\n*" "*worst h: xh.xdrv.xmp1 vgs at 2060.0 ns\n*"} {
+foreach order {l_worst h_worst} volts {5.3 5.2} worst {"*worst l: xl.xdrv.xmp1 vgs at 3600.0 ns\n*" "*worst h: xh.xdrv.xmp1 vgs at 3860.0 ns\n*"} {
     set result [run_post dropout [make_run $scratch/$order $order]]
     figure_near stress_$order $result dropout_stress_v $volts 1e-6
     output_has worst_device_$order $result $worst

@@ -1,9 +1,9 @@
-hold: stack operating points in idle and in receive, where only leakage sets the off nodes
+hold: stack operating points in idle, in receive and with tx_high held, where only leakage sets the off nodes
 
 .include spice/channel.spice
 .include benches/parts.spice
 
-* supplies from zero, then transmit idle on both, then receive on b
+* supplies from zero, then transmit idle on every side, then receive on b and tx_high on c
 * the dc values hold the final state for the operating point
 Vdd vdd 0 dc {vdd} pwl(0 0 100n 0 300n {vdd})
 Vhv vhv 0 dc {vhv} pwl(0 0 400n 0 1.4u {vhv})
@@ -33,7 +33,15 @@ Vrx_resetb rx_resetb_source 0 dc 0 pwl(0 0 1.54u 0 1.5403u {vdd} 1.732u {vdd} 1.
 Rrx_resetb rx_resetb_source rx_resetb_drive 100
 Xrx_resetb rx_resetb_drive rx_resetb vdd 0 logic_buffer
 
-* inputs that stay low on both
+* c: tx_high held after transmit idle, as by a controller stopped in a high half
+Vtx_highc tx_highc_source 0 dc {vdd} pwl(0 0 1.5u 0 1.5003u {vdd})
+Rtx_highc tx_highc_source tx_highc_drive 100
+Xtx_highc tx_highc_drive tx_highc vdd 0 logic_buffer
+Vtx_lowc tx_lowc_source 0 dc 0 pwl(0 0 300n 0 300.3n {vdd} 1.5u {vdd} 1.5003u 0)
+Rtx_lowc tx_lowc_source tx_lowc_drive 100
+Xtx_lowc tx_lowc_drive tx_lowc vdd 0 logic_buffer
+
+* inputs that stay low on every side
 Vlow low_source 0 0
 Rlow low_source low_drive 100
 Xlow low_drive low vdd 0 logic_buffer
@@ -44,18 +52,26 @@ Cloada vouta 0 3p
 Xb outb voutb tx_highb tx_lowb rxb rx_resetb low vdd vhv 0 channel
 Xloadb outb 0 transducer
 Cloadb voutb 0 3p
+Xc outc voutc tx_highc tx_lowc low low low vdd vhv 0 channel
+Xloadc outc 0 transducer
+Cloadc voutc 0 3p
 
 .control
 set num_threads=1
 
 * a settled transient resolves the latches, and its end becomes the nodesets of a dc solution
 * in which junction and subthreshold leakage alone place the off nodes of the stacks
-* the sources lose their ramps there, so the short transient after it starts from that solution and stays
 * at most 1 ns a step, so that no newton solve at the switch to receive jumps onto a false state of rf's body
 tran 2n 8u 0 1n uic
 wrnodev settled.ic
 shell sh -c "sed -e s/^.ic/.nodeset/ settled.ic > settled_nodeset.spice"
-shell sh -c "sed -e /^.control/,/^.endc/d -e 's/ pwl(.*$//' run.sp | grep -v -x -e .end | cat - settled_nodeset.spice > hold_op.sp"
+shell sh -c "sed -e /^.control/,/^.endc/d -e 's/ pwl(.*$//' run.sp | grep -v -x -e .end > hold_base.sp"
+
+* the sources lose their ramps there, so the short transient after it starts from that solution and stays
+* gmin is 1e-15 S in that solution, so that the junction and subthreshold currents of the devices
+* place the off nodes rather than the default 1e-12 S across every junction. at ss_cold that moved
+* gcn, xn2 and xn3 of the held stack by up to 0.16 V and xp1 and xp2 by 5 mV
+shell sh -c "(cat hold_base.sp settled_nodeset.spice; echo .options gmin=1e-15) > hold_op.sp"
 source hold_op.sp
 save all
 tran 0.1n 2n

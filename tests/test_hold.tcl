@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] harness.tcl]
 
-# the post reads both instances of the deck
+# the post reads the three instances of the deck
 set cards [deck_cards [file join $root benches hold.sp]]
 set stop [stop_time $cards]
 
@@ -10,8 +10,9 @@ proc make_run {folder order {rename {}} {cells {}}} {
     global stop
     file mkdir $folder
     switch -- $order {
-        a_worst { set stresses {{a gate 6.7} {b drain 4.9}} }
-        b_worst { set stresses {{a drain 4.8} {b gate 5.3}} }
+        a_worst { set stresses {{a gate 6.7} {b drain 4.9} {c drain 4.6}} }
+        b_worst { set stresses {{a drain 4.8} {b gate 5.3} {c drain 4.6}} }
+        c_worst { set stresses {{a drain 4.8} {b drain 4.9} {c gate 5.6}} }
     }
     set waves [dict create]
     set steps {}
@@ -40,9 +41,11 @@ proc make_run {folder order {rename {}} {cells {}}} {
 set scratch [scratch_folder hold]
 
 # known answers, with the worst device on side a and then on side b
-foreach order {a_worst b_worst} volts {6.7 5.3} worst {"*worst a: xa.xdrv.xmp1 vgs\n*" "*worst b: xb.xdrv.xmp1 vgs\n*"} {
+# and the held states (a and c) with the worst on a and then on c
+foreach order {a_worst b_worst c_worst} volts {6.7 5.3 4.9} held {6.7 4.8 5.6}  worst {"*worst a: xa.xdrv.xmp1 vgs 6.700 V\n*" "*worst b: xb.xdrv.xmp1 vgs 5.300 V\n*" "*worst c: xc.xdrv.xmp1 vgs 5.600 V\n*"} {
     set result [run_post hold [make_run $scratch/$order $order]]
     figure_near stress_$order $result hold_stress_v $volts 1e-6
+    figure_near held_$order $result held_stress_v $held 1e-6
     output_has worst_device_$order $result $worst
 }
 
@@ -54,6 +57,11 @@ fails_without hold cells_missing [make_run $scratch/no_cells a_worst] cells.spic
 make_run $scratch/no_side a_worst
 write_file $scratch/no_side/run.sp [regsub {\nxb [^\n]*} [slurp $scratch/no_side/run.sp] {}]
 post_fails side_missing [run_post hold $scratch/no_side] "*no instance xb*"
+make_run $scratch/no_held c_worst
+write_file $scratch/no_held/run.sp [regsub {\nxc [^\n]*} [slurp $scratch/no_held/run.sp] {}]
+post_fails held_side_missing [run_post hold $scratch/no_held] "*no instance xc*"
+make_run $scratch/no_gate c_worst {v(xc.xdrv.pg) v(xc.xdrv.gate)}
+post_fails held_node_absent [run_post hold $scratch/no_gate] "*xc.xdrv.pg*not in the raw file*"
 post_fails folder_unset [run_post hold ""] "*SIGNOFF_DIR*"
 
 finish

@@ -1,4 +1,4 @@
-hold stand-in with the driver devices only, idle on a and receive on b
+hold stand-in with the driver devices only, idle on a, receive on b and tx_high held on c
 
 .param vdd=1.8
 .param vhv=12.6
@@ -11,5 +11,6 @@ Rfoot FOOT VSS 1k
 
 xa outa vouta tx_higha tx_lowa rxa low low vdd vhv 0 channel
 xb outb voutb tx_highb tx_lowb rxb rx_resetb low vdd vhv 0 channel
+xc outc voutc tx_highc tx_lowc low low low vdd vhv 0 channel
 
 .end

@@ -62,6 +62,12 @@ Pulser
 
 **Preamplifier input at 16 V in receive.** In 4 of 30 mismatch samples of the burst bench at ss_hot and vhv 12.6 V on the extracted stack (samples 6, 12, 25 and 28), the preamplifier input ran to 16.4 V in the receive after the second burst, and in 4 others (10, 19, 20 and 23) it sat near -0.79 V in both receives. Neither is a circuit event. The transient began from an operating point with every supply at 0 V, and in these samples Newton settled on a false state of the res_xhigh_po body of RF. In sample 25 the body's ends sat at -486 V and 5 V, where the PDK's voltage coefficient makes the body's resistance negative, and the body then drove about 6.5 mA through the series res_high_po for the whole run, with no supply to draw it from. The four samples with the input at -0.79 V held the same state with the opposite sign (+482 V on the body). In transmit the foot switch sank that current (the input at 0.09 V, VOUT at -0.8 V). In receive it charged the input and OUT through the receive switch, and when rx_reset fell the input rose to 16.4 V and OUT to 13.8 V. The internal node stayed within 4 V of -487 V from the first time point to the last, and a rerun with reltol of 1e-4 and a 1 ns maximum step gave the same state, so it is not a timestep failure. The burst, conflict, dropout and supply benches now start with ``uic`` from zero, which is how the supplies come up, and the supply bench's windows start at the first time point, since such a transient has none at zero. Sample 25 then gives 5.47 V of stress (MCN) and an input between -0.006 and 0.81 V, and with the later changes all 30 samples at ss_hot stay in the normal state (stress 5.19 to 5.27 V on MP2, input -0.009 to 0.41 V).
 
+**MP2 from the states the channel rests in.** The burst bench now runs the first cycle again from the DC state of a long idle, from that of a long receive followed by the sequencer's exit, and from each end of XP1's and XP2's range (VHVL and G3 of the idle solution, each plus and minus 1 V). At tt and vhv 12.6 V on the extracted stack (``signoff sim`` of the burst bench, corners not run), MP2 reached 6.44 V of Vds from XP2 at its low end, 5.40 V from the receive exit and 5.32 V from the idle state, against 5.18 V at the first burst after a 2 us VHV ramp. With XP1 held at its low end, MP1 holds 5.56 V before the edge. The idle solution leaves XP1 at 8.37 V, 0.31 V above the settled transient, and XP2 at 3.64 V, 0.12 V below it. MP2 holds VHVL plus its threshold less XP2's rest level, so every volt that leakage takes off XP2 lands on MP2. Not fixed: the stress rows stay pending.
+
+**Cut-pair gate with tx_high held.** With tx_high held for milliseconds (OUT at VHV, the NMOS side off), the hold bench's DC solution puts GCN near VQ, where MNQ's off channel from GQ outweighs MGC's, while OUT sits at VHV. MCN then holds 9.15 V of Vgs at tt and 9.22 V at ss_cold (hold bench, extracted stack, vhv 12.6 V, 9.34 V at ss_cold with the default gmin). CGC only carries G3's steps to GCN, and nothing holds GCN against OUT once they have leaked away. Not fixed: the held_stress row stands in the pending list.
+
+**Kit junction diodes stop the operating point.** To place GCN, XN2 and XN3 by the junctions that the netlist leaves out, the kit's pw2dn, ps2dn and pw2nd_11v0 diodes were added around every stack for the operating point alone, with areas and perimeters from each device's diffusions and gate. The operating point then failed Newton, gmin stepping and source stepping at tt (with the default gmin and with 1e-15 S) and at ss_cold (with 1e-15 S), and fell back to a transient operating point. The diode models carry the series resistance of a few picoohms described above, and each model is defined inside its diode's subcircuit, so ``altermod`` can't clear it. The diodes were removed, and the held states rest on the leakage that the devices model. The hold bench's DC solution takes a gmin of 1e-15 S, which at ss_cold moved GCN, XN2 and XN3 of the held stack by up to 0.16 V and XP1 and XP2 by 5 mV (hold_stress 4.786 V either way).
+
 Receive
 -------
 

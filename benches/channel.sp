@@ -73,7 +73,7 @@ save v(xdut.xilk.sg) v(xdut.xilk.shd) v(xdut.xilk.sr) v(xdut.xilk.txl_b) v(xdut.
 save v(xdut.xilk.vddok) v(xdut.xilk.wantl) v(xdut.xilk.wantl_0) v(xdut.xlsg.inb) v(xdut.xlsh.down) v(xdut.xlsh.inb)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xpre.cascode_source) v(xdut.xpre.gp) v(xdut.xpre.low)
 save v(xdut.xpre.vcn) v(xdut.xpre.vcnd) v(xdut.xpre.x) v(xdut.xpre.y) v(xdut.xpre.z) v(xdut.xrails.r1)
-save v(xdut.xrails.r6) v(xdut.xrails.r7)
+save v(xdut.xrails.r6) v(xdut.vtop) v(xdut.xdrv.b1) v(xdut.xdrv.b2) v(xdut.xdrv.mb) v(xdut.xdrv.d1) v(xdut.xdrv.d3)
 * from zero, as the supplies come up, because an operating point at zero supplies can land on a false state of rf's body
 tran 0.5n 15u 0 1n uic
 write channel.raw

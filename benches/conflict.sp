@@ -3,9 +3,9 @@ conflict: both transmit inputs asserted, a reset in mid-pulse, and rx during a h
 .include spice/channel.spice
 .include benches/parts.spice
 
-* supplies ramp with every input at its reset level
+* supplies ramp with every input at its reset level, vhv over 2 us as the datasheet allows
 VDD vdd 0 pwl(0 0 200n {vdd})
-VHV vhv 0 pwl(0 0 200n {vhv})
+VHV vhv 0 pwl(0 0 2u {vhv})
 
 xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
 xload out 0 transducer
@@ -13,13 +13,13 @@ cload vout 0 3p
 
 * high, both, low, high cut by a reset after 4 clocks, both from low,
 * then rx with its reset pulse 4 clocks into a high half, with tx_high left asserted for 4 more
-Vtx_high in_tx_high 0 pwl(0n 0 1500n 0 1500.3n {vdd} 1884.64n {vdd} 1884.94n 0 2076.96n 0
-+ 2077.26n {vdd} 2173.12n {vdd} 2173.42n 0 2365.44n 0 2365.74n {vdd} 2557.76n {vdd}
-+ 2558.06n 0 2750.08n 0 2750.38n {vdd} 2942.4n {vdd} 2942.7n 0)
-Vtx_low in_tx_low 0 pwl(0n {vdd} 1500n {vdd} 1500.3n 0 1692.32n 0 1692.62n {vdd} 2076.96n {vdd}
-+ 2077.26n 0 2173.12n 0 2173.42n {vdd} 2750.08n {vdd} 2750.38n 0)
-Vrx in_rx 0 pwl(0n 0 2846.24n 0 2846.54n {vdd})
-Vrx_reset in_rx_reset 0 pwl(0n 0 2846.24n 0 2846.54n {vdd} 3038.56n {vdd} 3038.86n 0)
+Vtx_high in_tx_high 0 pwl(0n 0 3300n 0 3300.3n {vdd} 3684.64n {vdd} 3684.94n 0 3876.96n 0
++ 3877.26n {vdd} 3973.12n {vdd} 3973.42n 0 4165.44n 0 4165.74n {vdd} 4357.76n {vdd}
++ 4358.06n 0 4550.08n 0 4550.38n {vdd} 4742.4n {vdd} 4742.7n 0)
+Vtx_low in_tx_low 0 pwl(0n {vdd} 3300n {vdd} 3300.3n 0 3492.32n 0 3492.62n {vdd} 3876.96n {vdd}
++ 3877.26n 0 3973.12n 0 3973.42n {vdd} 4550.08n {vdd} 4550.38n 0)
+Vrx in_rx 0 pwl(0n 0 4646.24n 0 4646.54n {vdd})
+Vrx_reset in_rx_reset 0 pwl(0n 0 4646.24n 0 4646.54n {vdd} 4838.56n {vdd} 4838.86n 0)
 Vrange_low in_range_low 0 0
 
 * real edges through a source resistance and a buffer
@@ -44,7 +44,7 @@ save v(xdut.g1) v(xdut.g1b) v(xdut.h1) v(xdut.rxh) v(xdut.rxhb) v(xdut.rxl)
 save v(xdut.vhalf) v(xdut.vhvl) v(xdut.vmid) v(xdut.vq) v(xdut.xdrv.g3) v(xdut.xdrv.gcn)
 save v(xdut.xdrv.lt) v(xdut.xdrv.w1) v(xdut.xdrv.w2) v(xdut.xdrv.gq) v(xdut.xdrv.xn2) v(xdut.xdrv.xn3)
 save v(xdut.xdrv.xp1) v(xdut.xdrv.xp2) v(xdut.xilk.lowv) v(xdut.xilk.sg) v(xdut.xilk.sr) v(xdut.xilk.novdd) v(xdut.xilk.novddb) v(xdut.xilk.det) v(xdut.xlsg.inb) v(xdut.xlsh.down)
-save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.xrails.r7)
+save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xrails.r1) v(xdut.xrails.r6) v(xdut.vtop) v(xdut.xdrv.b1) v(xdut.xdrv.b2) v(xdut.xdrv.mb) v(xdut.xdrv.d1) v(xdut.xdrv.d3)
 save v(i(vhv)) v(xdut.enh)
 save @m.xdut.xdrv.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xdrv.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xdrv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -63,7 +63,7 @@ save v(xdut.xpre.y) v(xdut.xpre.z)
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same
 * false state of the body, whose inner nodes carry no charge for the step control to see
 * 1.58 us after rx, so the release of receive and the ringing after it lie inside the run
-tran 0.1n 4423.2n 0 1n uic
+tran 0.1n 6223.2n 0 1n uic
 write conflict.raw
 .endc
 

@@ -56,13 +56,13 @@ save v(xa.g1b) v(xa.h1) v(xa.rxh) v(xa.rxhb) v(xa.rxl) v(xa.vhalf)
 save v(xa.vhvl) v(xa.vmid) v(xa.vq) v(xa.xdrv.g3) v(xa.xdrv.gcn) v(xa.xdrv.lt)
 save v(xa.xdrv.w1) v(xa.xdrv.w2) v(xa.xdrv.gq) v(xa.xdrv.xn2) v(xa.xdrv.xn3) v(xa.xdrv.xp1)
 save v(xa.xdrv.xp2) v(xa.xilk.lowv) v(xa.xilk.sg) v(xa.xilk.sr) v(xa.xilk.novdd) v(xa.xilk.novddb) v(xa.xilk.det) v(xa.xlsg.inb) v(xa.xlsh.down) v(xa.xlsh.sink)
-save v(xa.xlsh.up) v(xa.xlsr.inb) v(xa.xrails.r1) v(xa.xrails.r6) v(xa.xrails.r7) v(outb)
+save v(xa.xlsh.up) v(xa.xlsr.inb) v(xa.xrails.r1) v(xa.xrails.r6) v(xa.vtop) v(xa.xdrv.b1) v(xa.xdrv.b2) v(xa.xdrv.mb) v(xa.xdrv.d1) v(xa.xdrv.d3) v(outb)
 save v(xb.foot) v(vddb) v(vhvb) v(xb.enl) v(xb.g1) v(xb.g1b)
 save v(xb.h1) v(xb.rxh) v(xb.rxhb) v(xb.rxl) v(xb.vhalf) v(xb.vhvl)
 save v(xb.vmid) v(xb.vq) v(xb.xdrv.g3) v(xb.xdrv.gcn) v(xb.xdrv.lt) v(xb.xdrv.w1)
 save v(xb.xdrv.w2) v(xb.xdrv.gq) v(xb.xdrv.xn2) v(xb.xdrv.xn3) v(xb.xdrv.xp1) v(xb.xdrv.xp2)
 save v(xb.xilk.lowv) v(xb.xilk.sg) v(xb.xilk.sr) v(xb.xilk.novdd) v(xb.xilk.novddb) v(xb.xilk.det) v(xb.xlsg.inb) v(xb.xlsh.down) v(xb.xlsh.sink) v(xb.xlsh.up)
-save v(xb.xlsr.inb) v(xb.xrails.r1) v(xb.xrails.r6) v(xb.xrails.r7)
+save v(xb.xlsr.inb) v(xb.xrails.r1) v(xb.xrails.r6) v(xb.vtop) v(xb.xdrv.b1) v(xb.xdrv.b2) v(xb.xdrv.mb) v(xb.xdrv.d1) v(xb.xdrv.d3)
 * further nodes that the rating figures read, at the kit capacitors, drift devices and 1.8 V devices
 save v(range_lowa) v(range_lowb) v(rx_reseta) v(rx_resetb) v(rxa) v(rxb)
 save v(tx_higha) v(tx_highb) v(tx_lowa) v(tx_lowb) v(vouta) v(voutb)

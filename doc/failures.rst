@@ -79,6 +79,12 @@ The stack stress, the non-overlap and the burst bench's figures moved by at most
 
 **Drift and 1.8 V devices over their ratings.** In the same run the interlock's H1 sense device (XMSH, pfet_g5v0d16v0) holds 13.4 V of Vds with 1.1 V of Vsg near the end of a high half, against 10 V while conducting, because its drain SHD falls to -0.8 V. The high-side shifter's XMN1 and XMN2 (nfet_g5v0d16v0) reach 13.3 and 12.7 V with their gates high, against 11 V. The interlock's XMPD2 (pfet_01v8) holds 2.11 V of Vds against 1.95 V, because its drain G1SLOW falls to -0.31 V. Not fixed yet. These figures have no rows and stand in the pending list.
 
+**MP2 from the states the channel rests in.** The burst bench now runs the first cycle again from the DC state of a long idle, from that of a long receive followed by the sequencer's exit, and from each end of XP1's and XP2's range (VHVL and G3 of the idle solution, each plus and minus 1 V). At tt and vhv 12.6 V on the extracted stack (``signoff sim`` of the burst bench, corners not run), MP2 reached 6.44 V of Vds from XP2 at its low end, 5.40 V from the receive exit and 5.32 V from the idle state, against 5.18 V at the first burst after a 2 us VHV ramp. With XP1 held at its low end, MP1 holds 5.56 V before the edge. The idle solution leaves XP1 at 8.37 V, 0.31 V above the settled transient, and XP2 at 3.64 V, 0.12 V below it. MP2 holds VHVL plus its threshold less XP2's rest level, so every volt that leakage takes off XP2 lands on MP2. Not fixed: the stress rows stay pending.
+
+**Cut-pair gate with tx_high held.** With tx_high held for milliseconds (OUT at VHV, the NMOS side off), the hold bench's DC solution puts GCN near VQ, where MNQ's off channel from GQ outweighs MGC's, while OUT sits at VHV. MCN then holds 9.15 V of Vgs at tt and 9.22 V at ss_cold (hold bench, extracted stack, vhv 12.6 V, 9.34 V at ss_cold with the default gmin). CGC only carries G3's steps to GCN, and nothing holds GCN against OUT once they have leaked away. Not fixed: the held_stress row stands in the pending list.
+
+**Kit junction diodes stop the operating point.** To place GCN, XN2 and XN3 by the junctions that the netlist leaves out, the kit's pw2dn, ps2dn and pw2nd_11v0 diodes were added around every stack for the operating point alone, with areas and perimeters from each device's diffusions and gate. The operating point then failed Newton, gmin stepping and source stepping at tt (with the default gmin and with 1e-15 S) and at ss_cold (with 1e-15 S), and fell back to a transient operating point. The diode models carry the series resistance of a few picoohms described above, and each model is defined inside its diode's subcircuit, so ``altermod`` can't clear it. The diodes were removed, and the held states rest on the leakage that the devices model. The hold bench's DC solution takes a gmin of 1e-15 S, which at ss_cold moved GCN, XN2 and XN3 of the held stack by up to 0.16 V and XP1 and XP2 by 5 mV (hold_stress 4.786 V either way).
+
 Receive
 -------
 

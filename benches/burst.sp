@@ -76,13 +76,17 @@ set saved = ( v(out) v(vout) v(xdut.foot) v(vdd) v(vhv) v(xdut.enl)
 + v(xdut.xilk.rxl_b_0) v(xdut.xilk.rxl_b_1) v(xdut.xilk.rxl_b_2) v(xdut.xilk.shd) v(xdut.xilk.txl_b) v(xdut.xilk.txlrx_b)
 + v(xdut.xilk.txlrx_b_0) v(xdut.xilk.vddok) v(xdut.xilk.wantl) v(xdut.xilk.wantl_0) v(xdut.xlsh.inb) v(xdut.xpre.cascode_source)
 + v(xdut.xpre.gp) v(xdut.xpre.low) v(xdut.xpre.vcn) v(xdut.xpre.vcnd) v(xdut.xpre.x) v(xdut.xpre.y)
-+ v(xdut.xpre.z) v(xdut.xdrv.b1) v(xdut.xdrv.b2) v(xdut.xdrv.mb) v(xdut.xdrv.d1) v(xdut.xdrv.d3) )
++ v(xdut.xpre.z) v(xdut.xdrv.b1) v(xdut.xdrv.b2) v(xdut.xdrv.mb) v(xdut.xdrv.d1) v(xdut.xdrv.d3)
++ v(xdut.reset) v(xdut.xilk.footslow) v(xdut.xilk.footslowb) v(xdut.xilk.h1long) v(xdut.xilk.h1ond) v(xdut.xilk.h1r)
++ v(xdut.xilk.h1slow) v(xdut.xilk.h1slowb) v(xdut.xilk.mfg_3) v(xdut.xilk.reset_0) v(xdut.xilk.reset_1) v(xdut.xilk.resetb)
++ v(xdut.xpre.rfm) )
 
 * floating nodes, one a line: label, node, the node of the idle solution that its range is
-* taken from, and the low and high ends against that node in V
+* taken from, and the low and high ends against that node in V. a follower holds each node from
+* below at its gate less a threshold, and the device it guards (mp2, mp3) bounds it from above at its onset
 set floating = (
-+ xp1 xdut.xdrv.xp1 xdut.vhvl 0.0 0.8
-+ xp2 xdut.xdrv.xp2 xdut.xdrv.g3 0.0 0.8
++ xp1 xdut.xdrv.xp1 xdut.vhvl 0.2 0.8
++ xp2 xdut.xdrv.xp2 xdut.xdrv.g3 0.25 0.8
 + )
 
 * main run from zero: with every supply at 0 V the operating point can land on a false state
@@ -106,6 +110,9 @@ shell sh -c "sed -e s/^.ic/.nodeset/ receive.ic > receive_nodeset.spice"
 shell sh -c "sed -E -e /^.control/,/^.endc/d -e '/^V(DD|HV) /s/ pwl[(].*$//' run.sp | grep -v -x -e .end > start_base.sp"
 shell sh -c "sed -E -e '/^Rs_(tx|rx)/s/ in_/ in_first_/' start_base.sp > start_first.sp"
 shell sh -c "sed -E -e '/^Rs_(tx|rx)/s/ in_/ in_exit_/' start_base.sp | cat - receive_nodeset.spice > burst_receive.sp"
+* rf's body is held at its settled values during the receive operating point, since gmin stepping
+* there ignores the nodesets and can land on the body's false state, hundreds of volts across it
+shell sh -c "grep -e 'xpre[.]xrf[.]' receive.ic >> burst_receive.sp"
 shell sh -c "cat start_first.sp idle_nodeset.spice > burst_idle.sp"
 
 * a: long idle

@@ -74,6 +74,9 @@ save v(xdut.xilk.vddok) v(xdut.xilk.wantl) v(xdut.xilk.wantl_0) v(xdut.xlsg.inb)
 save v(xdut.xlsh.sink) v(xdut.xlsh.up) v(xdut.xlsr.inb) v(xdut.xpre.cascode_source) v(xdut.xpre.gp) v(xdut.xpre.low)
 save v(xdut.xpre.vcn) v(xdut.xpre.vcnd) v(xdut.xpre.x) v(xdut.xpre.y) v(xdut.xpre.z) v(xdut.xrails.r1)
 save v(xdut.xrails.r6) v(xdut.vtop) v(xdut.xdrv.b1) v(xdut.xdrv.b2) v(xdut.xdrv.mb) v(xdut.xdrv.d1) v(xdut.xdrv.d3)
+save v(xdut.reset) v(xdut.xilk.footslow) v(xdut.xilk.footslowb) v(xdut.xilk.h1long) v(xdut.xilk.h1ond) v(xdut.xilk.h1r)
+save v(xdut.xilk.h1slow) v(xdut.xilk.h1slowb) v(xdut.xilk.mfg_3) v(xdut.xilk.reset_0) v(xdut.xilk.reset_1) v(xdut.xilk.resetb)
+save v(xdut.xpre.rfm)
 * from zero, as the supplies come up, because an operating point at zero supplies can land on a false state of rf's body
 tran 0.5n 15u 0 1n uic
 write channel.raw

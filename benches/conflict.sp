@@ -58,6 +58,9 @@ save v(xdut.xilk.rxl_b) v(xdut.xilk.rxl_b_0) v(xdut.xilk.rxl_b_1) v(xdut.xilk.rx
 save v(xdut.xilk.txlrx_b) v(xdut.xilk.txlrx_b_0) v(xdut.xilk.vddok) v(xdut.xilk.wantl) v(xdut.xilk.wantl_0) v(xdut.xlsh.inb)
 save v(xdut.xpre.cascode_source) v(xdut.xpre.gp) v(xdut.xpre.low) v(xdut.xpre.vcn) v(xdut.xpre.vcnd) v(xdut.xpre.x)
 save v(xdut.xpre.y) v(xdut.xpre.z)
+save v(xdut.reset) v(xdut.xilk.footslow) v(xdut.xilk.footslowb) v(xdut.xilk.h1long) v(xdut.xilk.h1ond) v(xdut.xilk.h1r)
+save v(xdut.xilk.h1slow) v(xdut.xilk.h1slowb) v(xdut.xilk.mfg_3) v(xdut.xilk.reset_0) v(xdut.xilk.reset_1) v(xdut.xilk.resetb)
+save v(xdut.xpre.rfm)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same

@@ -10,12 +10,12 @@ VDD vdd 0 pwl(0 0 200n {vdd})
 VHV vhv 0 pwl(0 0 200n {vhv})
 
 * rails, interlock and shifters from their schematics drive the gates of the stack
-xrails vhv vq vmid vhalf vhvl 0 rails
+xrails vhv vq vmid vhalf vhvl 0 vtop rails
 xilk tx_high tx_low rx g1 enh enl rxl mfg rxh h1 vhv vmid foot 0 reset vdd 0 interlock
 xlsh enh h1 vhvl vdd vhv 0 level_shifter_high
 xlsg enl g1 g1b vdd vmid 0 level_shifter_low
 xlsr rxl rxh rxhb vdd vmid 0 level_shifter_low
-xdut out foot h1 g1 rxh mfg vq vmid vhalf vhvl vhv 0 driver_switch
+xdut out foot h1 g1 rxh mfg vq vmid vhalf vhvl vhv 0 vtop driver_switch
 xload out 0 transducer
 
 * sequencer outputs, clock 24.04 ns, burst at 1500n

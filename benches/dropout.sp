@@ -80,6 +80,11 @@ save v(xl.xilk.mfg_0) v(xl.xilk.mfg_1) v(xl.xilk.rx_b) v(xl.xilk.rxhon) v(xl.xil
 save v(xl.xilk.rxl_b_1) v(xl.xilk.rxl_b_2) v(xl.xilk.shd) v(xl.xilk.txl_b) v(xl.xilk.txlrx_b) v(xl.xilk.txlrx_b_0)
 save v(xl.xilk.vddok) v(xl.xilk.wantl) v(xl.xilk.wantl_0) v(xl.xlsh.inb) v(xl.xpre.cascode_source) v(xl.xpre.gp)
 save v(xl.xpre.low) v(xl.xpre.vcn) v(xl.xpre.vcnd) v(xl.xpre.x) v(xl.xpre.y) v(xl.xpre.z)
+save v(xl.reset) v(xl.xilk.footslow) v(xl.xilk.footslowb) v(xl.xilk.h1long) v(xl.xilk.h1ond) v(xl.xilk.h1r)
+save v(xl.xilk.h1slow) v(xl.xilk.h1slowb) v(xl.xilk.mfg_3) v(xl.xilk.reset_0) v(xl.xilk.reset_1) v(xl.xilk.resetb)
+save v(xl.xpre.rfm) v(xh.reset) v(xh.xilk.footslow) v(xh.xilk.footslowb) v(xh.xilk.h1long) v(xh.xilk.h1ond)
+save v(xh.xilk.h1r) v(xh.xilk.h1slow) v(xh.xilk.h1slowb) v(xh.xilk.mfg_3) v(xh.xilk.reset_0) v(xh.xilk.reset_1)
+save v(xh.xilk.resetb) v(xh.xpre.rfm)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 * at most 1 ns a step: a 4 ns step at the switch to receive let one newton solve jump onto the same

@@ -82,6 +82,11 @@ save v(xb.xilk.rxl_b) v(xb.xilk.rxl_b_0) v(xb.xilk.rxl_b_1) v(xb.xilk.rxl_b_2) v
 save v(xb.xilk.txlrx_b) v(xb.xilk.txlrx_b_0) v(xb.xilk.vddok) v(xb.xilk.wantl) v(xb.xilk.wantl_0) v(xb.xlsh.inb)
 save v(xb.xpre.cascode_source) v(xb.xpre.gp) v(xb.xpre.low) v(xb.xpre.vcn) v(xb.xpre.vcnd) v(xb.xpre.x)
 save v(xb.xpre.y) v(xb.xpre.z)
+save v(xa.reset) v(xa.xilk.footslow) v(xa.xilk.footslowb) v(xa.xilk.h1long) v(xa.xilk.h1ond) v(xa.xilk.h1r)
+save v(xa.xilk.h1slow) v(xa.xilk.h1slowb) v(xa.xilk.mfg_3) v(xa.xilk.reset_0) v(xa.xilk.reset_1) v(xa.xilk.resetb)
+save v(xa.xpre.rfm) v(xb.reset) v(xb.xilk.footslow) v(xb.xilk.footslowb) v(xb.xilk.h1long) v(xb.xilk.h1ond)
+save v(xb.xilk.h1r) v(xb.xilk.h1slow) v(xb.xilk.h1slowb) v(xb.xilk.mfg_3) v(xb.xilk.reset_0) v(xb.xilk.reset_1)
+save v(xb.xilk.resetb) v(xb.xpre.rfm)
 * from zero: with every supply at 0 V the operating point can land on a false state
 * of the preamplifier's res_xhigh_po body, hundreds of volts across it
 tran 0.2n 4000n 0 5n uic

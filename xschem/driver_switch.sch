@@ -16,24 +16,6 @@ T {foot switch, under 10 ohm} 110 270 0 0 0.2 0.2 {}
 T {p-well to deep n-well diodes of the nmos are not drawn. the
 kit's diode_pw2dn has no series resistance parameter and
 stalls the transient wherever its anode is off ground} 110 340 0 0 0.2 0.2 {}
-T {slows xp1 against xp2 at the edges, so
-mp1 and mp2 share the swing, and holds
-xp1 near 0.68 vhv with cxpl on a vhv
-ramp} 510 -590 0 0 0.2 0.2 {}
-T {cxp split against vss as xp1
-rests near 0.68 vhv, so a vhv
-ramp leaves no charge on xp1 to
-leak through the off stack into
-out} 900 -590 0 0 0.2 0.2 {}
-T {keeps xp1 from sagging below
-vhvl on well leakage while the
-pmos side is off, 20 nA at
-0.45 V of vgs and 105 C} 1210 -680 0 0 0.2 0.2 {}
-T {xp2 divided between vhv and its
-junctions near 0.3 vhv, so a vhv
-ramp leaves it near g3 rather than
-under it} 1490 -430 0 0 0.2 0.2 {}
-T {same for xp2 against g3} 1830 -520 0 0 0.2 0.2 {}
 T {long, about 1 uA at 3 V} -1530 -360 0 0 0.2 0.2 {}
 T {well switch} -1210 -500 0 0 0.2 0.2 {}
 T {ladder cut, p-well on
@@ -42,10 +24,6 @@ T {off in receive
 since g3 equals lt} -1200 -565 0 0 0.2 0.2 {}
 T {keeps lt on out while the
 cut pair is off mid-edge} -1005 -560 0 0 0.2 0.2 {}
-T {bridge, larger than cbot
-by the gate load of g3} -720 -340 0 0 0.2 0.2 {}
-T {part of cbot returned to vhv, so g3 follows
-0.27 vhv while vhv ramps with out at rest} -220 -340 0 1 0.2 0.2 {}
 T {holds g3 at vq whenever g1 is on,
 wide so that g3 stays quiet in
 receive} -510 -240 0 0 0.2 0.2 {}
@@ -133,8 +111,6 @@ N 20 320 20 360 {lab=VSS}
 N -40 280 -20 280 {lab=MFG}
 N 20 -600 300 -600 {lab=XP1}
 N 500 -760 500 -660 {lab=VHV}
-N 800 -540 800 -520 {lab=VSS}
-N 800 -520 820 -520 {lab=VSS}
 N 1120 -760 1120 -660 {lab=VHV}
 N 1120 -630 1150 -630 {lab=XP1}
 N 1150 -630 1150 -590 {lab=XP1}
@@ -142,7 +118,6 @@ N 1120 -590 1150 -590 {lab=XP1}
 N 1120 -600 1120 -590 {lab=XP1}
 N 1060 -630 1080 -630 {lab=VHVL}
 N 20 -440 300 -440 {lab=XP2}
-N 1480 -760 1480 -500 {lab=VHV}
 N 1740 -760 1740 -500 {lab=VHV}
 N 1740 -470 1770 -470 {lab=XP2}
 N 1770 -470 1770 -430 {lab=XP2}
@@ -212,8 +187,6 @@ N -1020 -560 -1020 -520 {lab=LT}
 N -1560 -660 -1500 -660 {lab=OUT}
 N -1580 -520 -1540 -520 {lab=LT}
 N -820 -660 -820 -340 {lab=OUT}
-N -820 -220 -820 360 {lab=VSS}
-N -200 -760 -200 -340 {lab=VHV}
 N -620 -280 -620 -260 {lab=G3}
 N -620 -230 -590 -230 {lab=VQ}
 N -590 -230 -590 -190 {lab=VQ}
@@ -313,12 +286,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1560 -400 0 0 {name=MA1 L=20 W=0.5 nf=1 mul
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1100 -400 2 0 {name=MB1 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1320 -460 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1320 -340 2 1 {name=MT1 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1560 -160 0 0 {name=MA2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1100 -160 2 0 {name=MB2 L=20 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1560 -160 0 0 {name=MA2 L=15.7 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1100 -160 2 0 {name=MB2 L=15.7 W=0.5 nf=1 mult=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 nrd=1.2 nrs=1.2 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1320 -220 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1320 -100 2 1 {name=MT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.252 as=0.252 pd=2.04 ps=2.04 nrd=1.4286 nrs=1.4286 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -310 0 0 {name=CTOP model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -250 0 0 {name=CBOT model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -250 0 0 {name=CBA model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d16v0.sym} -640 -230 0 0 {name=MHQ L=1.06 W=50 nf=1 mult=1 ad=1e-3 as=14 pd=1e-3 ps=100.6 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d16v0.sym} -640 160 0 0 {name=MGC L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 40 0 0 {name=CGC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
@@ -326,9 +299,6 @@ C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1100 -630 0 0 {name=MHP1 L=1.06 W=10 nf=1 mu
 C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1720 -470 0 0 {name=MHP2 L=1.06 W=10 nf=1 mult=1 ad=1e-3 as=2.8 pd=1e-3 ps=20.6 nrd=0.06 nrs=0.06 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -640 -100 0 0 {name=MPQ L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d16v0.sym} -640 40 2 1 {name=MNQ L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -310 0 0 {name=CBH model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -570 0 0 {name=CXPL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -470 0 0 {name=CXP2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -680 0 0 {name=l1 sig_type=std_logic lab=H1}
 C {devices/lab_pin.sym} -40 -520 0 0 {name=l2 sig_type=std_logic lab=VHVL}
 C {devices/lab_wire.sym} 20 -120 0 0 {name=l3 sig_type=std_logic lab=XN3}
@@ -339,10 +309,9 @@ C {devices/lab_wire.sym} 300 40 0 0 {name=l7 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 920 120 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -40 280 0 0 {name=l9 sig_type=std_logic lab=MFG}
 C {devices/lab_wire.sym} 300 -600 0 0 {name=l10 sig_type=std_logic lab=XP1}
-C {devices/lab_pin.sym} 820 -520 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 -630 0 0 {name=l12 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 1060 -630 0 0 {name=l12 sig_type=std_logic lab=B1}
 C {devices/lab_wire.sym} 300 -440 0 0 {name=l13 sig_type=std_logic lab=XP2}
-C {devices/lab_pin.sym} 1680 -470 0 0 {name=l14 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1680 -470 0 0 {name=l14 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} -1360 -460 0 0 {name=l15 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} -1360 -340 0 0 {name=l16 sig_type=std_logic lab=LT}
 C {devices/lab_wire.sym} -1420 -400 0 0 {name=l17 sig_type=std_logic lab=W1}
@@ -361,3 +330,60 @@ C {devices/lab_wire.sym} -620 -30 0 0 {name=l29 sig_type=std_logic lab=GQ}
 C {devices/lab_pin.sym} -670 40 0 0 {name=l30 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} -670 160 0 0 {name=l31 sig_type=std_logic lab=RXH}
 C {devices/lab_wire.sym} -560 100 0 0 {name=l32 sig_type=std_logic lab=GCN}
+N -820 -220 -820 -190 {lab=MB}
+N -820 -130 -820 360 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -160 0 0 {name=CBB model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} -820 -205 0 0 {name=l40 sig_type=std_logic lab=MB}
+T {g3 bridged to vss by a series pair, each plate under 5 V: 7.2 pF a side sets g3 near 0.44 of the out step} -800 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d16v0.sym} 1100 520 0 0 {name=MSB1 L=20 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.56 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 550 0 1 {name=ld_MSB1 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 1080 520 0 0 {name=lg_MSB1 sig_type=std_logic lab=VTOP}
+C {devices/lab_pin.sym} 1120 490 0 1 {name=ls_MSB1 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1120 520 0 1 {name=lb_MSB1 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1100 660 0 0 {name=MRN1 L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=ld_MRN1 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 1080 660 0 0 {name=lg_MRN1 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 1120 690 0 1 {name=ls_MRN1 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 1120 660 0 1 {name=lb_MRN1 sig_type=std_logic lab=VHVL}
+T {long, a few hundred nA from the ladder tap vtop} 1150 470 0 0 0.2 0.2 {}
+T {replica of mhp1, so xp1 rests just over vhvl, below the point where mp2 conducts} 1150 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d16v0.sym} 1700 520 0 0 {name=MSB2 L=20 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.56 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 550 0 1 {name=ld_MSB2 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 1680 520 0 0 {name=lg_MSB2 sig_type=std_logic lab=VTOP}
+C {devices/lab_pin.sym} 1720 490 0 1 {name=ls_MSB2 sig_type=std_logic lab=VHV}
+C {devices/lab_pin.sym} 1720 520 0 1 {name=lb_MSB2 sig_type=std_logic lab=VHV}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 660 0 0 {name=MRP2 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 690 0 1 {name=ld_MRP2 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1680 660 0 0 {name=lg_MRP2 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 1720 630 0 1 {name=ls_MRP2 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 1720 660 0 1 {name=lb_MRP2 sig_type=std_logic lab=B2}
+T {same source as msb1} 1750 470 0 0 0.2 0.2 {}
+T {one pfet drop over g3: xp2 rests about 0.5 V over g3 at tt, where mp3 passes nanoamps, so receive sees no offset} 1750 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1300 520 0 0 {name=MD1 L=20 W=0.42 nf=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 nrd=1.4 nrs=1.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 550 0 1 {name=ld_MD1 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} -1320 520 0 0 {name=lg_MD1 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} -1280 490 0 1 {name=ls_MD1 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} -1280 520 0 1 {name=lb_MD1 sig_type=std_logic lab=G3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1300 640 0 0 {name=MD2 L=20 W=0.42 nf=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 nrd=1.4 nrs=1.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 670 0 1 {name=ld_MD2 sig_type=std_logic lab=MB}
+C {devices/lab_pin.sym} -1320 640 0 0 {name=lg_MD2 sig_type=std_logic lab=MB}
+C {devices/lab_pin.sym} -1280 610 0 1 {name=ls_MD2 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} -1280 640 0 1 {name=lb_MD2 sig_type=std_logic lab=D1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1300 760 0 0 {name=MD3 L=20 W=0.42 nf=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 nrd=1.4 nrs=1.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 790 0 1 {name=ld_MD3 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} -1320 760 0 0 {name=lg_MD3 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} -1280 730 0 1 {name=ls_MD3 sig_type=std_logic lab=MB}
+C {devices/lab_pin.sym} -1280 760 0 1 {name=lb_MD3 sig_type=std_logic lab=MB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1300 880 0 0 {name=MD4 L=20 W=0.42 nf=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 nrd=1.4 nrs=1.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 910 0 1 {name=ld_MD4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1320 880 0 0 {name=lg_MD4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1280 850 0 1 {name=ls_MD4 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} -1280 880 0 1 {name=lb_MD4 sig_type=std_logic lab=D3}
+T {four matched diodes hold mb at half of g3 in every dc state, a fraction of a uA with g3 high} -1250 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d16v0.sym} -300 520 0 0 {name=MGH L=1.05 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.56 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} -280 550 0 1 {name=ld_MGH sig_type=std_logic lab=GCN}
+C {devices/lab_pin.sym} -320 520 0 0 {name=lg_MGH sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} -280 490 0 1 {name=ls_MGH sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} -280 520 0 1 {name=lb_MGH sig_type=std_logic lab=G3}
+T {on once g3 passes vhvl, so gcn stays with g3 while tx_high is held} -250 470 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -1780 -520 0 0 {name=p13 lab=VTOP}

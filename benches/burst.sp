@@ -86,7 +86,7 @@ set saved = ( v(out) v(vout) v(xdut.foot) v(vdd) v(vhv) v(xdut.enl)
 * below at its gate less a threshold, and the device it guards (mp2, mp3) bounds it from above at its onset
 set floating = (
 + xp1 xdut.xdrv.xp1 xdut.vhvl 0.2 0.8
-+ xp2 xdut.xdrv.xp2 xdut.xdrv.g3 0.25 0.8
++ xp2 xdut.xdrv.xp2 xdut.xdrv.g3 0.35 0.8
 + )
 
 * main run from zero: with every supply at 0 V the operating point can land on a false state

@@ -387,3 +387,9 @@ C {devices/lab_pin.sym} -280 490 0 1 {name=ls_MGH sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} -280 520 0 1 {name=lb_MGH sig_type=std_logic lab=G3}
 T {on once g3 passes vhvl, so gcn stays with g3 while tx_high is held} -250 470 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1780 -520 0 0 {name=p13 lab=VTOP}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1700 800 0 0 {name=MRX2 L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=ld_MRX2 sig_type=std_logic lab=XP2}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=lg_MRX2 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=ls_MRX2 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 1720 800 0 1 {name=lb_MRX2 sig_type=std_logic lab=VQ}
+T {in receive, pulls xp2 under the onset of mp3 against its follower, so the hold current goes to vq and not to the input. isolated p-well on vq} 1750 830 0 0 0.2 0.2 {}

@@ -137,7 +137,7 @@ proc tap {kind x1 y1 x2 y2} {
 # y its bottom (align bottom) or top (align top)
 proc mos {name device x y align parameters args} {
     set options [dict merge {aside 0 alayer m1 tie 1 dummy 0} $args]
-    set def [generate $name $device [concat $parameters {guard 1 botc 0}]]
+    set def [generate $name $device [dict merge {guard 1 botc 0} $parameters]]
     set found [shapes $def]
     set guard [expr {[string match p* $device] ? "*nsubdiffcont" : "*psubdiffcont"}]
     lassign [bounds [matching $found $guard]] rx1 ry1 rx2 ry2
@@ -145,9 +145,11 @@ proc mos {name device x y align parameters args} {
     place $name $def [expr {$x - $rx1}] $dy
     set found [shifted $found [expr {$x - $rx1}] $dy]
 
-    # the extended drain of a g5v0d16v0 is contacted through an n tap inside the ring
+    # the extended drain of a g5v0d16v0 is contacted through a tap of the drain's type inside the ring
     set stripes [matching $found *diffc]
-    if {[string match *d16v0 $device]} { lappend stripes {*}[matching $found mvnsubdiffcont] }
+    if {[string match *d16v0 $device]} {
+        lappend stripes {*}[matching $found [expr {[string match p* $device] ? "mvpsubdiffcont" : "mvnsubdiffcont"}]]
+    }
     set stripes [lsort -real -index 0 $stripes]
     set gates [matching $found polycont]
     set ring [matching $found $guard]
@@ -259,6 +261,18 @@ proc isolate {x1 y1 x2 y2 ybar inner} {
     via via1 $xt $ybar
 }
 
+# deep n-well under a pfet_g5v0d16v0, whose drift p-well is a hole in its n-well and would otherwise
+# be the substrate; the n-well ring around it joins the device's own well, so it sits on the body
+proc deepen {x1 y1 x2 y2} {
+    set edge 1.0
+    set outer [expr {$edge + 0.4}]
+    rect dnwell [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
+    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] $y1
+    rect nwell [expr {$x1 - $outer}] $y2 [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+    rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] $x1 [expr {$y2 + $outer}]
+    rect nwell $x2 [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+}
+
 # mim capacitor: top plate on metal4, bottom plate brought out on metal3 to its left
 proc mim {name w l x y {top 0.5}} {
     if {$w > 30 || $l > 30} {
@@ -283,7 +297,9 @@ proc mim {name w l x y {top 0.5}} {
 
 load driver_switch -force
 
-# pmos row above the routing channel: name, device, ring left edge, parameters, options
+# pmos row above the routing channel: name, device, ring left edge, parameters, options; the
+# generator's pfet_g5v0d16v0 breaks diff/tap.19 without its bottom gate contact, so those keep
+# both and take their source bar on metal2
 set pmos_row {
     MP1  pfet_g5v0d10v5 5    {w 15 l 0.5 nf 2}      {}
     MP2  pfet_g5v0d10v5 17.1 {w 33.335 l 0.5 nf 12} {}
@@ -292,20 +308,22 @@ set pmos_row {
     MHP1 nfet_g5v0d16v0 68   {w 10 l 1.06 nf 1}    {aside 1}
     MHP2 nfet_g5v0d16v0 89   {w 10 l 1.06 nf 1}    {aside 1}
     MPQ  pfet_g5v0d10v5 107  {w 2 l 0.5 nf 1}       {}
+    MGH  pfet_g5v0d16v0 117.5 {w 5 l 1.05 nf 1 botc 1} {aside 1 alayer m2}
 }
 foreach {name device x parameters options} $pmos_row {
     set ring($name) [mos $name $device $x 30 bottom $parameters {*}$options]
 }
 
-# gate ladder: the two elements side by side, each between dummies in a well of its own
+# gate ladder: the two elements side by side, each between dummies in a well of its own,
+# the dummies of a row as long as its elements
 set ladder {
     DUM_L 125   {tie 1 dummy 1}  MA 153.8 {tie 0}  MB 184.6 {tie 0}  DUM_R 210.4 {tie 1 dummy 1}
     MS    241.2 {}               MT 252.5 {}
 }
-foreach {row shift y} {1 9.5 40.5 2 8 30} {
+foreach {row shift y length} {1 9.5 40.5 20 2 8 30 15.7} {
     foreach {name x options} $ladder {
         set name [regsub {^(DUM|M.)} $name "\\1$row"]
-        set size [expr {[string match M?? $name] && [string index $name 1] in {S T} ? {w 0.42 l 0.5 nf 1} : {w 0.5 l 20 nf 1}}]
+        set size [expr {[string match M?? $name] && [string index $name 1] in {S T} ? {w 0.42 l 0.5 nf 1} : "w 0.5 l $length nf 1"}]
         set ring($name) [mos $name pfet_g5v0d10v5 [expr {$x + $shift}] $y bottom $size {*}$options]
     }
     rect nwell [expr {124 + $shift}] [expr {$y - 0.8}] [expr {256 + $shift}] [expr {$y + 3.1}]
@@ -326,6 +344,28 @@ set nmos_row {
 foreach {name device x parameters options} $nmos_row {
     set ring($name) [mos $name $device [expr {$x + 1.3}] -6 top $parameters {*}$options]
 }
+
+# bias devices of the follower gates under the stack, clear of the deep n-wells above; ring left edge,
+# ring top, parameters, options
+set bias_row {
+    MSB1 pfet_g5v0d16v0 14.5 -42.5 {w 5 l 20 nf 1 botc 1}  {aside 1 alayer m2}
+    MRN1 nfet_g5v0d16v0 53.5 -44.5 {w 5 l 1.06 nf 1}        {aside 1}
+    MSB2 pfet_g5v0d16v0 70.5 -42.5 {w 5 l 20 nf 1 botc 1}  {aside 1 alayer m2}
+    MRP2 pfet_g5v0d10v5 104.6 -42.5  {w 2 l 0.5 nf 1}   {}
+}
+foreach {name device x y parameters options} $bias_row {
+    set ring($name) [mos $name $device $x $y top $parameters {*}$options]
+}
+foreach name {MGH MSB1 MSB2} {
+    deepen {*}[lrange $ring($name) 0 3]
+}
+
+# the four matched diodes of the bridge's middle node in one row over its two capacitors, each
+# in an n-well of its own on its source
+foreach {name x} {MD1 170.8 MD2 200.8 MD3 230.8 MD4 260.8} {
+    set ring($name) [mos $name pfet_g5v0d10v5 $x -6 top {w 0.42 l 20 nf 1}]
+}
+
 # isolated wells: devices, p-well net, deep n-well net, largest reverse bias in V, and the distance
 # from the guard ring to the n-well ring, wider at the 16 V devices for the spacing of their drift n-wells
 set wells {
@@ -337,6 +377,7 @@ set wells {
     MHQ       VQ   G3  6.0  1.97
     MHP1      XP1  VHV 4.75 1.97
     MHP2      XP2  VHV 8.6  1.97
+    MRN1      VHVL B1  1.0  1.97
 }
 foreach {group pwell dnwell bias inner} $wells {
     lassign [bounds [lmap name $group {lrange $ring($name) 0 3}]] x1 y1 x2 y2
@@ -346,29 +387,34 @@ foreach {group pwell dnwell bias inner} $wells {
     lappend junctions [list $pwell $dnwell [expr {$width * $height}] [expr {2 * ($width + $height)}] $bias]
 }
 
-# capacitors below the channel, and above the short devices of the upper row
-foreach {name w x top} {CBOT 29 166 0.5 CTOP 35 200 0.31 CXN 22 240 0.34 CXP2 12 269 0.5} {
-    mim $name $w $w $x -6 $top
+# capacitors: the bridge pair under its diodes with the middle node between them, CTOP under the
+# cut pair, and the rest above the short devices of the upper row
+foreach {name w x y top} {CBB 60 166 -10 0.9365 CBA 60 231 -10 0.217 CTOP 35 112 -20 0.29} {
+    mim $name $w $w $x $y $top
 }
-foreach {name w x top} {CBH 28 60 0.46 CXP 22 92.5 0.09 CXPL 15 127 0.5 CLT 12 147 0.18 CGC 18 167.5 0.5} {
+foreach {name w x top} {CXP 22 92.5 0.09 CLT 12 147 0.18 CGC 18 167.5 0.5 CXN 22 197 0.35} {
     mim $name $w $w $x [expr {47.4 + $w}] $top
 }
 
 # routing: each net has a metal3 track in the channel, reached from every pin by a metal4 drop;
-# the cut-pair gate GCN gets empty tracks beside it, since every femtofarad on it slows its recovery
+# the cut-pair gate GCN gets empty tracks beside it, since every femtofarad on it slows its recovery,
+# and the bias nets of the rows below take the lowest tracks, clear of the drops from the upper row
 set nets {
-    VHV   {MP1.a CXP.top MHP1.b MHP2.b CBH.top CXP2.top}
+    B1    {MHP1.g MSB1.b MRN1.b MRN1.g}
+    VTOP  {MSB1.g MSB2.g}
+    B2    {MHP2.g MSB2.b MRP2.a}
+    VHV   {MP1.a CXP.top MHP1.b MHP2.b MSB1.a MSB2.a}
     H1    {MP1.g}
-    XP1   {MP1.b MP2.a CXP.bot MHP1.a CXPL.top}
-    VHVL  {MP2.g MHP1.g}
-    XP2   {MP2.b MP3.a MHP2.a CXP2.bot}
+    XP1   {MP1.b MP2.a CXP.bot MHP1.a}
+    VHVL  {MP2.g MRN1.a MGH.g}
+    XP2   {MP2.b MP3.a MHP2.a}
     OUT   {MP3.b MCP.b MN3.b MCN.a CLT.top CTOP.top}
-    G3    {MP3.g MCP.g MN3.g MHQ.b MHP2.g MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
-           CTOP.bot CBOT.top CGC.top CBH.bot}
+    G3    {MP3.g MCP.g MN3.g MHQ.b MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
+           CTOP.bot CBA.top CGC.top MRP2.b MRP2.g MD1.a MGH.a}
     LT    {MCP.a MCN.b CLT.bot MA1.a MB1.b MB1.g MS1.b MT1.g}
     VHALF {MA2.b MA2.g MB2.a MS2.g MT2.b}
     -     {}
-    GCN   {MCN.g MGC.b MNQ.b CGC.bot}
+    GCN   {MCN.g MGC.b MNQ.b CGC.bot MGH.b}
     -     {}
     GQ    {MPQ.b MNQ.a}
     XN3   {MN3.a MN2.b}
@@ -378,7 +424,7 @@ set nets {
     RXH   {MN4.g MGC.g MPQ.g}
     FOOT  {MN1.a MN4.a MF.b}
     MFG   {MF.g}
-    VSS   {MF.a MGC.a CXN.bot CBOT.bot CXPL.bot}
+    VSS   {MF.a MGC.a CXN.bot CBB.bot MD4.b}
     VQ    {MHQ.a MPQ.a}
 }
 
@@ -402,6 +448,31 @@ foreach {net members} $nets {
     rect m3 $x1 [expr {$track - 0.25}] $x2 [expr {$track + 0.25}]
     set trackof($net) $track
     set track [expr {$track + 1.1}]
+}
+
+# the diode chain and the bridge's middle node stay out of the channel, each on a short metal3 strap
+# over the diode row, so that MB sees no other net along the way; MD4's gate joins its drain there
+set straps {
+    VSS -3.9 {MD4.g MD4.b}
+    MB -3.9 {MD2.g MD2.b MD3.a CBB.top CBA.bot}
+    D1 -2.8 {MD1.g MD1.b MD2.a}
+    D3 -2.8 {MD3.g MD3.b MD4.a}
+}
+foreach {net y members} $straps {
+    set xs {}
+    foreach member $members {
+        lassign [dict get $pins $member] x from
+        rect m4 [expr {$x - 0.25}] [expr {min($from, $y)}] [expr {$x + 0.25}] [expr {max($from, $y)}]
+        via via3 $x $y
+        lappend drops [list $net $x [expr {min($from, $y)}] [expr {max($from, $y)}]]
+        lappend xs $x
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    rect m3 $x1 [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.25}]
+    if {![info exists trackof($net)]} {
+        box values [um [expr {$x1 + 0.5}]] [um [expr {$y - 0.25}]] [um [expr {$x1 + 0.9}]] [um [expr {$y + 0.25}]]
+        label $net c metal3
+    }
 }
 
 # each ladder well joins its two well switches on metal3, so neither reaches the other only through the well
@@ -430,7 +501,7 @@ if {[llength $collisions]} {
 }
 
 # ports, labelled on their tracks at the left end
-set ports {OUT FOOT H1 G1 RXH MFG VQ VMID VHALF VHVL VHV VSS}
+set ports {OUT FOOT H1 G1 RXH MFG VQ VMID VHALF VHVL VHV VSS VTOP}
 set order 1
 foreach port $ports {
     set y $trackof($port)
@@ -440,8 +511,8 @@ foreach port $ports {
     incr order
 }
 
-# inner nets named in the extraction, the ladder wells at their tie pins
-foreach net {XP1 XP2 G3 LT GCN GQ XN3 XN2} {
+# inner nets named in the extraction, the ladder wells at their tie pins (the straps carry their own)
+foreach net {XP1 XP2 G3 LT GCN GQ XN3 XN2 B1 B2} {
     set y $trackof($net)
     box values [um 2.8] [um [expr {$y - 0.25}]] [um 3.2] [um [expr {$y + 0.25}]]
     label $net c metal3
@@ -488,10 +559,10 @@ proc mark_extended_drains {file} {
             set scale [expr {5e-9 / $metres}]
         }
         if {$type == 0x06} { set name [string trimright [string range $record 4 end] "\0"] }
-        if {$type == 0x07 && [string match *nfet_g5v0d16v0* $name]} {
+        if {$type == 0x07 && [regexp {([np])fet_g5v0d16v0} $name -> kind]} {
             set found [shapes $name]
-            lassign [bounds [concat [matching $found extdrain] [matching $found mvnmos] \
-                [matching $found mvndiff] [matching $found mvnsubdiff]]] x1 y1 x2 y2
+            lassign [bounds [concat [matching $found extdrain] [matching $found mv${kind}mos] \
+                [matching $found mv${kind}diff] [matching $found mv${kind}subdiff]]] x1 y1 x2 y2
             set xy {}
             foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
                 lappend xy [expr {round($x * 200 * $scale)}] [expr {round($y * 200 * $scale)}]
@@ -539,7 +610,7 @@ set text [regsub -all {\n\+} [read $file] { }]
 close $file
 set lines {}
 foreach line [split $text \n] {
-    if {[string match *nfet_g5v0d16v0* $line]} {
+    if {[string match *fet_g5v0d16v0* $line]} {
         regsub {ad=\S+} $line {ad=1e-3} line
         regsub {pd=\S+} $line {pd=1e-3} line
     }

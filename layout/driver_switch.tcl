@@ -139,6 +139,7 @@ proc mos {name device x y align parameters args} {
     set options [dict merge {aside 0 alayer m1 tie 1 dummy 0} $args]
     set def [generate $name $device [dict merge {guard 1 botc 0} $parameters]]
     set found [shapes $def]
+    if {$device eq "pfet_g5v0d16v0"} { open_drift $def }
     set guard [expr {[string match p* $device] ? "*nsubdiffcont" : "*psubdiffcont"}]
     lassign [bounds [matching $found $guard]] rx1 ry1 rx2 ry2
     set dy [expr {$align eq "bottom" ? $y - $ry1 : $y - $ry2}]
@@ -264,13 +265,41 @@ proc isolate {x1 y1 x2 y2 ybar inner} {
 # deep n-well under a pfet_g5v0d16v0, whose drift p-well is a hole in its n-well and would otherwise
 # be the substrate; the n-well ring around it joins the device's own well, so it sits on the body
 proc deepen {x1 y1 x2 y2} {
-    set edge 1.0
+    set edge 1.1
     set outer [expr {$edge + 0.4}]
     rect dnwell [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
     rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] $y1
     rect nwell [expr {$x1 - $outer}] $y2 [expr {$x2 + $outer}] [expr {$y2 + $outer}]
     rect nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] $x1 [expr {$y2 + $outer}]
     rect nwell $x2 [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]
+}
+
+# the generator leaves the drift p-well of a pfet_g5v0d16v0 1.68 um wide inside its n-well, under the
+# 2 um of nwell.8, and its guard ring too close to widen it; the left side of the ring and the n-well
+# strip beside the drift are taken out of the generated cell, so the drift runs out to the ring that
+# deepen draws, and the three other sides still tap the body
+proc open_drift {def} {
+    set found [shapes $def]
+    lassign [bounds [matching $found pwell]] px1 py1 px2 py2
+    set side {}
+    foreach contact [matching $found mvnsubdiffcont] {
+        lassign $contact x1 y1 x2 y2
+        if {$x2 < $px1 && $y2 - $y1 > $x2 - $x1} { set side $contact }
+    }
+    # nothing to take out where the ring has no left side
+    if {![llength $side]} { return }
+    lassign $side sx1 sy1 sx2 sy2
+    lassign [bounds [matching $found mvnsubdiff]] gx1 gy1 gx2 gy2
+    set inner [expr {$gy2 - 0.29}]
+    load $def
+    rect pwell $sx1 $py1 $px1 $py2
+    box values [um [expr {$gx1 - 0.1}]] [um [expr {-$inner}]] [um [expr {$sx2 + 0.1}]] [um $inner]
+    erase mvnsubdiff
+    erase mvnsubdiffcont
+    box values [um [expr {$gx1 - 0.1}]] [um [expr {-$inner - 0.06}]] [um [expr {$sx2 + 0.1}]] [um [expr {$inner + 0.06}]]
+    erase locali
+    save $def
+    load driver_switch
 }
 
 # mim capacitor: top plate on metal4, bottom plate brought out on metal3 to its left
@@ -579,7 +608,10 @@ proc mark_extended_drains {file} {
 }
 mark_extended_drains driver_switch.gds
 
-# own rule check, on the cell as drawn
+# own rule check, on the cell as drawn and with the full rules, since the default set leaves out
+# nwell.8
+drc euclidean on
+drc style drc(full)
 drc catchup
 drc check
 drc catchup

@@ -183,6 +183,10 @@ Layout
 
 **Results moved between two builds of the same layout.** Two whole runs of the same commit gave the conflict bench 17.1 V and 5.60 V at ff_cold, because Magic lists the extracted capacitors in a different order from one build to the next, and the order moves ngspice's timestep at marginal points. The own extraction now writes its devices and capacitors in a fixed order, so a build is repeatable. The 17.1 V reading (the input through MKF 15 ns after rx_reset fell) has the signature of the false state of RF described under Pulser ("Preamplifier input at 16 V in receive"), which the capacitor order can steer the operating point into.
 
+**16 V PMOS drains on the substrate.** The first extraction with MSB1, MSB2 and MGH drawn joined B1, B2 and GCN to VSS. The drift p-well of a pfet_g5v0d16v0 is a hole in the device's own n-well, so with nothing under it the drain is the substrate, while the PDK's model carries the drain as a pw2dn diode to the body. The generator draws no deep n-well. Each pfet_g5v0d16v0 now sits on a deep n-well with an n-well ring that joins the device's well, so the drift p-well is isolated on the body and the match finds B1, B2 and GCN.
+
+**Drift p-well under the HV n-well spacing.** Magic's full rules on the written GDS then found nwell.8 (HV n-well spacing under 2.0 um) across the drift p-well of each pfet_g5v0d16v0. The generator draws that p-well 1.68 um wide, and Magic reads it back from the GDS as 1.63 um. The layout script's own check had passed because it used Magic's default rule set, which leaves nwell.8 out. No extent of the extended-drain marker helped, and the guard ring stands too close to the drift to widen it. The left side of the guard ring and the n-well strip beside the drift are now taken out of the generated cell, so the drift runs out to the n-well ring over the deep n-well (about 2.5 um), and the script checks with the full rules. The same generator breaks diff/tap.19 when the bottom gate contact is left off, so these devices keep both gate contacts.
+
 Model
 -----
 

@@ -72,7 +72,7 @@ The figures below come from `signoff run signoff/channel.toml` as CI runs it (`b
 | model_low_range | at most 0.5 | 0.01733 | 0.02882 | ss_cold | dB | met on the schematic | model, stack extracted |
 | model_bandwidth | at least 4 | 8.941 | 7.642 | ss_cold | MHz | met on the schematic | model, stack extracted |
 
-The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model, and gives an amplitude of 98.05% of vhv at tt and 96.79% at worst (ss_hot), over the four corners on the extracted stack, in the same CI run. The cell is 39057 um2 against the 15000 um2 stretch row, which gates nothing.
+The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model, and gives an amplitude of 98.08% of vhv at tt and 96.82% at worst (ss_hot), over the four corners on the extracted stack. These two figures and the cell's 40967 um2 (against the 15000 um2 stretch row, which gates nothing) come from `signoff run -j 3 signoff/driver_switch.toml` outside CI, on the layout of commit b55b55f with the bridge pair, its diodes and the follower bias devices drawn.
 
 ![driver_switch as drawn by layout/driver_switch.tcl](doc/plots/driver_switch.png)
 

@@ -377,10 +377,10 @@ foreach {name device x parameters options} $nmos_row {
 # bias devices of the follower gates under the stack, clear of the deep n-wells above; ring left edge,
 # ring top, parameters, options
 set bias_row {
-    MSB1 pfet_g5v0d16v0 14.5 -42.5 {w 5 l 20 nf 1 botc 1}  {aside 1 alayer m2}
-    MRN1 nfet_g5v0d16v0 53.5 -44.5 {w 5 l 1.06 nf 1}        {aside 1}
-    MSB2 pfet_g5v0d16v0 70.5 -42.5 {w 5 l 20 nf 1 botc 1}  {aside 1 alayer m2}
-    MRP2 pfet_g5v0d10v5 104.6 -42.5  {w 2 l 0.5 nf 1}   {}
+    MSB1 pfet_g5v0d16v0 14.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
+    MRN1 nfet_g5v0d16v0 53.5  -44.5 {w 5 l 1.06 nf 1}      {aside 1}
+    MSB2 pfet_g5v0d16v0 70.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
+    MRP2 pfet_g5v0d10v5 104.6 -42.5 {w 2 l 0.5 nf 1}       {}
 }
 foreach {name device x y parameters options} $bias_row {
     set ring($name) [mos $name $device $x $y top $parameters {*}$options]

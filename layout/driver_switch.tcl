@@ -380,7 +380,8 @@ set bias_row {
     MSB1 pfet_g5v0d16v0 14.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
     MRN1 nfet_g5v0d16v0 53.5  -44.5 {w 5 l 1.06 nf 1}      {aside 1}
     MSB2 pfet_g5v0d16v0 70.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
-    MRP2 pfet_g5v0d10v5 104.6 -42.5 {w 2 l 0.5 nf 1}       {}
+    MRP2 pfet_g5v0d10v5 104.6 -42.5 {w 0.6 l 1 nf 1}       {}
+    MRX2 nfet_g5v0d16v0 148 -64 {w 5 l 4 nf 1}         {aside 1}
 }
 foreach {name device x y parameters options} $bias_row {
     set ring($name) [mos $name $device $x $y top $parameters {*}$options]
@@ -407,6 +408,7 @@ set wells {
     MHP1      XP1  VHV 4.75 1.97
     MHP2      XP2  VHV 8.6  1.97
     MRN1      VHVL B1  1.0  1.97
+    MRX2      VQ   XP2 9.1  1.97
 }
 foreach {group pwell dnwell bias inner} $wells {
     lassign [bounds [lmap name $group {lrange $ring($name) 0 3}]] x1 y1 x2 y2
@@ -436,7 +438,7 @@ set nets {
     H1    {MP1.g}
     XP1   {MP1.b MP2.a CXP.bot MHP1.a}
     VHVL  {MP2.g MRN1.a MGH.g}
-    XP2   {MP2.b MP3.a MHP2.a}
+    XP2   {MP2.b MP3.a MHP2.a MRX2.b}
     OUT   {MP3.b MCP.b MN3.b MCN.a CLT.top CTOP.top}
     G3    {MP3.g MCP.g MN3.g MHQ.b MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
            CTOP.bot CBA.top CGC.top MRP2.b MRP2.g MD1.a MGH.a}
@@ -450,11 +452,11 @@ set nets {
     VMID  {MN2.g}
     XN2   {MN2.a MN1.b MN4.b CXN.top}
     G1    {MN1.g MHQ.g MNQ.g}
-    RXH   {MN4.g MGC.g MPQ.g}
+    RXH   {MN4.g MGC.g MPQ.g MRX2.g}
     FOOT  {MN1.a MN4.a MF.b}
     MFG   {MF.g}
     VSS   {MF.a MGC.a CXN.bot CBB.bot MD4.b}
-    VQ    {MHQ.a MPQ.a}
+    VQ    {MHQ.a MPQ.a MRX2.a}
 }
 
 set drops {}

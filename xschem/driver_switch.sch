@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 1720 550 0 1 {name=ld_MSB2 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1680 520 0 0 {name=lg_MSB2 sig_type=std_logic lab=VTOP}
 C {devices/lab_pin.sym} 1720 490 0 1 {name=ls_MSB2 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 1720 520 0 1 {name=lb_MSB2 sig_type=std_logic lab=VHV}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 660 0 0 {name=MRP2 L=0.5 W=2 nf=1 mult=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 nrd=0.3 nrs=0.3 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 660 0 0 {name=MRP2 L=1 W=0.6 nf=1 mult=1 ad=0.36 as=0.36 pd=3.2 ps=3.2 nrd=1 nrs=1 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 690 0 1 {name=ld_MRP2 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1680 660 0 0 {name=lg_MRP2 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1720 630 0 1 {name=ls_MRP2 sig_type=std_logic lab=B2}
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} -280 490 0 1 {name=ls_MGH sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} -280 520 0 1 {name=lb_MGH sig_type=std_logic lab=G3}
 T {on once g3 passes vhvl, so gcn stays with g3 while tx_high is held} -250 470 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1780 -520 0 0 {name=p13 lab=VTOP}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1700 800 0 0 {name=MRX2 L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1700 800 0 0 {name=MRX2 L=4 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 770 0 1 {name=ld_MRX2 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=lg_MRX2 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 1720 830 0 1 {name=ls_MRX2 sig_type=std_logic lab=VQ}

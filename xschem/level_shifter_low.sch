@@ -57,3 +57,7 @@ T {weak keeper, q rests at 0 without vdd} 30 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 260 220 0 0 {name=DNP3 model=model__parasitic__diode_ps2dn area=27.1 perim=27.2 spiceprefix=X}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l34 sig_type=std_logic lab=VSUP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CQB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l90 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {about 50 fF, so the falling input does not couple qb below vss and put mp1 past 5 V from vsup} 30 480 0 0 0.2 0.2 {}

@@ -381,7 +381,7 @@ set bias_row {
     MRN1 nfet_g5v0d16v0 53.5  -44.5 {w 5 l 1.06 nf 1}      {aside 1}
     MSB2 pfet_g5v0d16v0 70.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
     MRP2 pfet_g5v0d10v5 104.6 -42.5 {w 0.6 l 1 nf 1}       {}
-    MRX2 nfet_g5v0d16v0 148 -64 {w 5 l 4 nf 1}         {aside 1}
+    MRX2 nfet_g5v0d16v0 10 -84 {w 5 l 4 nf 1}         {aside 1}
 }
 foreach {name device x y parameters options} $bias_row {
     set ring($name) [mos $name $device $x $y top $parameters {*}$options]

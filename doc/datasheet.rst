@@ -59,12 +59,14 @@ Sequencer clock                        41.6                    MHz
 VHV ramp from 0 to its value           2                       us
 =====================================  ==========  ==========  ======
 
-The transducer is a capacitive micromachined element, modelled in every bench as 6 kohm, 0.75 mH and 5 pF in series with 10 pF in parallel. The supplies may come up in either order. The supply bench ramps VHV over 2 us with VDD absent and with VDD present, and that is the fastest ramp that it proves. A 200 ns ramp put 7.4 V on MP2 before the taps had settled, so a faster ramp is not allowed. While VDD is absent every high-voltage latch rests in its safe state, OUT floats near VSS with both stacks off, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT.
+The transducer is a capacitive micromachined element, modelled in every bench as 6 kohm, 0.75 mH and 5 pF in series with 10 pF in parallel. The supplies may come up in either order. The supply bench ramps VHV over 2 us with VDD absent and with VDD present, and that is the fastest ramp that it proves; the burst, conflict and dropout benches start from the same 2 us ramp. A 200 ns ramp put 7.4 V on MP2 before the taps had settled, so a faster ramp is not allowed. While VDD is absent every high-voltage latch rests in its safe state, OUT floats near VSS with both stacks off, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT.
 
 Operation
 ---------
 
 Transmit. tx_high turns the PMOS side on and tx_low the NMOS side. The interlock in the 1.8 V domain enables each side only after the other side's level-shifter output shows its off level, which gives a non-overlap of a few nanoseconds at OUT, and it keeps tx_high blocked while rx is asserted. The gate of each inner device is held by a bridged MOS-resistor ladder from OUT to VHALF, so every g5v0d10v5 device shares the 12 V swing. Each NMOS sits in its own isolated p-well over deep n-well, tied to its source.
+
+Rest levels. The inner nodes of the off side are held in every state, so the first edge of a burst sees the same stress after power-up, a long idle or a long receive. XP1 and XP2 are held from below by followers from VHV whose gates come from bias chains on VTOP, one threshold over VHVL and one pfet drop over G3, and from above by the turn-on of MP2 and MP3. In receive MRX2 pulls XP2 under MP3's turn-on, so the hold current goes to VQ and not to the input. G3's bridge to VSS is a series pair of capacitors whose middle node is held at half of G3, and GCN follows G3 through MGH while the PMOS side drives, so tx_high held by a stopped controller leaves MCN within its rating. Every capacitor sits between nodes that stay within its rating.
 
 Receive. rx opens the foot switch, lifts G1 to VMID, cuts the ladder from OUT and holds the outer gates from VQ, so the NMOS stack becomes a switch of a few tens of ohms from OUT to FOOT, the preamplifier's input. rx_reset closes the preamplifier loop to unity gain for the first 8 clocks of receive, which brings OUT and the transducer to the preamplifier's input level. The foot switch opens only once H1 has been off for about 450 ns, so that the transducer's series branch has rung down, and the interlock keeps the reset switch closed from rx until 70 to 220 ns after the foot opens, whichever ends later. In the normal sequence the guard has already run that time out. range_low switches a second resistor and capacitor across RF for the 88 dBohm range.
 

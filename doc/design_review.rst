@@ -242,3 +242,58 @@ The circuit departs from the plan where simulation showed the plan's form to fai
    * - Isolated p-well to deep n-well diodes drawn with their areas in the schematic.
      - The wells are drawn in the layout, and the junctions are capacitors of the extracted stack.
      - The PDK's diode model stalls ngspice's transient with its anode off ground (see Design failures).
+
+Review of the finished specification
+------------------------------------
+
+The design as it stood once the specification was built was read again by a reviewer with no part in it (E1 to E8). The fixes below are those of the change that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - MP2 at the first rising edge depends on where XP2 rests, which nothing defined: XP1 and XP2 were each held from one side only, so each rested anywhere in a window of a volt or more. From the DC state of a long idle MP2 reached 5.18 V at tt on the schematic, and with XP2 at the floor of its window over 6 V.
+     - high
+     - XP1 and XP2 are held from below by their followers with gates from bias chains (MSB1 and MRN1 over VHVL, MSB2 and MRP2 over G3) and from above by the turn-on of MP2 and MP3. VQ is raised to about 0.28 vhv and VHVL lowered to about 0.63 vhv. In receive MRX2 pulls XP2 under MP3's turn-on. MP2 still reaches 5.21 V at ss_cold from the low end of XP2's range (pending).
+     - rows ``stress`` and ``stress_mismatch``, with the burst bench started after a 2 us VHV ramp, from the DC states of a long idle and a long receive, and from each end of XP1's and XP2's range
+   * - E2
+     - Capacitors ran at up to 2.5 times the kit's 5.0 V MiM rating: XP1 to VSS, G3 to VSS, VHV to G3 and VHV to XP2 in the stack, VHV to VMID and VHVL to VSS in the rails.
+     - high
+     - Those capacitors are gone. G3's bottom capacitance is a series pair whose middle node four matched diodes hold at half of G3, and the rails decouple between neighbouring taps only.
+     - rows ``capacitor_stress``, ``capacitor_stress_supply``, ``_conflict``, ``_dropout``, ``_hold`` and ``_channel``
+   * - E3
+     - The receiver passes VHV to VOUT with gain in receive (+2.9 to +6.6 dB at 2.6 MHz), through G3's hold on VQ and VMID on the NMOS side.
+     - high
+     - Not in this change: filtered receive levels belong to the next change of the architecture.
+     - pending item ``vhv_rejection``
+   * - E4
+     - With tx_high held by a stopped controller, GCN had no DC hold and MCN passed 5.0 V of Vgs within milliseconds.
+     - medium
+     - MGH, a pfet_g5v0d16v0 from G3 to GCN with its gate on VHVL, holds GCN with G3 whenever G3 is over VHVL.
+     - project row ``held_stress`` (hold bench, DC states with tx_high and with tx_low held)
+   * - E5
+     - Some figures were not backed by the run they named: stress after a 200 ns VHV ramp, an offset line that read as if 10 nA were injected, model spectra from a run that did not write them, hold_stress at -40 C resting on gmin.
+     - medium
+     - The burst, conflict and dropout benches ramp VHV over 2 us. The datasheet's offset line says what is measured. The hold bench's DC solution takes a gmin of 1e-15 S. The datasheet's tables and curves are made from one whole signoff run.
+     - review of the datasheet against the run it names
+   * - E6
+     - The channel's area was not reported and was over three times the reference design's whole channel.
+     - medium
+     - Not in this change: the area report and its reduction belong to the next change.
+     - pending item ``channel_area``
+   * - E7
+     - The ladder that sets every tap is a schematic of diode-connected pfets of different widths, so its ratios rest on unmatched devices and move with temperature (VHVL less VQ is 4.6 V at ss_cold against 4.47 V at tt).
+     - medium
+     - Not in this change: the matched, drawn ladder belongs to the next change. The rails' limits are copied with the lock and no configuration uses them yet.
+     - pending item ``rails``
+   * - E8
+     - Fall had 6.3 ns of room at ss_hot (33.7 ns against 40).
+     - low
+     - Not changed: a wider MN1, which sets the falling-edge current, was not run in this change.
+     - row ``fall``; pending item ``fall_margin``

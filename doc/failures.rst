@@ -75,15 +75,25 @@ The stack stress, the non-overlap and the burst bench's figures moved by at most
 
 **Preamplifier input at 16 V in receive.** In 4 of 30 mismatch samples of the burst bench at ss_hot and vhv 12.6 V on the extracted stack (samples 6, 12, 25 and 28), the preamplifier input ran to 16.4 V in the receive after the second burst, and in 4 others (10, 19, 20 and 23) it sat near -0.79 V in both receives. Neither is a circuit event. The transient began from an operating point with every supply at 0 V, and in these samples Newton settled on a false state of the res_xhigh_po body of RF. In sample 25 the body's ends sat at -486 V and 5 V, where the PDK's voltage coefficient makes the body's resistance negative, and the body then drove about 6.5 mA through the series res_high_po for the whole run, with no supply to draw it from. The four samples with the input at -0.79 V held the same state with the opposite sign (+482 V on the body). In transmit the foot switch sank that current (the input at 0.09 V, VOUT at -0.8 V). In receive it charged the input and OUT through the receive switch, and when rx_reset fell the input rose to 16.4 V and OUT to 13.8 V. The internal node stayed within 4 V of -487 V from the first time point to the last, and a rerun with reltol of 1e-4 and a 1 ns maximum step gave the same state, so it is not a timestep failure. The burst, conflict, dropout and supply benches now start with ``uic`` from zero, which is how the supplies come up, and the supply bench's windows start at the first time point, since such a transient has none at zero. Sample 25 then gives 5.47 V of stress (MCN) and an input between -0.006 and 0.81 V, and with the later changes all 30 samples at ss_hot stay in the normal state (stress 5.19 to 5.27 V on MP2, input -0.009 to 0.41 V).
 
-**Capacitors over their rating.** The rating check of the transient benches puts six MiM capacitors over their 5.0 V. At tt and vhv 12.6 V (burst bench on commit d396094, extracted stack) driver_switch's capacitor from XP1 to VSS holds 12.56 V when XP1 reaches vhv in a high half, 2.51 times its rating. The others are G3 to VSS (8.90 V), VHV to G3 (9.64 V) and VHV to XP2 (8.92 V) in driver_switch, and VHV to VMID (8.21 V) and VHVL to VSS (8.34 V) in the rails. Each spans a large part of vhv, for which no capacitor of the kit is rated. Not fixed yet: each needs a series pair with a held middle node, or a capacitor between neighbouring taps. The capacitor_stress rows stay pending.
+**Capacitors over their rating.** The rating check of the transient benches puts six MiM capacitors over their 5.0 V. At tt and vhv 12.6 V (burst bench on commit d396094, extracted stack) driver_switch's capacitor from XP1 to VSS holds 12.56 V when XP1 reaches vhv in a high half, 2.51 times its rating. The others are G3 to VSS (8.90 V), VHV to G3 (9.64 V) and VHV to XP2 (8.92 V) in driver_switch, and VHV to VMID (8.21 V) and VHVL to VSS (8.34 V) in the rails. Each spans a large part of vhv, for which no capacitor of the kit is rated. CXPL and CXP2 are gone, since the followers below now set XP1 and XP2 at a VHV ramp as well. G3's bottom capacitance is a series pair (CBA, CBB, 60 by 60 um each) whose middle node MB four matched long pfet diodes hold at half of G3, so each plate sees at most half of G3's 9.5 V. In the rails, VHV to VMID and VHVL to VSS gave way to capacitors from VMID to VSS, VMID to VHVL and VHVL to VHV, sized so that VMID and VHVL still follow the ladder at a ramp. The burst bench at tt and vhv 12.6 V (schematic of commit db29408) then gives 0.95 of the rating at most, on the rails' VMID to VSS capacitor.
 
 **Drift and 1.8 V devices over their ratings.** In the same run the interlock's H1 sense device (XMSH, pfet_g5v0d16v0) holds 13.4 V of Vds with 1.1 V of Vsg near the end of a high half, against 10 V while conducting, because its drain SHD falls to -0.8 V. The high-side shifter's XMN1 and XMN2 (nfet_g5v0d16v0) reach 13.3 and 12.7 V with their gates high, against 11 V. The interlock's XMPD2 (pfet_01v8) holds 2.11 V of Vds against 1.95 V, because its drain G1SLOW falls to -0.31 V. Not fixed yet. These figures have no rows and stand in the pending list.
 
-**MP2 from the states the channel rests in.** The burst bench now runs the first cycle again from the DC state of a long idle, from that of a long receive followed by the sequencer's exit, and from each end of XP1's and XP2's range (VHVL and G3 of the idle solution, each plus and minus 1 V). At tt and vhv 12.6 V on the extracted stack (``signoff sim`` of the burst bench, corners not run), MP2 reached 6.44 V of Vds from XP2 at its low end, 5.40 V from the receive exit and 5.32 V from the idle state, against 5.18 V at the first burst after a 2 us VHV ramp. With XP1 held at its low end, MP1 holds 5.56 V before the edge. The idle solution leaves XP1 at 8.37 V, 0.31 V above the settled transient, and XP2 at 3.64 V, 0.12 V below it. MP2 holds VHVL plus its threshold less XP2's rest level, so every volt that leakage takes off XP2 lands on MP2. Not fixed: the stress rows stay pending.
+**MP2 from the states the channel rests in.** The burst bench now runs the first cycle again from the DC state of a long idle, from that of a long receive followed by the sequencer's exit, and from each end of XP1's and XP2's range (VHVL and G3 of the idle solution, each plus and minus 1 V). At tt and vhv 12.6 V on the extracted stack (``signoff sim`` of the burst bench, corners not run), MP2 reached 6.44 V of Vds from XP2 at its low end, 5.40 V from the receive exit and 5.32 V from the idle state, against 5.18 V at the first burst after a 2 us VHV ramp. With XP1 held at its low end, MP1 holds 5.56 V before the edge. The idle solution leaves XP1 at 8.37 V, 0.31 V above the settled transient, and XP2 at 3.64 V, 0.12 V below it. MP2 holds VHVL plus its threshold less XP2's rest level, so every volt that leakage takes off XP2 lands on MP2. XP1 and XP2 are now held from below by their followers with gates from bias chains, and from above by the turn-on of MP2 and MP3, which narrows each window to a few hundred millivolts (next entries), and the table of range ends follows that window.
 
-**Cut-pair gate with tx_high held.** With tx_high held for milliseconds (OUT at VHV, the NMOS side off), the hold bench's DC solution puts GCN near VQ, where MNQ's off channel from GQ outweighs MGC's, while OUT sits at VHV. MCN then holds 9.15 V of Vgs at tt and 9.22 V at ss_cold (hold bench, extracted stack, vhv 12.6 V, 9.34 V at ss_cold with the default gmin). CGC only carries G3's steps to GCN, and nothing holds GCN against OUT once they have leaked away. Not fixed: the held_stress row stands in the pending list.
+**Cut-pair gate with tx_high held.** With tx_high held for milliseconds (OUT at VHV, the NMOS side off), the hold bench's DC solution puts GCN near VQ, where MNQ's off channel from GQ outweighs MGC's, while OUT sits at VHV. MCN then holds 9.15 V of Vgs at tt and 9.22 V at ss_cold (hold bench, extracted stack, vhv 12.6 V, 9.34 V at ss_cold with the default gmin). CGC only carries G3's steps to GCN, and nothing holds GCN against OUT once they have leaked away. MGH, a pfet_g5v0d16v0 from G3 to GCN with its gate on VHVL, now conducts whenever G3 is over VHVL, so GCN stays with G3 while tx_high is held. The hold bench at tt and vhv 12.6 V (schematic) gives 4.87 V, MN1 with XN2 at VMID's level.
 
 **Kit junction diodes stop the operating point.** To place GCN, XN2 and XN3 by the junctions that the netlist leaves out, the kit's pw2dn, ps2dn and pw2nd_11v0 diodes were added around every stack for the operating point alone, with areas and perimeters from each device's diffusions and gate. The operating point then failed Newton, gmin stepping and source stepping at tt (with the default gmin and with 1e-15 S) and at ss_cold (with 1e-15 S), and fell back to a transient operating point. The diode models carry the series resistance of a few picoohms described above, and each model is defined inside its diode's subcircuit, so ``altermod`` can't clear it. The diodes were removed, and the held states rest on the leakage that the devices model. The hold bench's DC solution takes a gmin of 1e-15 S, which at ss_cold moved GCN, XN2 and XN3 of the held stack by up to 0.16 V and XP1 and XP2 by 5 mV (hold_stress 4.786 V either way).
+
+**Rest levels of XP1 and XP2.** A follower holds each node from below at its gate less a threshold and the device it guards bounds it from above at its turn-on, so with MHP1's gate on VHVL and MHP2's on G3 each window was a volt or more wide. Forcing XP2 to G3 less 0.03 V until 5 ns before the first edge gave MP2 5.41 V, and at G3 plus 0.37 V 5.01 V (tt, vhv 12.6 V, schematic): MP2 at the edge follows XP2's rest volt for volt. The followers now take their gates from bias chains fed from VTOP by long pfet_g5v0d16v0 sources, one replica nfet_g5v0d16v0 over VHVL for MHP1 and one pfet drop over G3 for MHP2 (MRP2), which holds XP2 about 0.5 V over G3 at tt. A chain of an nfet replica and a pfet drop put XP2 0.8 V over G3, where MP3 carried a few microamperes.
+
+**Hold current into the input in receive.** With XP2 held where MP3 starts to conduct, MP3's current in receive flowed into the preamplifier's input, and the power bench's offset rose from 0.77 to 1.92 mV at tt (schematic). Pulling MHP2's gate to VSS in receive forward-biased the replica's drain junction, since its isolated p-well sits on its source, and the rails collapsed to VQ at 2.2 V. MRX2, an isolated nfet_g5v0d16v0 from XP2 to VQ with its gate on RXH, now pulls XP2 under MP3's turn-on in receive. At L 1.06 um it pulled XP2 so far that MP2 reached 5.03 V at the exit from receive (tt), and at L 20 um the follower could not restore XP2 in the 144 ns before the next burst at -40 C (5.24 V at ss_cold). At L 4 um with MRP2 narrower (W 0.6 um, L 1 um) the offset is 0.54 mV at tt.
+
+**Low-side shifter under its supply.** The falling input coupled QB to -0.29 V through MN1's gate-drain capacitance, and MP1 of the low-side shifters held 4.89 V from VMID. 50 fF from QB to VSS keeps it at 4.77 V (tt, vhv 12.6 V, schematic).
+
+**MP2 at ss_cold.** The rails' diode ladder moves its taps with temperature: at ss_cold VHVL less VQ is 4.6 V against 4.47 V at tt. With the taps raised (VQ to 0.28 vhv by a wide short MR3, VHVL to 0.63 vhv) and the holds above, the burst bench on the extracted stack gives 4.84 V at ss_hot and 4.86 V at ff_cold at vhv 12.6 V, but 5.21 V at ss_cold from XP2 at the low end of its range and 5.17 V at the exit from receive (``signoff sim`` of commit 1127b79). This is the first attempt on the new topology, and the stress rows stay pending. VQ can't rise further against VMID, because MR3's drop is at least one pfet threshold, and VHVL can't fall, because MP2's Vgs when on and the high-side shifter's devices hold VHV less VHVL.
+
+**Slow transients at -40 C.** With both bias chains' sources at L 20 um and the nfet_g5v0d16v0 bodies on their sources, a 1.9 us burst at ss_cold took 8 minutes against 13 to 18 s with any one of the bodies on VSS or the sources at L 5 um. The full burst bench at ss_cold then took about 2.5 minutes a run. The bodies stay on their sources, as the layout isolates them.
 
 Receive
 -------
@@ -187,6 +197,8 @@ Layout
 
 **Drift p-well under the HV n-well spacing.** Magic's full rules on the written GDS then found nwell.8 (HV n-well spacing under 2.0 um) across the drift p-well of each pfet_g5v0d16v0. The generator draws that p-well 1.68 um wide, and Magic reads it back from the GDS as 1.63 um. The layout script's own check had passed because it used Magic's default rule set, which leaves nwell.8 out. No extent of the extended-drain marker helped, and the guard ring stands too close to the drift to widen it. The left side of the guard ring and the n-well strip beside the drift are now taken out of the generated cell, so the drift runs out to the n-well ring over the deep n-well (about 2.5 um), and the script checks with the full rules. The same generator breaks diff/tap.19 when the bottom gate contact is left off, so these devices keep both gate contacts.
 
+**Drops of MRX2 over CTOP.** MRX2, placed right of MRP2 in the bias row, had its metal4 drops to the channel pass over CTOP's top plate, and LVS found OUT shorted to RXH and VQ. It now sits under the bias row at the left, clear of every capacitor plate, which adds about 7,400 um2 to the bounding box.
+
 Model
 -----
 
@@ -199,3 +211,4 @@ Model
 **Output limits read from the slope.** Taking the output limits where the slope of VOUT against a current ramp fell to half gave 0.76 V on the high range at tt, because ngspice's res_xhigh_po body makes the high range expand before it clips, and the slope wanders. The limits are now the lowest and highest VOUT over the ramp, whose ends must be flat. The low range's first 60 uA ramp still left VOUT moving at ff_cold with the planted fault applied, so the ramps now peak at 20 uA (high) and 90 uA (low).
 
 **Gate capacitance split below zero at -40 C.** With MP and MPC at L = 0.5 um the model bench stopped at ss_cold and ff_cold with "Parameter c_gate is out of bounds": the split of the gate capacitance between ground and the PMOS source, taken from the gate current at 1 kHz and 31.6 MHz, put -0.75 pF to ground and 2.07 pF to the source. Where the split goes below zero the bench now puts the whole gate capacitance at the high end on the source side, and the model meets the transistors within 0.08 dB at both corners.
+

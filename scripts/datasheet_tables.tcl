@@ -284,7 +284,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [list "Output error 2 us after the switch to receive" row channel:recovery mV $stack] \
             [list "Blind time after the switch to receive" figure channel:channel.blind_us us $stack] \
             [list "Echo transimpedance, whole channel" row channel:echo dBohm $stack] \
-            [list "DC offset at VOUT, 10 nA into FOOT" row channel:offset mV $stack] \
+            [list "DC offset at VOUT in receive, VOUT less the input, nothing injected" row channel:offset mV $stack] \
             [list "Receive switch resistance" figure channel:noise.switch_ohm ohm $stack] \
             [list "Feedback resistance RF, as simulated" figure channel:ac.rf_model_kohm kohm $stack] \
             [list "Feedback resistance RF, true value" figure channel:ac.rf_true_kohm kohm $stack] \

@@ -59,7 +59,7 @@ Sequencer clock                        41.6                    MHz
 VHV ramp from 0 to its value           2                       us
 =====================================  ==========  ==========  ======
 
-The transducer is a capacitive micromachined element, modelled in every bench as 6 kohm, 0.75 mH and 5 pF in series with 10 pF in parallel. The supplies may come up in either order. The supply bench ramps VHV over 2 us with VDD absent and with VDD present, and that is the fastest ramp that it proves; the burst, conflict and dropout benches start from the same 2 us ramp. A 200 ns ramp put 7.4 V on MP2 before the taps had settled, so a faster ramp is not allowed. While VDD is absent every high-voltage latch rests in its safe state, OUT floats near VSS with both stacks off, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT.
+The transducer is a capacitive micromachined element, modelled in every bench as 6 kohm, 0.75 mH and 5 pF in series with 10 pF in parallel. The supplies may come up in either order. The supply bench ramps VHV over 2 us with VDD absent and with VDD present, and that is the fastest ramp that it proves. The burst, conflict and dropout benches start from the same 2 us ramp. A 200 ns ramp put 7.4 V on MP2 before the taps had settled, so a faster ramp is not allowed. While VDD is absent every high-voltage latch rests in its safe state, OUT floats near VSS with both stacks off, and a detector on VMID holds G1 and RXH at VSS and clamps FOOT.
 
 Operation
 ---------

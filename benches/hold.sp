@@ -71,7 +71,9 @@ shell sh -c "sed -e /^.control/,/^.endc/d -e 's/ pwl(.*$//' run.sp | grep -v -x 
 * gmin is 1e-15 S in that solution, so that the junction and subthreshold currents of the devices
 * place the off nodes rather than the default 1e-12 S across every junction. at ss_cold that moved
 * gcn, xn2 and xn3 of the held stack by up to 0.16 V and xp1 and xp2 by 5 mV
-shell sh -c "(cat hold_base.sp settled_nodeset.spice; echo .options gmin=1e-15) > hold_op.sp"
+* rf's bodies are held at their settled values during that solution, since it can otherwise land on
+* the body's false state, hundreds of volts across it (ff_cold, receive side)
+shell sh -c "(cat hold_base.sp settled_nodeset.spice; grep -e 'xpre[.]xrf[.]' settled.ic; echo .options gmin=1e-15) > hold_op.sp"
 source hold_op.sp
 save all
 tran 0.1n 2n

@@ -358,7 +358,7 @@ C {devices/lab_pin.sym} 1680 660 0 0 {name=lg_MRP2 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1720 630 0 1 {name=ls_MRP2 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1720 660 0 1 {name=lb_MRP2 sig_type=std_logic lab=B2}
 T {same source as msb1} 1750 470 0 0 0.2 0.2 {}
-T {one pfet drop over g3: xp2 rests about 0.5 V over g3 at tt, where mp3 passes nanoamps, so receive sees no offset} 1750 690 0 0 0.2 0.2 {}
+T {one narrow pfet drop over g3, so xp2 rests about 0.6 V over g3 at tt, just under the turn-on of mp3} 1750 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1300 520 0 0 {name=MD1 L=20 W=0.42 nf=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 nrd=1.4 nrs=1.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -1280 550 0 1 {name=ld_MD1 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -1320 520 0 0 {name=lg_MD1 sig_type=std_logic lab=D1}
@@ -392,4 +392,4 @@ C {devices/lab_pin.sym} 1720 770 0 1 {name=ld_MRX2 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=lg_MRX2 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 1720 830 0 1 {name=ls_MRX2 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1720 800 0 1 {name=lb_MRX2 sig_type=std_logic lab=VQ}
-T {in receive, pulls xp2 under the onset of mp3 against its follower, so the hold current goes to vq and not to the input. isolated p-well on vq} 1750 830 0 0 0.2 0.2 {}
+T {long, so in receive it pulls xp2 under the turn-on of mp3 against its follower but leaves it high enough for the next burst. isolated p-well on vq} 1750 830 0 0 0.2 0.2 {}

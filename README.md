@@ -21,58 +21,65 @@ clk, rst_n, fire -> sequencer (SystemVerilog) -> tx_high tx_low rx rx_reset
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` as CI runs it (`bash .ci/run` in a fresh clone with an empty HOME, 10 minutes on 8 cores, on the design at commit 6466d8c). Every row of the channel runs with driver_switch extracted from its layout (the project's own extraction, with the p-well to deep n-well junctions added as capacitors) and the other six leaf cells from their schematics, with junction areas and estimated wire loads. signoff words each status "on the schematic" because six of the seven cells are schematics, so the view column says that the stack was extracted. The model rows compare the Verilog-A receive-path model with those transistors, the logic rows judge the sequencer's RTL in Icarus, and the flow rows the routed sequencer. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. `make results` prints the table from the run's `spec/values.csv` and `spec/table.md`.
+The figures below come from `signoff run signoff/channel.toml` as CI runs it (`bash .ci/run` in a fresh clone with an empty HOME, 56 minutes on 8 cores, on the design at commit ff98b79). Every row of the channel runs with driver_switch extracted from its layout (the project's own extraction, with the p-well to deep n-well junctions added as capacitors) and the other six leaf cells from their schematics, with junction areas and estimated wire loads. signoff words each status "on the schematic" because six of the seven cells are schematics, so the view column says that the stack was extracted. The model rows compare the Verilog-A receive-path model with those transistors, the logic rows judge the sequencer's RTL in Icarus, and the flow rows the routed sequencer. The tt column is the typical corner (the stress rows at vhv = 12.6 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold, and of 30 mismatch samples at each where the row asks for them. Rows from `conflict_stress` down are the project's own rows for the design review's cases. `make results` prints the table from the run's `spec/values.csv` and `spec/table.md`.
 
 | row | limit | tt | worst | where | unit | status | view |
 |---|---|---|---|---|---|---|---|
-| amplitude | at least 95 | 98.04 | 96.78 | ss_hot | % of vhv | met on the schematic | stack extracted |
-| rise | at most 40 | 18.92 | 23.8 | ss_hot | ns | met on the schematic | stack extracted |
-| fall | at most 40 | 27.23 | 33.71 | ss_hot | ns | met on the schematic | stack extracted |
-| stress | at most 5 | 5.19 | 5.263 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
-| stress_mismatch | at most 5 | - | 5.275 | ss_hot vhv=12.6 sample 28 | V | missed on the schematic | stack extracted |
-| input_low | at least -0.3 | -0.003899 | -0.005207 | ss_hot | V | met on the schematic | stack extracted |
-| input_high | at most 2.1 | 0.742 | 0.8761 | ff_cold | V | met on the schematic | stack extracted |
-| recovery | at most 50 | 12.52 | 12.52 | tt | mV | met on the schematic | stack extracted |
-| noise | at most 900 | 685.7 | 800.7 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
-| transimpedance | at least 97, at most 103 | 101 | 102.1 | ss_cold | dBohm | met on the schematic | stack extracted |
-| bandwidth | at least 4 | 8.822 | 7.539 | ss_cold | MHz | met on the schematic | stack extracted |
+| amplitude | at least 95 | 98.04 | 96.76 | ss_hot | % of vhv | met on the schematic | stack extracted |
+| rise | at most 40 | 18.34 | 23.05 | ss_hot | ns | met on the schematic | stack extracted |
+| fall | at most 40 | 27.55 | 34.54 | ss_hot | ns | met on the schematic | stack extracted |
+| stress | at most 5 | 4.87 | 5.213 | ss_cold vhv=12.6 | V | missed on the schematic | stack extracted |
+| stress_mismatch | at most 5 | - | 17.12 | ff_cold vhv=12.6 sample 17 | V | missed on the schematic | stack extracted |
+| input_low | at least -0.3 | -0.003882 | -0.005196 | ss_hot | V | met on the schematic | stack extracted |
+| input_high | at most 2.1 | 0.7381 | 0.8742 | ff_cold | V | met on the schematic | stack extracted |
+| recovery | at most 50 | 8.897 | 9.207 | ss_hot | mV | met on the schematic | stack extracted |
+| noise | at most 900 | 715.6 | 833.8 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
+| transimpedance | at least 97, at most 103 | 100.9 | 102.1 | ss_cold | dBohm | met on the schematic | stack extracted |
+| bandwidth | at least 4 | 8.814 | 7.537 | ss_cold | MHz | met on the schematic | stack extracted |
 | power | at most 1 | 0.9003 | 0.9003 | tt | mW | met on the schematic | stack extracted |
 | pulses_typical | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic | stack extracted |
 | echo_typical | at least 97, at most 103 | 100.9 | 100.9 | tt | dBohm | met on the schematic | stack extracted |
 | pulses | at least 4, at most 4 | 4 | 4 | tt |  | met on the schematic | stack extracted |
 | echo | at least 97, at most 103 | 100.9 | 102 | ss_cold | dBohm | met on the schematic | stack extracted |
-| stability_high | at least 45 | 56.34 | 49.91 | ss_cold | deg | met on the schematic | stack extracted |
-| stability_low | at least 45 | 66.75 | 62.33 | ss_hot | deg | met on the schematic | stack extracted |
-| startup | at most 10 | 6.792 | 6.792 | tt | us | met on the schematic | stack extracted |
-| model | at most 0.5 | 0.05577 | 0.07512 | ss_cold | dB | met on the schematic | model, stack extracted |
+| stability_high | at least 45 | 56.72 | 50.27 | ss_cold | deg | met on the schematic | stack extracted |
+| stability_low | at least 45 | 67.05 | 62.31 | ss_hot | deg | met on the schematic | stack extracted |
+| startup | at most 10 | 6.892 | 6.892 | tt | us | met on the schematic | stack extracted |
+| model | at most 0.5 | 0.06153 | 0.09197 | ss_cold | dB | met on the schematic | model, stack extracted |
 | logic_bench | at most 0 | 0 | 0 | tt |  | met | RTL |
 | logic_reset | at most 0 | 0 | 0 | tt |  | met | RTL |
 | flow_violations | at most 0 | 0 | 0 | tt |  | met | routed |
 | flow_setup | at least 0 | 16.68 | 16.68 | tt | ns | met | routed |
 | flow_hold | at least 0 | 0.1641 | 0.1641 | tt | ns | met | routed |
-| noise_typical | at most 700 | 685.7 | 685.7 | tt | fA/rtHz | met on the schematic (stretch) | stack extracted |
-| bandwidth_low | at least 12 | 15.71 | 12.78 | ss_cold | MHz | met on the schematic (stretch) | stack extracted |
-| conflict_stress | at most 5 | 5.19 | 5.263 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
-| hold_stress | at most 5 | 4.745 | 4.786 | ss_cold vhv=12.6 | V | met on the schematic | stack extracted |
-| conflict_input_low | at least -0.3 | -0.4392 | -0.5476 | ss_cold | V | missed on the schematic | stack extracted |
-| conflict_input_high | at most 2.1 | 1.682 | 1.682 | tt | V | met on the schematic | stack extracted |
-| supply_stress | at most 5 | 4.808 | 4.831 | ss_hot vhv=12.6 | V | met on the schematic | stack extracted |
-| supply_input_low | at least -0.3 | -0.00126 | -0.00243 | ss_hot | V | met on the schematic | stack extracted |
-| supply_input_high | at most 2.1 | 0.1348 | 0.1643 | ss_cold | V | met on the schematic | stack extracted |
-| dropout_stress | at most 5 | 5.19 | 5.26 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
-| dropout_input_low | at least -0.3 | -0.005011 | -0.01175 | ss_cold | V | met on the schematic | stack extracted |
-| dropout_input_high | at most 2.1 | 0.05266 | 0.123 | ss_hot | V | met on the schematic | stack extracted |
+| noise_typical | at most 700 | 715.6 | 715.6 | tt | fA/rtHz | missed on the schematic (stretch) | stack extracted |
+| bandwidth_low | at least 12 | 15.71 | 12.77 | ss_cold | MHz | met on the schematic (stretch) | stack extracted |
+| conflict_stress | at most 5 | 4.787 | 5.075 | ss_cold vhv=12.6 | V | missed on the schematic | stack extracted |
+| hold_stress | at most 5 | 4.615 | 4.813 | ss_cold vhv=12.6 | V | met on the schematic | stack extracted |
+| held_stress | at most 5 | 4.87 | 4.872 | ff_cold vhv=12.6 | V | met in the CI run's hold bench, row added after it | stack extracted |
+| conflict_input_low | at least -0.3 | 0.0001142 | 7.849e-05 | ss_cold | V | met on the schematic | stack extracted |
+| conflict_input_high | at most 2.1 | 0.6024 | 1.17 | ff_cold | V | met on the schematic | stack extracted |
+| supply_stress | at most 5 | 5.291 | 5.389 | ss_hot vhv=12.6 | V | missed on the schematic | stack extracted |
+| supply_input_low | at least -0.3 | -0.001106 | -0.002892 | ss_cold | V | met on the schematic | stack extracted |
+| supply_input_high | at most 2.1 | 0.1331 | 0.1631 | ss_cold | V | met on the schematic | stack extracted |
+| dropout_stress | at most 5 | 4.949 | 4.976 | ss_cold vhv=12.6 | V | met on the schematic | stack extracted |
+| dropout_input_low | at least -0.3 | -0.04297 | -0.04497 | ss_hot | V | met on the schematic | stack extracted |
+| dropout_input_high | at most 2.1 | 0.05475 | 0.1738 | ss_hot | V | met on the schematic | stack extracted |
 | transimpedance_true | at least 97, at most 103 | 100.9 | 102.6 | ss_cold | dBohm | met on the schematic | stack extracted |
-| noise_true | at most 900 | 685.9 | 811.3 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
+| noise_true | at most 900 | 715.8 | 843.9 | ss_hot | fA/rtHz | met on the schematic | stack extracted |
 | transimpedance_low | at least 85, at most 91 | 87.79 | 86.4 | ff_cold | dBohm | met on the schematic | stack extracted |
-| offset | at most 1.2 | 0.765 | 0.765 | tt | mV | met on the schematic | stack extracted |
-| operating_point | at most 5 | 0.4791 | 1.218 | ss_hot | mV | met on the schematic | stack extracted |
-| nonoverlap_least | at least 1 | 2.832 | 1.787 | ff_cold | ns | met on the schematic | stack extracted |
-| nonoverlap_most | at most 5 | 3.167 | 4.596 | ss_hot | ns | met on the schematic | stack extracted |
-| model_low_range | at most 0.5 | 0.01733 | 0.02882 | ss_cold | dB | met on the schematic | model, stack extracted |
-| model_bandwidth | at least 4 | 8.941 | 7.642 | ss_cold | MHz | met on the schematic | model, stack extracted |
+| offset | at most 1.2 | 0.6403 | 5.027 | ss_hot | mV | missed on the schematic | stack extracted |
+| operating_point | at most 5 | 0.4433 | 0.883 | ss_hot | mV | met on the schematic | stack extracted |
+| nonoverlap_least | at least 1 | 2.795 | 1.756 | ff_cold | ns | met on the schematic | stack extracted |
+| nonoverlap_most | at most 5 | 3.707 | 5.342 | ss_hot | ns | missed on the schematic | stack extracted |
+| capacitor_stress | at most 1 | 0.9568 | 0.9612 | ss_hot vhv=12.6 | of rating | met on the schematic | stack extracted |
+| capacitor_stress_supply | at most 1 | 0.9544 | 0.9706 | ss_cold vhv=12.6 | of rating | met on the schematic | stack extracted |
+| capacitor_stress_conflict | at most 1 | 0.9551 | 0.9609 | ss_hot vhv=12.6 | of rating | met on the schematic | stack extracted |
+| capacitor_stress_dropout | at most 1 | 0.9613 | 0.967 | ss_hot vhv=12.6 | of rating | met on the schematic | stack extracted |
+| capacitor_stress_hold | at most 1 | 0.9741 | 0.9744 | ff_cold vhv=12.6 | of rating | met on the schematic | stack extracted |
+| capacitor_stress_channel | at most 1 | 0.9094 | 0.963 | ff_cold | of rating | met on the schematic | stack extracted |
+| model_low_range | at most 0.5 | 0.01913 | 0.03394 | ss_cold | dB | met on the schematic | model, stack extracted |
+| model_bandwidth | at least 4 | 8.938 | 7.629 | ss_cold | MHz | met on the schematic | model, stack extracted |
 
-The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model, and gives an amplitude of 98.08% of vhv at tt and 96.82% at worst (ss_hot), over the four corners on the extracted stack. These two figures and the cell's 40967 um2 (against the 15000 um2 stretch row, which gates nothing) come from `signoff run -j 3 signoff/driver_switch.toml` outside CI, on the layout of commit b55b55f with the bridge pair, its diodes and the follower bias devices drawn.
+The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model. The cell is 48349 um2 drawn, against the 15000 um2 stretch row, which gates nothing. These figures come from the same CI run.
 
 ![driver_switch as drawn by layout/driver_switch.tcl](doc/plots/driver_switch.png)
 
@@ -80,7 +87,7 @@ The whole channel works at typical: four pulses above 95% of vhv at OUT, the swi
 
 ![OUT and VOUT over the whole-channel run at tt](doc/plots/channel_tt.png)
 
-Rows still missed stand in `signoff/pending` with their best figure. The stack's stress stays over 5.0 V on the extracted stack: 5.19 V at tt and 5.26 V at ss_hot, where MP2 holds VHVL plus its threshold less the rest level of XP2 at the first rising edge of a burst, after five recorded attempts (Design failures). The same edge sets the conflict and dropout stress rows. The conflict_input_low figures in the table come from before the interlock's ring-down timer (commit b76b46f). With it, single conflict runs (`signoff sim`, no mismatch, driver_switch extracted) keep the input between -0.002 and 1.09 V at the four corners, so that row no longer stands in the pending list. The noise rows are met at every corner (800.7 fA/rtHz at ss_hot, 811.3 with RF at its true value). The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst, and their misses are listed in signoff/pending. The datasheet is doc/datasheet.rst.
+Rows still missed stand in `signoff/pending` with their best figure. The off side of the stack is held in every state: followers with gates from bias chains hold XP1 and XP2 under the turn-on of MP2 and MP3, G3's bridge to VSS is a series pair whose middle node is held at half of G3, GCN follows G3 while the PMOS side drives, and every capacitor sits between nodes within its rating (capacitor_stress at most 0.97 of the rating over the six transient benches). The burst bench takes its stress from the main run after a 2 us VHV ramp and from short runs of the first cycle from the DC states of a long idle and a long receive and from each end of XP1's and XP2's range. The stress row is met at tt (4.87 V), ss_hot and ff_cold but not at ss_cold (5.21 V), where the rails' diode ladder widens VHVL less VQ, and the same edge sets conflict_stress at ss_cold. supply_stress (5.39 V at the end of a VHV ramp), offset (5.03 mV at ss_hot, MP3's current in receive at 105 C) and nonoverlap_most (5.34 ns at ss_hot) were met before this change and now miss, each with its reason in the pending list and Design failures. held_stress was printed by the hold bench of that run at every corner (at most 4.87 V) and its row was added to signoff/channel.toml after the run, so that run did not judge it. The noise rows are met at every corner (833.8 fA/rtHz at ss_hot, 843.9 with RF at its true value), and the typical noise now misses its 700 fA/rtHz stretch row (715.6). The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst from before this change and were not rerun. The datasheet is doc/datasheet.rst.
 
 ## Ports
 

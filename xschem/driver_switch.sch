@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 1120 630 0 1 {name=ld_MRN1 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 1080 660 0 0 {name=lg_MRN1 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 1120 690 0 1 {name=ls_MRN1 sig_type=std_logic lab=VHVL}
 C {devices/lab_pin.sym} 1120 660 0 1 {name=lb_MRN1 sig_type=std_logic lab=VHVL}
-T {long, a few hundred nA from the ladder tap vtop} 1150 470 0 0 0.2 0.2 {}
+T {long, a small current from the ladder tap vtop} 1150 470 0 0 0.2 0.2 {}
 T {replica of mhp1, so xp1 rests just over vhvl, below the point where mp2 conducts} 1150 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d16v0.sym} 1700 520 0 0 {name=MSB2 L=20 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.56 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=pfet_g5v0d16v0 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 550 0 1 {name=ld_MSB2 sig_type=std_logic lab=B2}

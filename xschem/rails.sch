@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=VTOP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VTOP}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VHV}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VHV}
-T {about 80 uA at tt, so the shifter current into vhvl moves the taps by little. vtop, one drop under vhv, biases the holds of the stack} 30 40 0 0 0.2 0.2 {}
+T {wide enough that the shifter current into vhvl moves the taps by little. vtop, one drop under vhv, biases the holds of the stack} 30 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DNR8 model=model__parasitic__diode_ps2dn area=32.4 perim=27.6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l6 sig_type=std_logic lab=VHV}

@@ -64,9 +64,9 @@ The transducer is a capacitive micromachined element, modelled in every bench as
 Operation
 ---------
 
-Transmit. tx_high turns the PMOS side on and tx_low the NMOS side. The interlock in the 1.8 V domain enables each side only after the other side's level-shifter output shows its off level, which gives a non-overlap of a few nanoseconds at OUT, and it keeps tx_high blocked while rx is asserted. The gate of each inner device is held by a bridged MOS-resistor ladder from OUT to VHALF, so every g5v0d10v5 device shares the 12 V swing. Each NMOS sits in its own isolated p-well over deep n-well, tied to its source.
+Transmit. tx_high turns the PMOS side on and tx_low the NMOS side. The pulse amplitude is the swing at OUT from just before each rising edge to just before the next falling edge, where the transducer's series current is near zero. Mid-half the level sags with that current through the side that is on, so the settled top less base is smaller, and under 95% of vhv at ss_hot. The interlock in the 1.8 V domain enables each side only after the other side's level-shifter output shows its off level, which gives a non-overlap of a few nanoseconds at OUT, and it keeps tx_high blocked while rx is asserted. The gate of each inner device is held by a bridged MOS-resistor ladder from OUT to VHALF, so every g5v0d10v5 device shares the 12 V swing. Each NMOS sits in its own isolated p-well over deep n-well, tied to its source.
 
-Rest levels. The inner nodes of the off side are held in every state, so the first edge of a burst sees the same stress after power-up, a long idle or a long receive. XP1 and XP2 are held from below by followers from VHV whose gates come from bias chains on VTOP, one threshold over VHVL and one pfet drop over G3, and from above by the turn-on of MP2 and MP3. In receive MRX2 pulls XP2 under MP3's turn-on, so the hold current goes to VQ and not to the input. G3's bridge to VSS is a series pair of capacitors whose middle node is held at half of G3, and GCN follows G3 through MGH while the PMOS side drives, so tx_high held by a stopped controller leaves MCN within its rating. Every capacitor sits between nodes that stay within its rating.
+Rest levels. The inner nodes of the off side are held in every state, so the first edge of a burst sees the same stress after power-up, a long idle or a long receive. XP1 and XP2 are held from below by followers from VHV whose gates come from bias chains on VTOP, one threshold over VHVL and one pfet drop over G3, and from above by the turn-on of MP2 and MP3. In receive MRX2 pulls XP2 towards VQ, but at 105 C it does not pull XP2 under MP3's turn-on against MHP2, so MP3 passes XP2's hold current into the input (see Limitations). G3's bridge to VSS is a series pair of capacitors whose middle node is held at half of G3, and GCN follows G3 through MGH while the PMOS side drives, so tx_high held by a stopped controller leaves MCN within its rating. Every capacitor sits between nodes that stay within its rating.
 
 Receive. rx opens the foot switch, lifts G1 to VMID, cuts the ladder from OUT and holds the outer gates from VQ, so the NMOS stack becomes a switch of a few tens of ohms from OUT to FOOT, the preamplifier's input. rx_reset closes the preamplifier loop to unity gain for the first 8 clocks of receive, which brings OUT and the transducer to the preamplifier's input level. The foot switch opens only once H1 has been off for about 450 ns, so that the transducer's series branch has rung down, and the interlock keeps the reset switch closed from rx until 70 to 220 ns after the foot opens, whichever ends later. In the normal sequence the guard has already run that time out. range_low switches a second resistor and capacitor across RF for the 88 dBohm range.
 
@@ -91,7 +91,7 @@ Receive                                until fire        0        0       1   0
 
 fire passes a two-stage synchroniser, and the sequencer acts on the third clock edge after it rises. The first tx_high follows fire by 6 to 7 clocks from idle and by 8 to 9 clocks from receive. A burst from idle lasts 86 clocks to the first clock of receive, and one from receive 88. A fire is ignored from the moment it is taken until the first clock of receive, and a fire held high starts one burst only. A fire edge counts only once fire has been seen low after reset.
 
-rst_n is asserted low and must be held for at least two clock edges at power-up. Reset clears tx_high at once and sets tx_low at once, so a reset in a high half hands OUT to the NMOS side through the interlock. When rx was asserted within the last three clock edges, rx falls on the first clock edge in reset and tx_low follows two clocks later, so a reset in receive keeps the two quiet clocks too. Reset is released on the second clock edge after rst_n rises.
+rst_n is asserted low and must be held for at least three clock edges at power-up, and tx_low is set on the third. Reset clears tx_high at once and sets tx_low at once, so a reset in a high half hands OUT to the NMOS side through the interlock. When rx was asserted within the last three clock edges, rx falls on the first clock edge in reset and tx_low follows two clocks later, so a reset in receive keeps the two quiet clocks too. Reset is released on the second clock edge after rst_n rises.
 
 Electrical characteristics
 --------------------------
@@ -144,9 +144,13 @@ The output stack as drawn by layout/driver_switch.tcl:
 Limitations
 -----------
 
-The rows that this design does not meet stand in the project's pending list, each with its best figure from the run above:
+The rows that this design does not meet stand in the project's pending list, each with its best figure from the runs that the list names:
 
-* The device stress during a burst at VHV 12.6 V is above the 5.0 V limit (5.19 V at tt and 5.26 V at ss_hot on the extracted stack). MP2 sets it at the first rising edge of a burst. The same edge sets the stress with conflicting inputs and with VDD lost in a burst.
+* The device stress during a burst at VHV 12.6 V is above the 5.0 V limit at ss_cold (5.21 V on the extracted stack) and within it at tt, ss_hot and ff_cold. Over 30 mismatch samples it reaches 5.24 V at ss_cold. MP2 sets it at the first rising edge of a burst, with XP2 at the low end of its range.
+* With conflicting inputs the same edge puts 5.08 V on MP2 at ss_cold (conflict_stress).
+* At the end of a 2 us VHV ramp MP2 holds 5.39 V at ss_hot (supply_stress).
+* The receiver's output offset in receive is 5.03 mV at ss_hot (offset), from MP3's current into the input at 105 C.
+* The longest non-overlap at OUT is 5.34 ns at ss_hot (nonoverlap_most).
 * The blind time after the switch to receive is 1.1 to 1.5 us.
 
-Outside the four corners, at the crossings of the operating ranges, the high-range bandwidth at ff and 105 C is 3.8 to 4.0 MHz, and the receiver power at ss and 105 C with low resistors is 1.31 mW. These runs are recorded in the project's crossings table.
+At 105 C MP3 passes XP2's hold current into the input in receive. With fast transistors at 105 C the receiver fails its noise, transimpedance, bandwidth and recovery rows, and with typical transistors at 105 C and vhv 12.6 V its noise row. The four corners do not run these conditions: they reach 105 C only at ss with vhv 11.4 V. The receiver power at ss and 105 C with low resistors is 1.31 mW. The project's crossings table, which records the runs at the crossings of the operating ranges, was made before the held stack and was not run again.

@@ -168,7 +168,7 @@ Sequencer
 
 **Both sides on in the bench's channel model.** The first model of the interlock used transport delays, so a reset 1.8 ns after tx_high rose still turned the PMOS side on after the NMOS side had been enabled, and the model reported both sides on for 1 ns. The model now uses inertial delays, as the shifters filter an enable shorter than their own delay.
 
-**One clock of power-up reset is not enough.** At power-up rx and its history flops are unknown, and tx_low is known only after the second clock edge in reset. The reset test fails with rst_n held for one edge (two unknown samples) and passes with 2, 3 and 8 edges, so the power-up reset must last at least two clock edges.
+**One clock of power-up reset is not enough.** At power-up rx and its history flops are unknown, and tx_low is known only after the second clock edge in reset. The reset test fails with rst_n held for one edge (two unknown samples) and passes with 2, 3 and 8 edges, so the power-up reset must last at least two clock edges. rx_quiet has no reset and is known only on the third edge, so tx_low is set on the third edge, and the datasheet asks for three.
 
 **The co-simulation stopped at ss_cold.** With the new sequencer the channel bench stopped at ss_cold, 240.8 ns into the run, with "time reversal in Icarus Shim VPI". The sequencer's outputs now change on the first clock edges in reset, while vdd still ramps, and d_cosim cut the timestep to 3.3 ps (a third of its 10 ps output delay) past the change, which ngspice then undercut. Icarus can't step back. The output delay of d_cosim is now 100 ps, a flop's clock-to-output delay in size, and the run completes at every corner.
 

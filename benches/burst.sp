@@ -83,9 +83,10 @@ set saved = ( v(out) v(vout) v(xdut.foot) v(vdd) v(vhv) v(xdut.enl)
 
 * floating nodes, one a line: label, node, the node of the idle solution that its range is
 * taken from, and the low and high ends against that node in V. a follower holds each node from
-* below at its gate less a threshold, and the device it guards (mp2, mp3) bounds it from above at its onset
+* below at its gate less a threshold, and the device it guards (mp2, mp3) bounds it from above at its onset.
+* xp1's sink takes it down to vhvl within a microsecond of a burst, so its range starts at vhvl
 set floating = (
-+ xp1 xdut.xdrv.xp1 xdut.vhvl 0.2 0.8
++ xp1 xdut.xdrv.xp1 xdut.vhvl 0.0 0.8
 + xp2 xdut.xdrv.xp2 xdut.xdrv.g3 0.35 0.8
 + )
 

@@ -382,6 +382,8 @@ set bias_row {
     MSB2 pfet_g5v0d16v0 70.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
     MRP2 pfet_g5v0d10v5 104.6 -42.5 {w 0.6 l 1 nf 1}       {}
     MRX2 nfet_g5v0d16v0 10 -84 {w 5 l 4 nf 1}         {aside 1}
+    MBX2 nfet_g5v0d16v0 74.1 -84 {w 5 l 1.06 nf 1}      {aside 1}
+    MSK1 nfet_g5v0d16v0 98 -84 {w 20 l 1.06 nf 1}     {aside 1}
 }
 foreach {name device x y parameters options} $bias_row {
     set ring($name) [mos $name $device $x $y top $parameters {*}$options]
@@ -409,6 +411,8 @@ set wells {
     MHP2      XP2  VHV 8.6  1.97
     MRN1      VHVL B1  1.0  1.97
     MRX2      VQ   XP2 9.1  1.97
+    MBX2      VQ   B2  8.0  1.97
+    MSK1      VHVL XP1 4.75 1.97
 }
 foreach {group pwell dnwell bias inner} $wells {
     lassign [bounds [lmap name $group {lrange $ring($name) 0 3}]] x1 y1 x2 y2
@@ -431,13 +435,13 @@ foreach {name w x top} {CXP 22 92.5 0.09 CLT 12 147 0.18 CGC 18 167.5 0.5 CXN 22
 # the cut-pair gate GCN gets empty tracks beside it, since every femtofarad on it slows its recovery,
 # and the bias nets of the rows below take the lowest tracks, clear of the drops from the upper row
 set nets {
-    B1    {MHP1.g MSB1.b MRN1.b MRN1.g}
+    B1    {MHP1.g MSB1.b MRN1.b MRN1.g MSK1.g}
     VTOP  {MSB1.g MSB2.g}
-    B2    {MHP2.g MSB2.b MRP2.a}
+    B2    {MHP2.g MSB2.b MRP2.a MBX2.b}
     VHV   {MP1.a CXP.top MHP1.b MHP2.b MSB1.a MSB2.a}
     H1    {MP1.g}
-    XP1   {MP1.b MP2.a CXP.bot MHP1.a}
-    VHVL  {MP2.g MRN1.a MGH.g}
+    XP1   {MP1.b MP2.a CXP.bot MHP1.a MSK1.b}
+    VHVL  {MP2.g MRN1.a MGH.g MSK1.a}
     XP2   {MP2.b MP3.a MHP2.a MRX2.b}
     OUT   {MP3.b MCP.b MN3.b MCN.a CLT.top CTOP.top}
     G3    {MP3.g MCP.g MN3.g MHQ.b MA1.b MA1.g MB1.a MS1.g MT1.b MA2.a MB2.b MB2.g MS2.b MT2.g
@@ -452,11 +456,11 @@ set nets {
     VMID  {MN2.g}
     XN2   {MN2.a MN1.b MN4.b CXN.top}
     G1    {MN1.g MHQ.g MNQ.g}
-    RXH   {MN4.g MGC.g MPQ.g MRX2.g}
+    RXH   {MN4.g MGC.g MPQ.g MRX2.g MBX2.g}
     FOOT  {MN1.a MN4.a MF.b}
     MFG   {MF.g}
     VSS   {MF.a MGC.a CXN.bot CBB.bot MD4.b}
-    VQ    {MHQ.a MPQ.a MRX2.a}
+    VQ    {MHQ.a MPQ.a MRX2.a MBX2.a}
 }
 
 set drops {}

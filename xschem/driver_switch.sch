@@ -392,4 +392,16 @@ C {devices/lab_pin.sym} 1720 770 0 1 {name=ld_MRX2 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=lg_MRX2 sig_type=std_logic lab=RXH}
 C {devices/lab_pin.sym} 1720 830 0 1 {name=ls_MRX2 sig_type=std_logic lab=VQ}
 C {devices/lab_pin.sym} 1720 800 0 1 {name=lb_MRX2 sig_type=std_logic lab=VQ}
-T {long, so in receive it pulls xp2 under the turn-on of mp3 against its follower but leaves it high enough for the next burst. isolated p-well on vq} 1750 830 0 0 0.2 0.2 {}
+T {long: in receive it takes xp2 to vq, which is g3 there, with mhp2 off, so mp3 rests at zero vgs. isolated p-well on vq} 1750 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1100 800 0 0 {name=MSK1 L=1.06 W=20 nf=1 mult=1 ad=1e-3 as=5.6 pd=1e-3 ps=40.6 nrd=0.03 nrs=0.03 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=ld_MSK1 sig_type=std_logic lab=XP1}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=lg_MSK1 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=ls_MSK1 sig_type=std_logic lab=VHVL}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=lb_MSK1 sig_type=std_logic lab=VHVL}
+T {four times mrn1, so mhp1 runs at twice mrn1 density and xp1 settles at vhvl within a us of each burst, as mp2 at the exit from receive needs. isolated p-well on vhvl} 1150 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d16v0.sym} 1700 940 0 0 {name=MBX2 L=1.06 W=5 nf=1 mult=1 ad=1e-3 as=1.4 pd=1e-3 ps=10.6 nrd=0.12 nrs=0.12 sa=0 sb=0 sd=0 model=nfet_g5v0d16v0 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 910 0 1 {name=ld_MBX2 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 1680 940 0 0 {name=lg_MBX2 sig_type=std_logic lab=RXH}
+C {devices/lab_pin.sym} 1720 970 0 1 {name=ls_MBX2 sig_type=std_logic lab=VQ}
+C {devices/lab_pin.sym} 1720 940 0 1 {name=lb_MBX2 sig_type=std_logic lab=VQ}
+T {takes b2 to vq in receive, so mhp2 is off and mp3 sees no hold current. source on vq, since g3 swings 9 V over the gate. isolated p-well on vq} 1750 970 0 0 0.2 0.2 {}

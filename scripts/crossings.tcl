@@ -20,8 +20,10 @@ set crossings {
     ss_low_rc_hot   ss 1.8  105 low  12.0
     ff_high_rc_cold ff 1.8  -40 high 12.0
     ff_high_rc_hot  ff 1.8  105 high 12.0
+    ff_hot_high_rc_low ff 1.98 105 low 12.6
+    tt_hot_high     tt 1.8  105 {}   12.6
 }
-set benches {burst conflict supply ac noise stability startup power}
+set benches {burst conflict supply ac noise stability startup power channel}
 if {$argc > 1} {
     set benches [lrange $argv 1 end]
 }
@@ -45,30 +47,81 @@ foreach {name process vdd temp passives vhv} $crossings {
 }
 close $channel
 
-# one run at a time, so each bench keeps its own run folder
-set results {}
-set crashed 0
+# runs side by side, each with a run folder of its own under build/crossings and one thread;
+# CROSSINGS_JOBS sets how many at once (8 unless set)
+set width 8
+if {[info exists env(CROSSINGS_JOBS)]} {
+    set width $env(CROSSINGS_JOBS)
+    if {![string is integer -strict $width] || $width < 1} {
+        fail "CROSSINGS_JOBS must be a whole number of at least 1, not '$width'"
+    }
+}
+set jobs {}
 foreach bench $benches {
     foreach {name process vdd temp passives vhv} $crossings {
-        set command [list signoff sim $config $bench --corner $name --samples 0]
-        puts "crossings: $bench at $name"
-        catch {exec {*}$command 2>@1} output
-        set rows 0
-        foreach line [split $output \n] {
-            if {[regexp {^row ([a-z_]+), ([^:]+): (\S+) (.*)$} $line -> row verdict value rest]} {
-                if {![regexp {^(.*?)\s*\((.*)\) at (.*)$} $rest -> unit limit where]} {
-                    lassign {- - -} unit limit where
-                    set value $rest
-                }
-                lappend results [list $bench $name $row $value $unit $limit $verdict]
-                incr rows
+        lappend jobs [list $bench $name]
+    }
+}
+
+proc start {index} {
+    global jobs config pending output
+    lassign [lindex $jobs $index] bench name
+    set folder build/crossings/$bench.$name
+    file delete -force $folder
+    set command [list signoff sim -j 1 $config $bench --corner $name --samples 0 --out $folder]
+    puts "crossings: $bench at $name"
+    set pipe [open "|$command 2>@1" r]
+    fconfigure $pipe -blocking 0
+    set output($index) ""
+    dict set pending $pipe $index
+    fileevent $pipe readable [list collect $pipe]
+}
+
+proc collect {pipe} {
+    global pending output running
+    set index [dict get $pending $pipe]
+    append output($index) [read $pipe]
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        # a missed row also ends signoff sim non-zero, so the exit status is not read here
+        catch {close $pipe}
+        dict unset pending $pipe
+        incr running -1
+    }
+}
+
+set pending {}
+set running 0
+set next 0
+while {$next < [llength $jobs] || $running > 0} {
+    while {$running < $width && $next < [llength $jobs]} {
+        start $next
+        incr next
+        incr running
+    }
+    vwait running
+}
+
+# the table keeps the order of the jobs, whatever order they ended in
+set results {}
+set crashed 0
+foreach job $jobs index [lsearch -all $jobs *] {
+    lassign $job bench name
+    set rows 0
+    foreach line [split $output($index) \n] {
+        if {[regexp {^row ([a-z_]+), ([^:]+): (\S+) (.*)$} $line -> row verdict value rest]} {
+            if {![regexp {^(.*?)\s*\((.*)\) at (.*)$} $rest -> unit limit where]} {
+                lassign {- - -} unit limit where
+                set value $rest
             }
+            lappend results [list $bench $name $row $value $unit $limit $verdict]
+            incr rows
         }
-        # a missed row also ends signoff sim non-zero, so only a run with no row counts as failed
-        if {$rows == 0} {
-            lappend results [list $bench $name - - - - "run failed: [lindex [split [string trim $output] \n] end]"]
-            incr crashed
-        }
+    }
+    # only a run with no row counts as failed
+    if {$rows == 0} {
+        lappend results [list $bench $name - - - - "run failed: [lindex [split [string trim $output($index)] \n] end]"]
+        incr crashed
     }
 }
 

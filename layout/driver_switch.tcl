@@ -383,7 +383,7 @@ set bias_row {
     MRP2 pfet_g5v0d10v5 104.6 -42.5 {w 0.6 l 1 nf 1}       {}
     MRX2 nfet_g5v0d16v0 10 -84 {w 5 l 4 nf 1}         {aside 1}
     MBX2 nfet_g5v0d16v0 74.1 -84 {w 5 l 1.06 nf 1}      {aside 1}
-    MSK1 nfet_g5v0d16v0 98 -84 {w 20 l 1.06 nf 1}     {aside 1}
+    MSK1 nfet_g5v0d16v0 98 -64 {w 20 l 1.06 nf 1}     {aside 1}
 }
 foreach {name device x y parameters options} $bias_row {
     set ring($name) [mos $name $device $x $y top $parameters {*}$options]

@@ -66,7 +66,7 @@ Operation
 
 Transmit. tx_high turns the PMOS side on and tx_low the NMOS side. The pulse amplitude is the swing at OUT from just before each rising edge to just before the next falling edge, where the transducer's series current is near zero. Mid-half the level sags with that current through the side that is on, so the settled top less base is smaller, and under 95% of vhv at ss_hot. The interlock in the 1.8 V domain enables each side only after the other side's level-shifter output shows its off level, which gives a non-overlap of a few nanoseconds at OUT, and it keeps tx_high blocked while rx is asserted. The gate of each inner device is held by a bridged MOS-resistor ladder from OUT to VHALF, so every g5v0d10v5 device shares the 12 V swing. Each NMOS sits in its own isolated p-well over deep n-well, tied to its source.
 
-Rest levels. The inner nodes of the off side are held in every state, so the first edge of a burst sees the same stress after power-up, a long idle or a long receive. XP1 and XP2 are held from below by followers from VHV whose gates come from bias chains on VTOP, one threshold over VHVL and one pfet drop over G3, and from above by the turn-on of MP2 and MP3. In receive MRX2 pulls XP2 towards VQ, but at 105 C it does not pull XP2 under MP3's turn-on against MHP2, so MP3 passes XP2's hold current into the input (see Limitations). G3's bridge to VSS is a series pair of capacitors whose middle node is held at half of G3, and GCN follows G3 through MGH while the PMOS side drives, so tx_high held by a stopped controller leaves MCN within its rating. Every capacitor sits between nodes that stay within its rating.
+Rest levels. The inner nodes of the off side are held in every state, so the first edge of a burst sees the same stress after power-up, a long idle or a long receive. XP1 and XP2 are held from below by followers from VHV whose gates come from bias chains on VTOP, one threshold over VHVL and one pfet drop over G3, and from above by the turn-on of MP2 and MP3. MSK1 draws four times the XP1 chain's current from XP1 into VHVL, so XP1 settles at VHVL within about a microsecond of a burst. In receive MBX2 takes MHP2's gate to VQ, so that follower is off, and MRX2 takes XP2 to VQ, which is G3 in receive: MP3 rests at zero Vgs, and no hold current and no noise of the hold chain reaches the input. G3's bridge to VSS is a series pair of capacitors whose middle node is held at half of G3, and GCN follows G3 through MGH while the PMOS side drives, so tx_high held by a stopped controller leaves MCN within its rating. Every capacitor sits between nodes that stay within its rating.
 
 Receive. rx opens the foot switch, lifts G1 to VMID, cuts the ladder from OUT and holds the outer gates from VQ, so the NMOS stack becomes a switch of a few tens of ohms from OUT to FOOT, the preamplifier's input. rx_reset closes the preamplifier loop to unity gain for the first 8 clocks of receive, which brings OUT and the transducer to the preamplifier's input level. The foot switch opens only once H1 has been off for about 450 ns, so that the transducer's series branch has rung down, and the interlock keeps the reset switch closed from rx until 70 to 220 ns after the foot opens, whichever ends later. In the normal sequence the guard has already run that time out. range_low switches a second resistor and capacitor across RF for the 88 dBohm range.
 

@@ -89,6 +89,8 @@ The stack stress, the non-overlap and the burst bench's figures moved by at most
 
 **Hold current into the input in receive.** With XP2 held where MP3 starts to conduct, MP3's current in receive flowed into the preamplifier's input, and the power bench's offset rose from 0.77 to 1.92 mV at tt (schematic). Pulling MHP2's gate to VSS in receive forward-biased the replica's drain junction, since its isolated p-well sits on its source, and the rails collapsed to VQ at 2.2 V. MRX2, an isolated nfet_g5v0d16v0 from XP2 to VQ with its gate on RXH, now pulls XP2 under MP3's turn-on in receive. At L 1.06 um it pulled XP2 so far that MP2 reached 5.03 V at the exit from receive (tt), and at L 20 um the follower could not restore XP2 in the 144 ns before the next burst at -40 C (5.24 V at ss_cold). At L 4 um with MRP2 narrower (W 0.6 um, L 1 um) the offset is 0.54 mV at tt.
 
+**Hold current into the input at 105 C.** At 105 C MRX2 did not pull XP2 under MP3's turn-on against MHP2: XP2 rested 0.42 to 0.46 V over G3, and MP3 passed 1 to 2.5 uA into the input. At ff, 1.98 V, 105 C and vhv 12.6 the noise bench read 1548 fA/rtHz and the ac bench 88.4 dBohm and 0.63 MHz (extracted stack, signoff sim on commit dd60239). MBX2 now takes MHP2's gate B2 to VQ in receive, so the follower is off, and MRX2 takes XP2 to VQ, which is G3 in receive. With its source on G3, MBX2 first held 9.3 V of Vgs with tx_high held, over the 5.5 V of the 16 V devices, so its source is on VQ. XP2 at VQ then put 5.17 V on MP2 in receive at ss_cold (hold bench) and 5.6 V at the exit from receive (burst bench), because a burst leaves XP1 near MP2's turn-on over VHVL and only leakage brought it down. A sink from XP1 to VHVL of MRN1's own size still left 5.17 V at the exit. MSK1, four times MRN1 on B1, takes XP1 to VHVL within about a microsecond, and the schematic stack then gave 784 fA/rtHz at ff, 1.98 V, 105 C and vhv 12.6, and a burst stress of 4.81 V at tt and 5.10 V at ss_cold (signoff sim of each trial, schematic).
+
 **Low-side shifter under its supply.** The falling input couples QB to -0.29 V through MN1's gate-drain capacitance, and MP1 of the low-side shifters holds 4.89 V from VMID (tt, vhv 12.6 V, schematic). 50 fF from QB to VSS keeps it at 4.77 V, but the slower QB delays G1, and the interlock's largest non-overlap rose from 4.69 to 5.34 ns at ss_hot (conflict bench, schematic cells with the extracted stack), over its 5 ns row. The dropout bench was not rerun without the capacitor, and its MP2 has only 4.98 V at worst at the first edge, so the capacitor stays and the non-overlap row stands in the pending list.
 
 **MP2 at ss_cold.** The rails' diode ladder moves its taps with temperature: at ss_cold VHVL less VQ is 4.6 V against 4.47 V at tt. With the taps raised (VQ to 0.28 vhv by a wide short MR3, VHVL to 0.63 vhv) and the holds above, the burst bench on the extracted stack gives 4.84 V at ss_hot and 4.86 V at ff_cold at vhv 12.6 V, but 5.21 V at ss_cold from XP2 at the low end of its range and 5.17 V at the exit from receive (``signoff sim`` of commit 1127b79). This is the first attempt on the new topology, and the stress rows stay pending. VQ can't rise further against VMID, because MR3's drop is at least one pfet threshold, and VHVL can't fall, because MP2's Vgs when on and the high-side shifter's devices hold VHV less VHVL.

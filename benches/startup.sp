@@ -28,6 +28,10 @@ Xdut out vout tx_high tx_low rx rx_reset range_low vdd vhv 0 channel
 Xtransducer out 0 transducer
 Cload vout 0 3p
 
+* gear integration: with the trapezoidal rule the interlock's logic nodes rang from one 20 ns step to
+* the next at ss_cold, and the supply current with them by 10 %, a numerical ringing about a settled mean
+.options method=gear
+
 .control
 set num_threads=1
 save i(vdd)

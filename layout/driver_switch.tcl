@@ -379,10 +379,10 @@ foreach {name device x parameters options} $nmos_row {
 set bias_row {
     MSB1 pfet_g5v0d16v0 14.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
     MRN1 nfet_g5v0d16v0 53.5  -44.5 {w 5 l 1.06 nf 1}      {aside 1}
-    MSB2 pfet_g5v0d16v0 70.5  -42.5 {w 5 l 5 nf 1 botc 1} {aside 1 alayer m2}
+    MSB2 pfet_g5v0d16v0 70.5  -42.5 {w 5 l 20 nf 1 botc 1} {aside 1 alayer m2}
     MRP2 pfet_g5v0d10v5 104.6 -42.5 {w 0.6 l 1 nf 1}       {}
     MRX2 nfet_g5v0d16v0 10 -84 {w 5 l 4 nf 1}         {aside 1}
-    MBX2 nfet_g5v0d16v0 76.43 -84 {w 5 l 1.06 nf 1}      {aside 1}
+    MBX2 nfet_g5v0d16v0 74.1 -84 {w 5 l 1.06 nf 1}      {aside 1}
     MSK1 nfet_g5v0d16v0 98 -64 {w 20 l 1.06 nf 1}     {aside 1}
 }
 foreach {name device x y parameters options} $bias_row {

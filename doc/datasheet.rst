@@ -144,13 +144,13 @@ The output stack as drawn by layout/driver_switch.tcl:
 Limitations
 -----------
 
-The rows that this design does not meet stand in the project's pending list, each with its best figure from the runs that the list names:
+The rows that this design does not meet stand in the project's pending list, each with its best figure from the runs that the list names (a whole signoff run of the change that took MHP2 off in receive, extracted stack):
 
-* The device stress during a burst at VHV 12.6 V is above the 5.0 V limit at ss_cold (5.21 V on the extracted stack) and within it at tt, ss_hot and ff_cold. Over 30 mismatch samples it reaches 5.24 V at ss_cold. MP2 sets it at the first rising edge of a burst, with XP2 at the low end of its range.
-* With conflicting inputs the same edge puts 5.08 V on MP2 at ss_cold (conflict_stress).
+* The device stress during a burst at VHV 12.6 V is above the 5.0 V limit at ss_cold (5.49 V) and within it at tt, ss_hot and ff_cold. MP2 sets it at the first rising edge after receive, where B2 has not yet climbed back from VQ.
+* With conflicting inputs MP2 holds 5.13 V at ss_cold (conflict_stress), in a receive that rx starts during a high half.
+* With VDD lost in a burst MP2 holds 5.04 V at ss_cold (dropout_stress).
 * At the end of a 2 us VHV ramp MP2 holds 5.39 V at ss_hot (supply_stress).
-* The receiver's output offset in receive is 5.03 mV at ss_hot (offset), from MP3's current into the input at 105 C.
-* The longest non-overlap at OUT is 5.34 ns at ss_hot (nonoverlap_most).
+* The longest non-overlap at OUT is 5.32 ns at ss_hot (nonoverlap_most).
 * The blind time after the switch to receive is 1.1 to 1.5 us.
 
-At 105 C MP3 passes XP2's hold current into the input in receive. With fast transistors at 105 C the receiver fails its noise, transimpedance, bandwidth and recovery rows, and with typical transistors at 105 C and vhv 12.6 V its noise row. The four corners do not run these conditions: they reach 105 C only at ss with vhv 11.4 V. The receiver power at ss and 105 C with low resistors is 1.31 mW. The project's crossings table, which records the runs at the crossings of the operating ranges, was made before the held stack and was not run again.
+In receive at 105 C and vhv 12.6 V the receiver meets its noise, transimpedance and bandwidth rows at each corner's process and supply (rows noise_hot, transimpedance_hot and bandwidth_hot of the same run). At the crossings of the operating ranges, run on a variant with MSB2 at L 5 um and not on this stack, the high-range bandwidth at ff and 105 C is 3.95 MHz at 1.62 V and 3.73 MHz with res and cap high, and the receiver power at ss and 105 C with low resistors is 1.31 mW. The project's crossings table dates from before the held stack.

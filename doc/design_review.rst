@@ -246,7 +246,7 @@ The circuit departs from the plan where simulation showed the plan's form to fai
 Review of the finished specification
 ------------------------------------
 
-The design as it stood once the specification was built was read again by a reviewer with no part in it (E1 to E8). The fixes below are those of the change that followed.
+The design as it stood once the specification was built was read again by a reviewer with no part in it (E1 to E8); E9 came from a run at 105 C. The fixes below are those of the change that followed.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,8 @@ The design as it stood once the specification was built was read again by a revi
      - low
      - Not changed: a wider MN1, which sets the falling-edge current, was not run in this change.
      - row ``fall``; pending item ``fall_margin``
+   * - E9
+     - At 105 C MP3 passed XP2's hold current into the input: 1548 fA/rtHz at ff, 1.98 V, vhv 12.6.
+     - high
+     - MBX2 turns MHP2 off in receive; MSK1 sinks XP1 to VHVL.
+     - rows ``noise_hot``, ``transimpedance_hot``, ``bandwidth_hot``

@@ -96,7 +96,7 @@ rst_n is asserted low and must be held for at least three clock edges at power-u
 Electrical characteristics
 --------------------------
 
-The tables below are generated from the run folders of one whole run of ``signoff run signoff/channel.toml`` and ``signoff run signoff/driver_switch.toml`` (``make datasheet``). Min and Max are the least and greatest value over the four corners of the configuration (tt, ss_hot, ss_cold and ff_cold, each named beside its value), and over 30 mismatch samples at each corner where the row says so. Typ is the value at tt (27 C, 1.8 V, VHV 12 V). A figure that is judged once (receiver power, and the sequencer's bench and flow) has Typ alone. Rows about device stress run at VHV 12.6 V at every corner. Run names the configuration and the row or the bench and figure that made the value.
+The tables below are generated from the run folders of one whole run of ``signoff run signoff/channel.toml`` and ``signoff run signoff/driver_switch.toml`` (``make datasheet``), here the CI run of commit ff98b79, before the change that took MHP2 off in receive; the rows that the change leaves unmet are under Limitations with their figures. Min and Max are the least and greatest value over the four corners of the configuration (tt, ss_hot, ss_cold and ff_cold, each named beside its value), and over 30 mismatch samples at each corner where the row says so. Typ is the value at tt (27 C, 1.8 V, VHV 12 V). A figure that is judged once (receiver power, and the sequencer's bench and flow) has Typ alone. Rows about device stress run at VHV 12.6 V at every corner. Run names the configuration and the row or the bench and figure that made the value.
 
 ========  =======  ====  =====  =================
 Corner    Process  VDD   Temp   VHV, res and cap
@@ -108,6 +108,8 @@ ff_cold   ff       1.98  -40    12.6, low
 ========  =======  ====  =====  =================
 
 .. include:: datasheet_figures.rst
+
+In the Transmit table the Max of the stack device stress over 30 mismatch samples, 17.12 V at ff_cold, vhv 12.6, sample 17, is a simulator state and not a device stress: that sample's receive start landed on the false state of RF's body (Design failures, "Preamplifier input at 16 V in receive").
 
 The noise contributions are those of the noise bench at ss_hot, input-referred at 2.6 MHz, for every source above 20 fA/rtHz. The kit gives a fully on nfet_g5v0d10v5 negative thermal noise, so the stack devices MN1 to MN4 appear with negative terms. The noise bench takes these out and adds the switch's channel noise as 4kT times its on-resistance from the operating point (switch_noise above), and the RF source stands in for the res_xhigh_po body, which makes no noise in ``.noise``. The bench's total (the noise row) is the figure that the specification holds.
 
@@ -123,7 +125,7 @@ Longer records from the model (transimpedance and noise from 0.1 to 20 MHz on bo
 Typical curves
 --------------
 
-Transimpedance against frequency on both ranges at the four corners (ac bench, high range with RF at its true value), from the CI run of the tables above. The dip near 2.6 MHz is the transducer's series branch at resonance, which takes part of the echo current. At ss_cold the high range peaks 1.2 dB above its low-frequency value near 4.5 MHz, where its phase margin is 50 degrees:
+Transimpedance against frequency on both ranges at the four corners (ac bench, high range with RF at its true value), from the CI run of the tables above. The dip near 2.6 MHz is the transducer's series branch at resonance, which takes part of the echo current. The bandwidth is the highest frequency at which the high range (with RF at its model value, as the bandwidth rows take it) is within 3 dB of its 1 kHz value, so the dip is not counted. At ff, 105 C and 1.62 V the dip reaches the -3 dB level, and the first -3 dB crossing falls under 4 MHz there (2.61 MHz with res and cap low, where the highest is 4.73 MHz: ac bench on commit 71a3859 with the stack extracted, the first crossing read by a measure added to a copy of its deck). At ss_cold the high range peaks 1.2 dB above its low-frequency value near 4.5 MHz, where its phase margin is 50 degrees:
 
 .. image:: plots/transimpedance.png
 
@@ -144,13 +146,14 @@ The output stack as drawn by layout/driver_switch.tcl:
 Limitations
 -----------
 
-The rows that this design does not meet stand in the project's pending list, each with its best figure from the runs that the list names (a whole signoff run of the change that took MHP2 off in receive, extracted stack):
+The rows that this design does not meet stand in the project's pending list, each with its best figure from the runs that the list names (a whole signoff run of the change that took MHP2 off in receive, and for stress_mismatch the CI run of commit cd3c655, both with the stack extracted):
 
 * The device stress during a burst at VHV 12.6 V is above the 5.0 V limit at ss_cold (5.49 V) and within it at tt, ss_hot and ff_cold. MP2 sets it at the first rising edge after receive, where B2 has not yet climbed back from VQ.
 * With conflicting inputs MP2 holds 5.13 V at ss_cold (conflict_stress), in a receive that rx starts during a high half.
 * With VDD lost in a burst MP2 holds 5.04 V at ss_cold (dropout_stress).
 * At the end of a 2 us VHV ramp MP2 holds 5.39 V at ss_hot (supply_stress).
+* Over 30 mismatch samples MP2 holds 5.54 V at ss_cold (stress_mismatch), at the same edge as the stress row.
 * The longest non-overlap at OUT is 5.32 ns at ss_hot (nonoverlap_most).
 * The blind time after the switch to receive is 1.1 to 1.5 us.
 
-In receive at 105 C and vhv 12.6 V the receiver meets its noise, transimpedance and bandwidth rows at each corner's process and supply (rows noise_hot, transimpedance_hot and bandwidth_hot of the same run). At the crossings of the operating ranges, run on a variant with MSB2 at L 5 um and not on this stack, the high-range bandwidth at ff and 105 C is 3.95 MHz at 1.62 V and 3.73 MHz with res and cap high, and the receiver power at ss and 105 C with low resistors is 1.31 mW. The project's crossings table dates from before the held stack.
+In receive at 105 C and vhv 12.6 V the receiver meets its noise, transimpedance and bandwidth rows at each corner's process and supply (rows noise_hot, transimpedance_hot and bandwidth_hot of the same run). At ff and 105 C, crossings of the operating ranges, the high-range bandwidth is 3.95 MHz at 1.62 V with res and cap typical, 3.73 MHz at 1.8 V with res and cap high, and lower still at 1.62 V with res and cap high (2.13 MHz), from the ac bench at those crossings on commit 71a3859 with the stack extracted. The receiver power at ss and 105 C with low resistors is 1.31 mW, from the crossings run on a variant with MSB2 at L 5 um and not on this stack. The project's crossings table dates from before the held stack.

@@ -79,6 +79,8 @@ The figures below come from `signoff run signoff/channel.toml` as CI runs it (`b
 | model_low_range | at most 0.5 | 0.01913 | 0.03394 | ss_cold | dB | met on the schematic | model, stack extracted |
 | model_bandwidth | at least 4 | 8.938 | 7.629 | ss_cold | MHz | met on the schematic | model, stack extracted |
 
+The stress_mismatch worst in this table, 17.12 V at ff_cold sample 17, is a simulator state and not a device stress: that sample's receive start landed on the false state of RF's body (Design failures, "Preamplifier input at 16 V in receive").
+
 The drawn output stack is signed off on its own by `signoff run signoff/driver_switch.toml`: zero DRC errors in KLayout and Magic, an LVS match, the extracted netlist simulated, and the planted layout fault caught by LVS. Its bench (driver) drives the extracted stack through the project's rails, interlock and level shifters into the transducer model. The cell is 48349 um2 drawn, against the 15000 um2 stretch row, which gates nothing. These figures come from the same CI run.
 
 ![driver_switch as drawn by layout/driver_switch.tcl](doc/plots/driver_switch.png)
@@ -87,7 +89,7 @@ The whole channel works at typical: four pulses above 95% of vhv at OUT, the swi
 
 ![OUT and VOUT over the whole-channel run at tt](doc/plots/channel_tt.png)
 
-Rows still missed stand in `signoff/pending` with their best figure. The off side of the stack is held in every state: followers with gates from bias chains hold XP1 and XP2 under the turn-on of MP2 and MP3, G3's bridge to VSS is a series pair whose middle node is held at half of G3, GCN follows G3 while the PMOS side drives, and every capacitor sits between nodes within its rating (capacitor_stress at most 0.97 of the rating over the six transient benches). The burst bench takes its stress from the main run after a 2 us VHV ramp and from short runs of the first cycle from the DC states of a long idle and a long receive and from each end of XP1's and XP2's range. In the whole signoff run of the change to receive at 105 C (extracted stack) the stress row is met at tt, ss_hot and ff_cold but not at ss_cold (5.49 V at the first edge after receive), and conflict_stress (5.13 V), dropout_stress (5.04 V), supply_stress (5.39 V) and nonoverlap_most (5.32 ns) miss, each with its reason in the pending list and Design failures; offset and stress_mismatch are met there. The noise rows are met at every corner (833.8 fA/rtHz at ss_hot, 843.9 with RF at its true value), and the typical noise now misses its 700 fA/rtHz stretch row (715.6). In receive MBX2 now turns MHP2 off and MRX2 takes XP2 to VQ, so MP3 passes no hold current into the input, and MSK1 sinks XP1 to VHVL. The rows noise_hot, transimpedance_hot and bandwidth_hot (105 C, vhv 12.6 V, at each corner's process and supply) are met in a whole signoff run of that change, and the rows that it left unmet stand in signoff/pending with that run's figures; the table above is from the earlier CI run. The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst from before the held stack and were not rerun. The datasheet is doc/datasheet.rst.
+Rows still missed stand in `signoff/pending` with their best figure. The off side of the stack is held in every state: followers with gates from bias chains hold XP1 and XP2 under the turn-on of MP2 and MP3, G3's bridge to VSS is a series pair whose middle node is held at half of G3, GCN follows G3 while the PMOS side drives, and every capacitor sits between nodes within its rating (capacitor_stress at most 0.97 of the rating over the six transient benches). The burst bench takes its stress from the main run after a 2 us VHV ramp and from short runs of the first cycle from the DC states of a long idle and a long receive and from each end of XP1's and XP2's range. In the whole signoff run of the change to receive at 105 C (extracted stack) the stress row is met at tt, ss_hot and ff_cold but not at ss_cold (5.49 V at the first edge after receive), and conflict_stress (5.13 V), dropout_stress (5.04 V), supply_stress (5.39 V) and nonoverlap_most (5.32 ns) miss, each with its reason in the pending list and Design failures; offset is met there. Over 30 mismatch samples a corner MP2 holds 5.54 V at ss_cold, vhv 12.6 (stress_mismatch, CI run of commit cd3c655), at the same edge as the stress row. The noise rows are met at every corner (833.8 fA/rtHz at ss_hot, 843.9 with RF at its true value), and the typical noise now misses its 700 fA/rtHz stretch row (715.6). In receive MBX2 now turns MHP2 off and MRX2 takes XP2 to VQ, so MP3 passes no hold current into the input, and MSK1 sinks XP1 to VHVL. The rows noise_hot, transimpedance_hot and bandwidth_hot (105 C, vhv 12.6 V, at each corner's process and supply) are met in a whole signoff run of that change, and the rows that it left unmet stand in signoff/pending with that run's figures; the table above is from the earlier CI run. The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst from before the held stack and were not rerun. The datasheet is doc/datasheet.rst.
 
 ## Ports
 

@@ -146,14 +146,14 @@ The output stack as drawn by layout/driver_switch.tcl:
 Limitations
 -----------
 
-The rows that this design does not meet stand in the project's pending list, each with its best figure from the runs that the list names (a whole signoff run of the change that took MHP2 off in receive, and for stress_mismatch the CI run of commit cd3c655, both with the stack extracted):
+The rows that this design does not meet stand in the project's pending list, each with its best figure from the runs that the list names (the CI run of commit 77d24cd, which has the change that took MHP2 off in receive, with the stack extracted):
 
 * The device stress during a burst at VHV 12.6 V is above the 5.0 V limit at ss_cold (5.49 V) and within it at tt, ss_hot and ff_cold. MP2 sets it at the first rising edge after receive, where B2 has not yet climbed back from VQ.
 * With conflicting inputs MP2 holds 5.13 V at ss_cold (conflict_stress), in a receive that rx starts during a high half.
-* With VDD lost in a burst MP2 holds 5.04 V at ss_cold (dropout_stress).
+* With VDD lost in a burst MP2 holds 5.04 V at ss_cold, and the interlock's XMDN2 5.0005 V at tt (dropout_stress).
 * At the end of a 2 us VHV ramp MP2 holds 5.39 V at ss_hot (supply_stress).
-* Over 30 mismatch samples MP2 holds 5.54 V at ss_cold (stress_mismatch), at the same edge as the stress row.
-* The longest non-overlap at OUT is 5.32 ns at ss_hot (nonoverlap_most).
+* Over 30 mismatch samples MP2 holds 5.54 V at ss_cold (stress_mismatch), at the same edge as the stress row. One sample at ff_cold gave no value: its start from the low end of XP2's range found no operating point.
+* The longest non-overlap at OUT is 5.32 ns at ss_hot and 5.10 ns at ss_cold (nonoverlap_most).
 * The blind time after the switch to receive is 1.1 to 1.5 us.
 
 In receive at 105 C and vhv 12.6 V the receiver meets its noise, transimpedance and bandwidth rows at each corner's process and supply (rows noise_hot, transimpedance_hot and bandwidth_hot of the same run). At ff and 105 C, crossings of the operating ranges, the high-range bandwidth is 3.95 MHz at 1.62 V with res and cap typical, 3.73 MHz at 1.8 V with res and cap high, and lower still at 1.62 V with res and cap high (2.13 MHz), from the ac bench at those crossings on commit 71a3859 with the stack extracted. The receiver power at ss and 105 C with low resistors is 1.31 mW, from the crossings run on a variant with MSB2 at L 5 um and not on this stack. The project's crossings table dates from before the held stack.

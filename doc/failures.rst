@@ -91,7 +91,7 @@ The stack stress, the non-overlap and the burst bench's figures moved by at most
 
 **Hold current into the input at 105 C.** At 105 C MRX2 did not pull XP2 under MP3's turn-on against MHP2: XP2 rested 0.42 to 0.46 V over G3, and MP3 passed 1 to 2.5 uA into the input. At ff, 1.98 V, 105 C and vhv 12.6 the noise bench read 1548 fA/rtHz and the ac bench 88.4 dBohm and 0.63 MHz (extracted stack, signoff sim on commit dd60239). MBX2 now takes MHP2's gate B2 to VQ in receive, so the follower is off, and MRX2 takes XP2 to VQ, which is G3 in receive. With its source on G3, MBX2 first held 9.3 V of Vgs with tx_high held, over the 5.5 V of the 16 V devices, so its source is on VQ. XP2 at VQ then put 5.17 V on MP2 in receive at ss_cold (hold bench) and 5.6 V at the exit from receive (burst bench), because a burst leaves XP1 near MP2's turn-on over VHVL and only leakage brought it down. A sink from XP1 to VHVL of MRN1's own size still left 5.17 V at the exit. MSK1, four times MRN1 on B1, takes XP1 to VHVL within about a microsecond, and the schematic stack then gave 784 fA/rtHz at ff, 1.98 V, 105 C and vhv 12.6, and a burst stress of 4.81 V at tt and 5.10 V at ss_cold (signoff sim of each trial, schematic).
 
-**B2 slow back from VQ after receive.** On the extracted stack MBX2's isolated well and its track load B2, and with MSB2 at L 20 um B2 climbs from VQ at about 8 V/us, so XP2 is still 0.4 V under its rest at the first edge after receive and MP2 reaches 5.49 V at ss_cold and vhv 12.6 (whole signoff run of the change, extracted stack). The p-well of MBX2 cannot share MRX2's isolated well, since each extended drain joins its own deep n-well. MSB2 at L 5 um, four times the current, gave 4.96 V at ss_cold, but MBX2, with only RXH less VQ (about 1.1 V) on its gate, could not hold that current at ss and 105 C: B2 rose, MHP2 turned on, and noise_hot read 1363 fA/rtHz at ss_cold's process and supply at 105 C, and held_stress 5.35 V at ss_hot (whole signoff run of that variant). MSB2 stays at L 20 um, and the stress row stays pending.
+**B2 slow back from VQ after receive.** On the extracted stack MBX2's isolated well and its track load B2, and with MSB2 at L 20 um B2 climbs from VQ at about 8 V/us, so XP2 is still 0.4 V under its rest at the first edge after receive and MP2 reaches 5.49 V at ss_cold and vhv 12.6 (CI run of commit 77d24cd, extracted stack). The p-well of MBX2 cannot share MRX2's isolated well, since each extended drain joins its own deep n-well. MSB2 at L 5 um, four times the current, gave 4.96 V at ss_cold, but MBX2, with only RXH less VQ (about 1.1 V) on its gate, could not hold that current at ss and 105 C: B2 rose, MHP2 turned on, and noise_hot read 1363 fA/rtHz at ss_cold's process and supply at 105 C, and held_stress 5.35 V at ss_hot (whole signoff run of that variant). MSB2 stays at L 20 um, and the stress row stays pending.
 
 **Low-side shifter under its supply.** The falling input couples QB to -0.29 V through MN1's gate-drain capacitance, and MP1 of the low-side shifters holds 4.89 V from VMID (tt, vhv 12.6 V, schematic). 50 fF from QB to VSS keeps it at 4.77 V, but the slower QB delays G1, and the interlock's largest non-overlap rose from 4.69 to 5.34 ns at ss_hot (conflict bench, schematic cells with the extracted stack), over its 5 ns row. The dropout bench was not rerun without the capacitor, and its MP2 has only 4.98 V at worst at the first edge, so the capacitor stays and the non-overlap row stands in the pending list.
 

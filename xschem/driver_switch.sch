@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 1720 690 0 1 {name=ld_MRP2 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1680 660 0 0 {name=lg_MRP2 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1720 630 0 1 {name=ls_MRP2 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1720 660 0 1 {name=lb_MRP2 sig_type=std_logic lab=B2}
-T {same source as msb1} 1750 470 0 0 0.2 0.2 {}
+T {long as msb1, a small current from vtop: at l 5 mbx2, with only rxh less vq on its gate, could not hold four times the current at ss and 105 c} 1750 470 0 0 0.2 0.2 {}
 T {one narrow pfet drop over g3, so outside receive xp2 rests about 0.6 V over g3 at tt, just under the turn-on of mp3} 1750 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1300 520 0 0 {name=MD1 L=20 W=0.42 nf=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 nrd=1.4 nrs=1.4 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -1280 550 0 1 {name=ld_MD1 sig_type=std_logic lab=D1}

@@ -89,7 +89,7 @@ The whole channel works at typical: four pulses above 95% of vhv at OUT, the swi
 
 ![OUT and VOUT over the whole-channel run at tt](doc/plots/channel_tt.png)
 
-Rows still missed stand in `signoff/pending` with their best figure. The off side of the stack is held in every state: followers with gates from bias chains hold XP1 and XP2 under the turn-on of MP2 and MP3, G3's bridge to VSS is a series pair whose middle node is held at half of G3, GCN follows G3 while the PMOS side drives, and every capacitor sits between nodes within its rating (capacitor_stress at most 0.97 of the rating over the six transient benches). The burst bench takes its stress from the main run after a 2 us VHV ramp and from short runs of the first cycle from the DC states of a long idle and a long receive and from each end of XP1's and XP2's range. In the whole signoff run of the change to receive at 105 C (extracted stack) the stress row is met at tt, ss_hot and ff_cold but not at ss_cold (5.49 V at the first edge after receive), and conflict_stress (5.13 V), dropout_stress (5.04 V), supply_stress (5.39 V) and nonoverlap_most (5.32 ns) miss, each with its reason in the pending list and Design failures; offset is met there. Over 30 mismatch samples a corner MP2 holds 5.54 V at ss_cold, vhv 12.6 (stress_mismatch, CI run of commit cd3c655), at the same edge as the stress row. The noise rows are met at every corner (833.8 fA/rtHz at ss_hot, 843.9 with RF at its true value in the table's run; 817.0 and 827.3 in the CI run of commit dd5a209), and in that CI run the typical noise meets its 700 fA/rtHz stretch row (695.9 fA/rtHz, against 715.6 in the table's run), with MP3 at zero Vgs in receive. In receive MBX2 now turns MHP2 off and MRX2 takes XP2 to VQ, so MP3 passes no hold current into the input, and MSK1 sinks XP1 to VHVL. The rows noise_hot, transimpedance_hot and bandwidth_hot (105 C, vhv 12.6 V, at each corner's process and supply) are met in a whole signoff run of that change, and the rows that it left unmet stand in signoff/pending with that run's figures; the table above is from the earlier CI run. The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst from before the held stack and were not rerun. The datasheet is doc/datasheet.rst.
+Rows still missed stand in `signoff/pending` with their best figure. The off side of the stack is held in every state: followers with gates from bias chains hold XP1 and XP2 under the turn-on of MP2 and MP3, G3's bridge to VSS is a series pair whose middle node is held at half of G3, GCN follows G3 while the PMOS side drives, and every capacitor sits between nodes within its rating (capacitor_stress at most 0.97 of the rating over the six transient benches). The burst bench takes its stress from the main run after a 2 us VHV ramp and from short runs of the first cycle from the DC states of a long idle and a long receive and from each end of XP1's and XP2's range. In the CI run of commit 77d24cd, which has the change to receive at 105 C (extracted stack), the stress row is met at tt, ss_hot and ff_cold but not at ss_cold (5.49 V at the first edge after receive), and conflict_stress (5.13 V), dropout_stress (5.04 V at ss_cold, 5.0005 V at tt), supply_stress (5.39 V) and nonoverlap_most (5.32 ns) miss, each with its reason in the pending list and Design failures; offset is met there. Over 30 mismatch samples a corner MP2 holds 5.54 V at ss_cold, vhv 12.6 (stress_mismatch), at the same edge as the stress row, and one sample at ff_cold gave no value. The noise rows are met at every corner (833.8 fA/rtHz at ss_hot, 843.9 with RF at its true value in the table's run; 817.0 and 827.3 in the CI run of commit 77d24cd), and in that CI run the typical noise meets its 700 fA/rtHz stretch row (695.9 fA/rtHz, against 715.6 in the table's run), with MP3 at zero Vgs in receive. In receive MBX2 now turns MHP2 off and MRX2 takes XP2 to VQ, so MP3 passes no hold current into the input, and MSK1 sinks XP1 to VHVL. The rows noise_hot, transimpedance_hot and bandwidth_hot (105 C, vhv 12.6 V, at each corner's process and supply) are met in that CI run, and the rows that the change left unmet stand in signoff/pending with that run's figures; the table above is from the earlier CI run. The crossings of the specification's ranges, run outside CI by `make crossings`, are in doc/crossings.rst from before the held stack and were not rerun. The datasheet is doc/datasheet.rst.
 
 ## Ports
 
